@@ -1,0 +1,23 @@
+.subckt output_latch out outb sae q vddp vss
+* each detector pull-up is sourced from the opposite output, so it fires on the difference:
+* a half-resolved amplifier with both outputs near mid-rail sets nothing
+xfell_out_p fell_out out outb vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
+xfell_out_n fell_out out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xfell_outb_p fell_outb outb out vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
+xfell_outb_n fell_outb outb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* set and reset only while sae is high
+xset_data hold_n fell_outb set_foot vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xset_sae set_foot sae vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xreset_data hold fell_out reset_foot vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xreset_sae reset_foot sae vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+
+* storage pair, pull-ups weaker than the set and reset stacks
+xhold_p hold hold_n vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
+xhold_n hold hold_n vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+xhold_bar_p hold_n hold vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
+xhold_bar_n hold_n hold vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+
+xq_p q hold_n vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1
+xq_n q hold_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+.ends output_latch
