@@ -1,44 +1,65 @@
-sense amplifier input offset by bisection
+sense amplifier input offset by bisection on the column
+.include ../cells/bitcell.sp
+.include ../cells/precharge.sp
+.include ../cells/write_driver.sp
 .include ../cells/sense_amp.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../cells/output_latch.sp
+.include ../cells/column.sp
+.include ../cells/delay_chain.sp
 .param dv=0
 .param vcm={vdd-0.05}
+
 vsup vsup 0 {vdd}
 rsup vsup vddp 1
+rsupa vsup vdd 1
+
+* bitline differential through the source impedance
 vbl blsrc 0 {vcm+dv/2}
 vblb blbsrc 0 {vcm-dv/2}
 rbl blsrc bl 2k
 rblb blbsrc blb 2k
-cbl bl 0 40f
-cblb blb 0 40f
-vsae saein 0 pwl(0 0 2n 0 2.1n {vdd})
-xsaebuf sae saein vddp 0 sg13g2_buf_4
-xsa bl blb sae out outb vddp 0 sense_amp
-* output latch load
-xlo outl out vddp 0 sg13g2_inv_1
-xlob outbl outb vddp 0 sg13g2_inv_1
-.tran 5p 3.2n
+cbl bl 0 20f
+cblb blb 0 20f
+
+* idle wordlines, precharge and write driver
+rwl wl 0 1k
+vpre pre_src 0 {vdd}
+rpre pre_src pre_n 1k
+rwr wr 0 1k
+rd d 0 1k
+rdb db 0 1k
+
+* sense enable from the delay chain at trim 2, with the other columns' load
+vgo go_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rgo go_src sae_go 1k
+rtrim1 vddp trim1 1k
+rtrim0 trim0 0 1k
+xchain sae_go trim0 trim1 sae vddp 0 delay_chain
+csae sae 0 200f
+
+xcolumn bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre_n wr d db sae q vdd vddp 0 column
+.tran 20p 4n
+
 .control
-set lo=-0.064
-set hi=0.064
-let lo=-0.064
-let hi=0.064
-let k=0
-while k < 7
-  let mid=(lo+hi)/2
-  alterparam dv=$&mid
+let lo = -0.064
+let hi = 0.064
+let step = 0
+while step < 7
+  let mid = (lo + hi) / 2
+  alterparam dv = $&mid
   reset
   run
-  let d=v(out)[length(v(out))-1]-v(outb)[length(v(outb))-1]
-  if d > 0
-    let hi=mid
+  let qend = v(q)[length(v(q)) - 1]
+  let supply = v(vddp)[length(v(vddp)) - 1]
+  if qend > supply / 2
+    let hi = mid
   else
-    let lo=mid
+    let lo = mid
   end
   destroy all
-  let k=k+1
+  let step = step + 1
 end
-let off=1000*(lo+hi)/2
-echo "offset_mv = $&off"
+let offset_mv = 1000 * (lo + hi) / 2
+echo "offset_mv = $&offset_mv"
 .endc
 .end

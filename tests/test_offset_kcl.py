@@ -82,3 +82,12 @@ def test_missing_table_rows_fail(tmp_path):
     empty.write_text("# nothing\ncorner,type,length_um,vt0,n,kp,theta,lam,dibl,rms_log,cg_ff_um2,cj_ff_um\n")
     with pytest.raises(model.ModelError):
         model.read_table("typical", str(empty))
+
+
+def test_committed_fit_is_current():
+    rows, _ = model.fit_corner("slow_cold")
+    committed = model.read_table("slow_cold")
+    for row in rows:
+        table = committed[(row["type"], row["length_um"])]
+        assert row["vt0"] == pytest.approx(table["vt0"], abs=1e-3)
+        assert row["kp"] == pytest.approx(table["kp"], rel=0.01)

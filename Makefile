@@ -1,0 +1,75 @@
+PDK_ROOT ?= /opt/pdk
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+IVERILOG := iverilog -g2012
+BUILD := build
+
+KIT_CELLS := $(BUILD)/sg13g2_lgcp_1.v $(CELL_VERILOG)/sg13g2_udp.v
+
+PYTHON ?= python3
+GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
+
+.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit clean
+
+all: cosim generated
+
+cosim: $(BUILD)/controller_cosim.vvp
+
+generated: $(GENERATED)
+
+levels/array.sp: levels/array.tcl
+	tclsh $< > $@
+
+levels/macro.sp: levels/macro.tcl
+	tclsh $< > $@
+
+benches/macro.sp: benches/macro.tcl
+	tclsh $< macro > $@
+
+benches/read.sp: benches/macro.tcl
+	tclsh $< read > $@
+
+# the committed netlists and decks must be what their scripts type out
+check-generated: | $(BUILD)
+	tclsh levels/array.tcl > $(BUILD)/array.sp && cmp $(BUILD)/array.sp levels/array.sp
+	tclsh levels/macro.tcl > $(BUILD)/macro.sp && cmp $(BUILD)/macro.sp levels/macro.sp
+	tclsh benches/macro.tcl macro > $(BUILD)/macro_bench.sp && cmp $(BUILD)/macro_bench.sp benches/macro.sp
+	tclsh benches/macro.tcl read > $(BUILD)/read_bench.sp && cmp $(BUILD)/read_bench.sp benches/read.sp
+
+test-model:
+	$(PYTHON) -m pytest -q tests
+
+fit:
+	$(PYTHON) model/offset_kcl.py fit
+
+# only a last line of SIGNOFF PASS is a sign-off; OPEN means every failure is on signoff/pending
+signoff: cosim
+	@echo "pending items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
+	signoff run signoff/dahsen.toml | tee $(BUILD)/signoff.log
+	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+test: check-generated test-model test-rtl signoff
+
+macro-typical: cosim
+	signoff sim signoff/dahsen.toml macro --corner typical
+
+test-rtl: $(BUILD)/controller_tb.vvp
+	vvp -N $<
+
+$(BUILD):
+	mkdir -p $@
+
+# icarus reports every ifnone path of the kit cell file, so only the gating cell is taken out
+$(BUILD)/sg13g2_lgcp_1.v: $(CELL_VERILOG)/sg13g2_stdcell.v | $(BUILD)
+	{ echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $<; } > $@
+
+$(BUILD)/controller_cosim.vvp: rtl/controller_cosim.sv rtl/controller.sv $(KIT_CELLS)
+	$(IVERILOG) -s controller_cosim -o $@ $^
+
+$(BUILD)/controller_tb.vvp: tests/controller_tb.sv rtl/controller.sv $(KIT_CELLS)
+	$(IVERILOG) -s controller_tb -o $@ $^
+
+# build/ also holds the signoff runs, so only this file's outputs are removed
+clean:
+	rm -f $(BUILD)/sg13g2_lgcp_1.v $(BUILD)/controller_cosim.vvp $(BUILD)/controller_tb.vvp
+	rm -f $(BUILD)/array.sp $(BUILD)/macro.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp $(BUILD)/signoff.log
