@@ -169,7 +169,7 @@ for {set b 0} {$b < $bits} {incr b} { lappend douts dout$b }
 set dins {}
 for {set b 0} {$b < $bits} {incr b} { lappend dins din$b }
 puts "xmacro clk reset_n en we addr0 addr1 addr2 addr3 $dins"
-puts "+ sleep trim0 trim1 $douts ready vdd vddp 0 macro vvp=\"\$ROOT/build/controller_cosim.vvp\""
+puts "+ sleep trim0 trim1 $douts ready vdd vddc vddp 0 macro vvp=\"\$ROOT/build/controller_cosim.vvp\""
 puts ""
 puts "* each output drives a kit buffer and 10 fF"
 for {set b 0} {$b < $bits} {incr b} {
@@ -266,7 +266,7 @@ puts "let changes = 0"
 for {set b 0} {$b < $bits} {incr b} {
     puts "let level = v(dout$b) gt half"
     puts "let steps = level\[1,\$&last\] - level\[0,\$&before_last\]"
-    puts "let changes = changes + mean(abs(steps) * window) * length(steps)"
+    puts "let changes = changes + floor(mean(abs(steps) * window) * length(steps) + 0.5)"
 }
 puts "let stray_changes = abs(changes - $expected_changes)"
 puts "let errors = errors + stray_changes"

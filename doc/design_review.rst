@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases by hand and reported only faults they could show. A second reading of the plan
+added cases S1 to S3. The table keeps each failing case, its severity, the fix, and the test or
+run that covers it now. Where the covering part is not built yet, the row of ``signoff/pending``
+that waits for it is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A 1 us sleep leaves the periphery rail near the supply, because its leakage into 2 pF has
+       a time constant near 150 us, so a wake never starts from a collapsed rail.
+     - high
+     - The macro testbench discharges the rail with a bench-side kit NMOS, which turns off at
+       least 100 ns before release. A rail above 0.1 V at release is an error.
+     - macro testbench, every corner (``header_release``, ``function_corners``). The
+       quarter-width header run outside CI is not repeated here; a scratch run of the header
+       testbench gave 16.2 ns release at slow_cold for a quarter-width device.
+   * - R2
+     - During a write the isolating pair is on, the amplifier nodes follow the bitlines and a
+       free-running output latch would show write data.
+     - high
+     - The output latch is set and reset only while SAE is high.
+     - macro testbench counts every DOUT change outside a read as an error
+       (``stray_changes`` in ``errors``).
+   * - R3
+     - The model took no wake time and no offset, so a read on the release edge passed.
+     - high
+     - The model takes the release time and the offset from block runs.
+     - not built: ``model``, ``fault_controller`` and ``dahsen:spec:logic_bench`` in
+       ``signoff/pending``. The controller testbench in Icarus refuses a read on the release
+       edge today (``make test-rtl``).
+   * - R4
+     - No reset input, so the controller starts in an unknown state.
+     - high
+     - RESET_N, asserted asynchronously and released on a rising edge, forces the asleep state.
+     - ``make test-rtl`` checks reset in mid-cycle and that no output is unknown; the macro
+       testbench starts from reset. The Icarus reset test on the flow netlist waits under
+       ``logic_reset`` and ``flow``.
+   * - R5
+     - A 30-sample sigma scatters by about 13 percent, so a design on a 45 mV budget fails
+       about one run in four.
+     - medium
+     - The offset is designed to sigma at most 9 mV and \|mean\| at most 8 mV.
+     - offset testbench, every corner (``sense_offset``). The 300-sample scatter run is not
+       made yet.
+   * - R6
+     - A read sampled on the SLEEP edge is lost when iso forces the outputs low.
+     - high
+     - DOUT passes an always-on hold latch.
+     - macro testbench: the last checkerboard read is issued with SLEEP high and checked
+       after sleep and after wake.
+   * - R7
+     - A read testbench fed the periphery from the ideal supply and hid the rail sag behind
+       the header.
+     - medium
+     - The read testbench holds the whole macro with the header on and prints the lowest
+       periphery rail.
+     - read testbench (``vddp_min_v``), slow_cold at 0 and 85 C.
+   * - R8
+     - The access budget added decoder and chain in series.
+     - medium
+     - Access is composed with decoder and chain side by side.
+     - not built: ``model`` and ``dahsen:spec:model_agreement``.
+   * - R9
+     - Writing row 6 right after row 5 pulses WL5 while every write driver pulls.
+     - medium
+     - ``wl_en`` passes a replica of the address path and two more inverters.
+     - macro testbench writes the rows in order with alternating data and reads them all
+       after wake; the decoder testbench prints ``addr_margin_ps`` and the wrong-row glitch.
+   * - R10
+     - A planted fault that moves the chain by one tap misses no row.
+     - medium
+     - The trim fault inverts the trim decode, so SAE comes before the wordline.
+     - not built: ``fault_trim_decode``.
+   * - R11
+     - The cosimulated controller draws no current, and its clock in sleep alone would exceed
+       the sleep current row.
+     - high
+     - The controller gates its own clock with the kit's clock-gating cell; the macro
+       testbench is to hold the synthesised controller at transistor level on its own source.
+     - clock gating: ``make test-rtl``. The transistor copy is not built, so
+       ``dahsen:spec:sleep_current`` stays pending.
+   * - R12
+     - The CPU budget left out faults and the analog configuration.
+     - medium
+     - Faults aim at short testbenches and every testbench carries its measured time.
+     - ``minutes`` of every bench in ``signoff/dahsen.toml`` and the run times in the README.
+   * - R13
+     - The offset budget counted only the NMOS pair and could not size the isolating pair.
+     - medium
+     - The offset model covers every device and the SAE edge.
+     - ``model/offset_kcl.py`` and the offset testbench; the runs with one pair's mismatch
+       turned off are described in the sense amplifier document.
+   * - S1
+     - DOUT loses the last read at wake, because a hold latch that reopens with iso shows the
+       output latch's power-up state.
+     - high
+     - The hold latch enable is SAE and not iso, so it stays closed from sleep until the
+       first read after wake.
+     - macro testbench forces every output latch to the opposite of the last read while the
+       rail returns, and counts DOUT changes.
+   * - S2
+     - Routing skew that delivers an address bit after ``wl_en`` opens the previous row, while
+       the cosimulated outputs all switch together.
+     - high
+     - The flow must hold the skew among ``wl_en``, addresses, ``sae_go``, ``pre_n`` and the
+       write enable under the decoder's replica margin.
+     - not built: ``controller_skew`` in ``signoff/pending`` (the flow and the transistor-level
+       controller netlist).
+   * - S3
+     - The sleep current was averaged before the periphery rail had collapsed, and never with
+       the rail at mid-supply.
+     - medium
+     - The rail is discharged first and the current is averaged with the discharge device off;
+       a second window holds the rail at half supply from a bench source that is not counted.
+     - macro testbench, ``sleep_current`` and the project's own row ``sleep_current_midrail``.

@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each entry is a failure met while building the macro, with its cause and the fix that went in.
+
+Bitcell read margin at a cell ratio of 2
+   The first bitcell, sized to the plan's cell ratio near 2, gave a read SNM of 83 mV
+   (mean - 3 sigma, 30 samples) at fast_hot and 1.08 V. The pull-down was too weak against
+   the access device at the hot, fast corner, and mismatch took another 30 mV. The access device
+   was made long (0.15/0.5 um) and the pull-down 0.45/0.18 um, a cell ratio near 8 by W/L with
+   gate areas near 0.08 um2. This also brings the read current down toward the planned 20 uA.
+
+Static offset model underestimated the amplifier
+   The offset model first solved KCL only at the static metastable point, as the reference
+   paper does at 0.45 V. At 1.2 V it predicted a sigma of 4.7 mV where the testbench on the
+   amplifier alone measured 8.0 mV over 90 samples. The latch decides early, while the NMOS pair
+   is in strong inversion and the PMOS pair is still off, so the static point weights the pull-up
+   pair too much and the pull-down pair too little. The model now integrates KCL along the
+   common-mode path from the SAE edge and weights each device by how early it acts. The static
+   solution is still printed beside it.
+
+Offset bisection read before the latch had resolved
+   The column offset testbench read the output latch 0.9 ns after SAE at slow_cold. Samples close
+   to the metastable input had not resolved, and the bisection walked to its bounds
+   (sigma 40 mV at slow_cold). The transient was lengthened to 4 ns.
+
+Simulation stopped with a too-small timestep
+   Macro-level transients stopped during reset with 'timestep too small' on the supply node
+   under ngspice's default tolerances. Every run uses gear integration with reltol=1e-4.
+
+Output latch detector tripped near mid-rail
+   A plain inverter as the set detector had its trip point at 0.45 to 0.55 V across corners,
+   which is where a half-resolved amplifier sits. Each detector now takes its pull-up from the
+   opposite amplifier output, so it acts only on the difference between out and outb.
+
+Uneven delay-chain taps
+   With the trim multiplexer hung directly on the chain, the tap spacing ranged from 0.19 to
+   0.40 ns. A small buffer now isolates each tap, and a dummy stage loads the last one.
+
+Leaky header and clamps
+   A 6 um minimum-length header leaked 25.5 nA at fast_hot. An 8 um header at 0.18 um length
+   keeps the release time and leaks 10.2 nA. Longer wordline clamps drew more gate current
+   (14 nA for sixteen 0.3/0.5 um devices) than minimum-size ones (0.16 nA), so the clamps are
+   minimum size.
+
+Header turned on at time zero
+   d_cosim holds every output at 0 until its first delay has passed, which turned the header on
+   and released the clamps before reset could act. ``clamp``, ``iso`` and ``header_n`` cross
+   inverted, so the macro starts asleep.
+
+Build clean removed the sign-off runs
+   ``make clean`` first removed the whole ``build`` folder, which also holds the sign-off runs,
+   and a running sign-off lost its logs. The target now removes only its own files.
+
+Read testbench too slow at a 20 ps step
+   The read testbench first ran with a 20 ps time step and took over 10 CPU minutes for 250 ns.
+   A 0.2 ns step with the simulator's own step control gives the same access time.
