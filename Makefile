@@ -8,7 +8,7 @@ KIT_CELLS := $(BUILD)/sg13g2_lgcp_1.v $(CELL_VERILOG)/sg13g2_udp.v
 PYTHON ?= python3
 GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit clean
+.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks clean
 
 all: cosim generated
 
@@ -73,3 +73,14 @@ $(BUILD)/controller_tb.vvp: tests/controller_tb.sv rtl/controller.sv $(KIT_CELLS
 clean:
 	rm -f $(BUILD)/sg13g2_lgcp_1.v $(BUILD)/controller_cosim.vvp $(BUILD)/controller_tb.vvp
 	rm -f $(BUILD)/array.sp $(BUILD)/macro.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp $(BUILD)/signoff.log
+
+# block testbenches at every corner, outside the sign-off run
+BLOCK_BENCHES := cells_smoke decoder_chain header_release
+CORNERS := typical slow_cold fast_hot sf_cold fs_hot
+
+blocks: $(foreach b,$(BLOCK_BENCHES),$(foreach c,$(CORNERS),block-$(b)-$(c)))
+
+block-%:
+	@bench=$$(echo $* | sed -E 's/-(typical|slow_cold|fast_hot|sf_cold|fs_hot)$$//'); \
+	corner=$$(echo $* | sed -E 's/.*-//'); \
+	echo "== $$bench $$corner"; benches/block_run $$bench $$corner

@@ -177,6 +177,20 @@ for {set b 0} {$b < $bits} {incr b} {
     puts "cload$b pin$b 0 10f"
 }
 puts "cready ready 0 10f"
+puts ""
+puts "* power-up state: without it the operating point leaves every identical latch at its"
+puts "* metastable point, and all of them resolve together in the first nanoseconds"
+for {set c 0} {$c < $bits} {incr c} {
+    set line ".ic"
+    for {set r 0} {$r < $rows} {incr r} { append line " v(xmacro.xarray.xcolumn$c.xcell$r.q)=0" }
+    puts $line
+}
+set line ".ic"
+for {set b 0} {$b < $bits} {incr b} { append line " v(xmacro.xarray.xcolumn$b.xlatch.hold)=0" }
+puts $line
+set line ".ic"
+for {set b 0} {$b < $bits} {incr b} { append line " v(dout$b)=0" }
+puts $line
 
 if {$bench eq "macro"} {
     set sleep_start [edge_time $sleep_from]

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked
-concrete cases by hand and reported only faults they could show. A second reading of the plan
-added cases S1 to S3. The table keeps each failing case, its severity, the fix, and the test or
-run that covers it now. Where the covering part is not built yet, the row of ``signoff/pending``
-that waits for it is named instead.
+Findings R1 to R13 are those of the Design review of the first plan, which worked concrete
+cases by hand and ran no simulations. Cases S1 to S3 come from a second reading of the plan.
+The table keeps each failing case, its severity, the fix, and the test or run that covers it now.
+Where the covering part is not built yet, the row of ``signoff/pending`` that waits for it is
+named instead.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +22,8 @@ that waits for it is named instead.
      - high
      - The macro testbench discharges the rail with a bench-side kit NMOS, which turns off at
        least 100 ns before release. A rail above 0.1 V at release is an error.
-     - macro testbench, every corner (``header_release``, ``function_corners``). The
-       quarter-width header run outside CI is not repeated here; a scratch run of the header
-       testbench gave 16.2 ns release at slow_cold for a quarter-width device.
+     - macro testbench, every corner (``header_release``, ``function_corners``).  A
+       quarter-width header is not run.
    * - R2
      - During a write the isolating pair is on, the amplifier nodes follow the bitlines and a
        free-running output latch would show write data.

@@ -48,10 +48,16 @@ Header turned on at time zero
    and released the clamps before reset could act. ``clamp``, ``iso`` and ``header_n`` cross
    inverted, so the macro starts asleep.
 
-Build clean removed the sign-off runs
-   ``make clean`` first removed the whole ``build`` folder, which also holds the sign-off runs,
-   and a running sign-off lost its logs. The target now removes only its own files.
-
 Read testbench too slow at a 20 ps step
    The read testbench first ran with a 20 ps time step and took over 10 CPU minutes for 250 ns.
-   A 0.2 ns step with the simulator's own step control gives the same access time.
+   It now runs at a 0.2 ns step, inside which the simulator controls its own step; the access
+   time at typical and 27 C is then 3.03 ns (``signoff sim signoff/dahsen.toml read --corner
+   typical``). The two steps were not compared on one run.
+
+Every latch resolved at once after the operating point
+   The read testbench at typical and 27 C stopped at 5.06 ns with 'timestep too small' on the
+   supply node. All 256 bitcells are identical, so the operating point left each of them at its
+   metastable point (both nodes near 0.46 V), and all of them resolved together about 5 ns into
+   the transient, with the output and hold latches. The macro-level testbenches now give every
+   bitcell, output latch and hold latch a power-up state with ``.ic``; the read testbench then
+   runs at typical, 0, 27 and 85 C.

@@ -91,4 +91,10 @@ netlists match their scripts, and the whole sign-off run:
 
     make test
 
+The block testbenches (`benches/cells_smoke.sp`, `benches/decoder_chain.sp` and
+`benches/header_release.sp`) run outside the sign-off at all five corners, each in its own folder
+under `build/blocks/`:
+
+    make blocks
+
 `.ci/run` installs what these use and runs `make test`.
