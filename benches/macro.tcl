@@ -130,7 +130,7 @@ puts ".include ../levels/controller_cosim.sp"
 puts ".include ../levels/array.sp"
 puts ".include ../levels/macro.sp"
 foreach cell {bitcell precharge write_driver sense_amp output_latch column row_decoder delay_chain
-              header wordline_clamp ctrl_buffer data_buffer iso_and dout_hold} {
+              header wordline_clamp bitline_clamp ctrl_buffer data_buffer iso_and dout_hold} {
     puts ".include ../cells/$cell.sp"
 }
 puts ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -203,12 +203,13 @@ if {$bench eq "macro"} {
     set mid_on [expr {$quiet_to + 10}]
     set mid_from [expr {$mid_on + 100}]
     set mid_to [expr {$mid_from + 200}]
+    # the second discharge lasts until 100 ns before release, the least that the plan allows
     set second_on [expr {$mid_to + 10}]
-    set second_off [expr {$second_on + 100}]
+    set second_off [expr {$release - 100}]
     set force_on [expr {$second_off + 20}]
     set force_off [expr {$release + 15}]
-    if {$release - $second_off < 100} {
-        puts stderr "discharge ends [expr {$release - $second_off}] ns before release"
+    if {$second_off - $second_on < 100 || $release - $second_off < 100} {
+        puts stderr "the second discharge must last 100 ns and end 100 ns before release"
         exit 1
     }
     puts ""
@@ -293,16 +294,20 @@ if {$bench eq "macro"} {
     puts "  let errors = errors + 1"
     puts "end"
     puts "meas tran gate_on when v(xmacro.header_n)=half fall=1 td=$t_release"
-    puts "meas tran rail_up when v(vddp)=\$&vdd_level-0.06 rise=1 td=$t_release"
+    puts "let rail_target = vdd_level - 0.06"
+    puts "meas tran rail_up when v(vddp)=rail_target rise=1 td=$t_release"
     puts "let release_ns = (rail_up - gate_on) * 1e9"
     puts "meas tran quiet avg vsupply#branch from=[format %.3fn $quiet_from] to=[format %.3fn $quiet_to]"
     puts "meas tran held avg vsupply#branch from=[format %.3fn $mid_from] to=[format %.3fn $mid_to]"
     puts "meas tran active avg vsupply#branch from=[format %.3fn [edge_time $power_from]] to=[format %.3fn [edge_time $power_to]]"
-    puts "let sleep_current_ua = -quiet * 1e6"
-    puts "let sleep_mid_ua = -held * 1e6"
+    # the sleep current rows count the controller's own current too, which the cosimulated
+    # controller does not draw; until its transistor copy is in the macro (review finding R11)
+    # the bench prints the rest under its own names, and the rows stay unmeasured
+    puts "let sleep_without_controller_ua = -quiet * 1e6"
+    puts "let sleep_mid_without_controller_ua = -held * 1e6"
     puts "let power_mw = -active * vdd_level * 1e3"
     puts "echo \"rail_at_release_v = \$&rail_at_release\""
-    foreach figure {errors wake_errors bits_checked release_ns sleep_current_ua sleep_mid_ua power_mw} {
+    foreach figure {errors wake_errors bits_checked release_ns sleep_without_controller_ua sleep_mid_without_controller_ua power_mw} {
         puts "echo \"$figure = \$&$figure\""
     }
 } else {
