@@ -220,15 +220,13 @@ if {$bench eq "macro"} {
     puts "vmid mid 0 {vdd/2}"
     puts "vmidgate mgate 0 pwl(0 0 [pwl_pulse $mid_on $mid_to])"
     puts "xmid vddp mgate mid 0 sg13_lv_nmos w=4u l=0.13u ng=2"
-    puts "* output latches forced to the opposite of the last read while the rail returns"
+    puts "* output latches forced to the opposite of the last read while the rail returns: one inner"
+    puts "* node of each latch is held at ground, so that the latch powers up in that state; once"
+    puts "* it has settled the force draws nothing, and it holds through the fall of iso"
     puts "vforce fgate 0 pwl(0 0 [pwl_pulse $force_on $force_off])"
-    puts "vforce_n fgate_n 0 pwl(0 {vdd} [pwl_pulse $force_on $force_off inverted])"
     for {set b 0} {$b < $bits} {incr b} {
-        if {($last_read >> $b) & 1} {
-            puts "xforce$b xmacro.q$b fgate 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1"
-        } else {
-            puts "xforce$b xmacro.q$b fgate_n vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1"
-        }
+        set node [expr {(($last_read >> $b) & 1) ? "hold" : "hold_n"}]
+        puts "xforce$b xmacro.xarray.xcolumn$b.xlatch.$node fgate 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1"
     }
 }
 
@@ -237,7 +235,9 @@ puts ""
 puts ".tran 0.2n [format %.1fn $stop]"
 puts ".control"
 puts "set noaskquit"
-puts "save [join [concat $douts [list vddp xmacro.header_n xmacro.sae xmacro.xarray.bl0 xmacro.xarray.blb0 xmacro.xarray.bl1 xmacro.xarray.blb1 clk vsupply#branch]] { }]"
+set qs {}
+for {set b 0} {$b < $bits} {incr b} { lappend qs xmacro.q$b }
+puts "save [join [concat $douts $qs [list vddp xmacro.header_n xmacro.sae xmacro.xarray.bl0 xmacro.xarray.blb0 xmacro.xarray.bl1 xmacro.xarray.blb1 clk vsupply#branch]] { }]"
 puts "run"
 puts "let vdd_level = v(clk)\[0\] * 0 + maximum(v(clk))"
 puts "let half = vdd_level / 2"
@@ -293,6 +293,18 @@ if {$bench eq "macro"} {
     puts "if rail_at_release gt 0.1"
     puts "  let errors = errors + 1"
     puts "end"
+    # the force must have taken, or the reopening of the hold latch goes untested: after iso
+    # falls, every output latch shows the opposite of the last read
+    set t_forced [format %.3fn [expr {$release + 12}]]
+    puts "let forced_bits = 0"
+    for {set b 0} {$b < $bits} {incr b} {
+        set want [expr {(($last_read >> $b) & 1) ^ 1}]
+        puts "meas tran f find v(xmacro.q$b) at=$t_forced"
+        puts "let forced_bits = forced_bits + ((f gt half) eq $want)"
+    }
+    puts "if forced_bits lt $bits"
+    puts "let errors = errors + 1"
+    puts "end"
     puts "meas tran gate_on when v(xmacro.header_n)=half fall=1 td=$t_release"
     puts "let rail_target = vdd_level - 0.06"
     puts "meas tran rail_up when v(vddp)=rail_target rise=1 td=$t_release"
@@ -307,6 +319,7 @@ if {$bench eq "macro"} {
     puts "let sleep_mid_without_controller_ua = -held * 1e6"
     puts "let power_mw = -active * vdd_level * 1e3"
     puts "echo \"rail_at_release_v = \$&rail_at_release\""
+    puts "echo \"forced_bits = \$&forced_bits\""
     foreach figure {errors wake_errors bits_checked release_ns sleep_without_controller_ua sleep_mid_without_controller_ua power_mw} {
         puts "echo \"$figure = \$&$figure\""
     }

@@ -20,8 +20,10 @@ named instead.
      - A 1 us sleep leaves the periphery rail near the supply, because its leakage into 2 pF has
        a time constant near 150 us, so a wake never starts from a collapsed rail.
      - high
-     - The macro testbench discharges the rail with a bench-side kit NMOS, which turns off at
-       least 100 ns before release. A rail above 0.1 V at release is an error.
+     - The macro testbench discharges the rail with a bench-side kit NMOS, which turns off
+       100 ns before release. A rail above 0.1 V at release is an error. Bitline clamps on the
+       header's gate hold the bitlines at ground in sleep, so that they cannot charge the rail
+       again once the discharge lets go.
      - macro testbench, every corner (``header_release``, ``function_corners``).  A
        quarter-width header is not run.
    * - R2
@@ -88,7 +90,8 @@ named instead.
      - The controller gates its own clock with the kit's clock-gating cell; the macro
        testbench is to hold the synthesised controller at transistor level on its own source.
      - clock gating: ``make test-rtl``. The transistor copy is not built, so
-       ``dahsen:spec:sleep_current`` stays pending.
+       ``dahsen:spec:sleep_current`` and ``dahsen:spec:sleep_current_midrail`` stay pending,
+       and the macro testbench prints the current without the controller under its own names.
    * - R12
      - The CPU budget left out faults and the analog configuration.
      - medium
@@ -122,4 +125,7 @@ named instead.
      - medium
      - The rail is discharged first and the current is averaged with the discharge device off;
        a second window holds the rail at half supply from a bench source that is not counted.
-     - macro testbench, ``sleep_current`` and the project's own row ``sleep_current_midrail``.
+     - macro testbench, which prints both currents without the controller's
+       (``sleep_without_controller_ua``, ``sleep_mid_without_controller_ua``). The rows
+       ``sleep_current`` and the project's own ``sleep_current_midrail`` stay unmeasured and
+       pending until the controller's transistor copy is in the macro (R11).

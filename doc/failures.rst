@@ -61,3 +61,24 @@ Every latch resolved at once after the operating point
    the transient, with the output and hold latches. The macro-level testbenches now give every
    bitcell, output latch and hold latch a power-up state with ``.ic``; the read testbench then
    runs at typical, 0, 27 and 85 C.
+
+Periphery rail recharged by the bitlines after its discharge
+   The macro testbench at typical (commit b9cbdee, run with a 2 ns largest step) found the
+   periphery rail at 0.1005 V at release, above the 0.1 V that the plan allows, 290 ns after the
+   bench's discharge had let go. The precharge devices, their gates low with the rest of the
+   periphery, pass a falling bitline only down to about their threshold, so the 32 bitlines kept
+   near 0.35 V each and handed that charge back to the rail, whose own capacitance is of the same
+   order. Two NMOS per column, gated by the header's always-on gate signal, now hold both
+   bitlines at ground while the header is off and let go as it turns on. The testbench's second
+   discharge also lasts until 100 ns before release, as the plan allows.
+
+Release time lengthened by the testbench's own latch force
+   With the rail check fixed, a shortened macro testbench (two rows, commit 481e23d) gave a
+   header release of 14.9 to 15.0 ns at slow_cold, sf_cold and typical, above the 10 ns row.
+   The testbench forced each output latch's output node against the latch's own output stage
+   until 15 ns after release, and that fight loaded the returning rail, which could not come
+   within 60 mV of the supply until the force let go. The force now holds one inner node of
+   each latch at ground, so the latch powers up in the forced state and the force then draws
+   nothing; the testbench counts the latches that show the forced value after iso falls, and a
+   shortfall is an error. The release time had not been printed before this run, because its
+   measure could not read its own threshold.

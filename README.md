@@ -22,7 +22,8 @@ offset model, reads the bitlines.
         | WL[15:0]          |            +--------+          | SAE
  +------v-------------------v--------------------------------v------+
  | 16 columns: 16 bitcells, precharge, write driver, 7T sense       |
- | amplifier, output latch; wordline clamps on every row            |
+ | amplifier, output latch; wordline clamps on every row, bitline   |
+ | clamps on every column (both hold at ground while asleep)        |
  +-------------------------------+----------------------------------+
                                  | q[15:0]
                   isolation gate (SAE and not iso), DOUT hold latches
@@ -82,7 +83,7 @@ the pending list, and is not a sign-off.
 ## Commands
 
 The main job, the whole macro at the typical corner (checkerboard, sleep, wake and inverse on
-every row, about 40 CPU minutes):
+every row; one run of about 100 CPU minutes on one core):
 
     make macro-typical
 
