@@ -232,7 +232,13 @@ if {$bench eq "macro"} {
 
 
 puts ""
-puts ".tran 0.2n [format %.1fn $stop]"
+# the macro run's step is allowed up to 2 ns in the quiet stretches of sleep; the read bench
+# keeps the simulator's default, the print step
+if {$bench eq "macro"} {
+    puts ".tran 0.2n [format %.1fn $stop] 0 2n"
+} else {
+    puts ".tran 0.2n [format %.1fn $stop]"
+}
 puts ".control"
 puts "set noaskquit"
 set qs {}
