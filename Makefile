@@ -75,7 +75,7 @@ clean:
 	rm -f $(BUILD)/array.sp $(BUILD)/macro.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp $(BUILD)/signoff.log
 
 # block testbenches at every corner, outside the sign-off run
-BLOCK_BENCHES := cells_smoke decoder_chain header_release
+BLOCK_BENCHES := cells_smoke decoder_chain header_release bitcell_leakage
 CORNERS := typical slow_cold fast_hot sf_cold fs_hot
 
 blocks: $(foreach b,$(BLOCK_BENCHES),$(foreach c,$(CORNERS),block-$(b)-$(c)))

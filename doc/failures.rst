@@ -82,3 +82,22 @@ Release time lengthened by the testbench's own latch force
    nothing; the testbench counts the latches that show the forced value after iso falls, and a
    shortfall is an error. The release time had not been printed before this run, because its
    measure could not read its own threshold.
+   The same shortened testbench at typical with the new force (commit b5aa057, run by hand
+   with ngspice, 2 ns largest step) gave a release of 2.46 ns, 16 of 16 latches forced, 0
+   errors, 0 wake errors, no stray change on DOUT and the rail at -0.007 V at release, over
+   96 bits. It was not run at the other corners; the sign-off run's macro testbench is.
+
+Array leakage above the sleep current row at fast_hot
+   CI's sign-off run of commit b5aa057 printed 2.18 uA of sleep current at fast_hot without the
+   controller's share (``sleep_without_controller_ua``), above the 2.0 uA of the sleep current
+   row; fs_hot gave 0.72 uA and typical 0.026 uA. The bitcell leakage testbench
+   (``benches/bitcell_leakage.sp``, ``benches/block_run bitcell_leakage fast_hot``) puts 7.83 nA
+   in one cell with its bitlines at ground, 2.00 uA over 256 cells, and 5.54 nA of it through the
+   access device on the side that holds a 1. The cause is the long access device: in this kit an
+   sg13_lv NMOS 0.15 um wide leaks 0.52 nA at 0.13 um, 5.54 nA at 0.5 um and 5.99 nA at 1.0 um
+   at fast_hot, so length added to weaken the access raises its leakage tenfold. Bitlines
+   precharged to the supply in sleep would not help, since the access devices on the 0 side
+   would then carry the same current. Not fixed yet: the fix is a bitcell with short access
+   devices, resized for read margin and write, with the read noise margin, read and
+   macro testbenches run again at every corner. The sleep current row stays pending with this
+   figure.
