@@ -9,6 +9,8 @@ Bitcell read margin at a cell ratio of 2
    the access device at the hot, fast corner, and mismatch took another 30 mV. The access device
    was made long (0.15/0.5 um) and the pull-down 0.45/0.18 um, a cell ratio near 8 by W/L with
    gate areas near 0.08 um2. This also brings the read current down toward the planned 20 uA.
+   The long access later proved to leak ten times more than a short one, and the cell was
+   sized again (array leakage, below).
 
 Static offset model underestimated the amplifier
    The offset model first solved KCL only at the static metastable point, as the reference
@@ -91,13 +93,29 @@ Array leakage above the sleep current row at fast_hot
    CI's sign-off run of commit b5aa057 printed 2.18 uA of sleep current at fast_hot without the
    controller's share (``sleep_without_controller_ua``), above the 2.0 uA of the sleep current
    row; fs_hot gave 0.72 uA and typical 0.026 uA. The bitcell leakage testbench
-   (``benches/bitcell_leakage.sp``, ``benches/block_run bitcell_leakage fast_hot``) puts 7.83 nA
-   in one cell with its bitlines at ground, 2.00 uA over 256 cells, and 5.54 nA of it through the
-   access device on the side that holds a 1. The cause is the long access device: in this kit an
-   sg13_lv NMOS 0.15 um wide leaks 0.52 nA at 0.13 um, 5.54 nA at 0.5 um and 5.99 nA at 1.0 um
-   at fast_hot, so length added to weaken the access raises its leakage tenfold. Bitlines
-   precharged to the supply in sleep would not help, since the access devices on the 0 side
-   would then carry the same current. Not fixed yet: the fix is a bitcell with short access
-   devices, resized for read margin and write, with the read noise margin, read and
-   macro testbenches run again at every corner. The sleep current row stays pending with this
-   figure.
+   (``benches/bitcell_leakage.sp``, ``benches/block_run bitcell_leakage fast_hot``) put 7.83 nA
+   in one cell of that commit with its bitlines at ground, 2.00 uA over 256 cells, and 5.54 nA of
+   it through the access device on the side that holds a 1. The cause was the long access
+   device: in this kit an sg13_lv NMOS 0.15 um wide leaks 0.52 nA at 0.13 um, 5.54 nA at 0.5 um
+   and 5.99 nA at 1.0 um at fast_hot, so the length added to weaken the access raised its
+   leakage tenfold. Bitlines precharged to the supply in sleep would not have helped, since the
+   access devices on the 0 side would then carry the same current.
+
+   Both NMOS of the cell are now at the shortest length, and the pull-down is widened for the
+   read margin. Sizes tried, each with the read noise margin testbench at fast_hot (``signoff
+   sim signoff/dahsen.toml snm --corner fast_hot``, 30 samples) and the leakage testbench at
+   fast_hot, on a copy of the project:
+
+   * pull-down 0.45/0.13 um, access 0.15/0.13 um: margin 93.9 mV, 0.39 uA over the array;
+   * pull-down 0.6/0.13 um, access 0.15/0.13 um: margin 119.1 mV (below the 120 mV row),
+     0.48 uA;
+   * pull-down 0.6/0.13 um, access 0.15/0.15 um: margin 127.6 mV, 0.53 uA;
+   * pull-down 0.8/0.13 um, access 0.15/0.13 um: margin 142.0 mV, 0.60 uA, taken.
+
+   With the taken sizes the read noise margin testbench at all five corners gave its lowest
+   figure, 142.0 mV, at fast_hot, and the block testbench of the array-side
+   cells (``make blocks``, ``cells_smoke``) wrote, restored and read at all five corners. The
+   read testbench on the same copy (``signoff sim signoff/dahsen.toml read``, all seven runs)
+   had no wrong bit, a split of 811 to 1078 mV, above the plan's design range of 150 to 400 mV,
+   since the short access nearly empties the bitline before SAE, and an access of 4.23 ns at
+   slow_cold and 85 C. The macro testbench with these sizes runs first in CI's sign-off run.
