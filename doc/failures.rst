@@ -118,4 +118,7 @@ Array leakage above the sleep current row at fast_hot
    read testbench on the same copy (``signoff sim signoff/dahsen.toml read``, all seven runs)
    had no wrong bit, a split of 811 to 1078 mV, above the plan's design range of 150 to 400 mV,
    since the short access nearly empties the bitline before SAE, and an access of 4.23 ns at
-   slow_cold and 85 C. The macro testbench with these sizes runs first in CI's sign-off run.
+   slow_cold and 85 C. CI's sign-off run of commit 0d80368, the first macro run with these
+   sizes, printed 0.78 uA of sleep current at fast_hot without the controller's share (0.72 uA
+   with the rail at half supply), no wrong bit at any corner, and a read noise margin of
+   142.0 mV at fast_hot.

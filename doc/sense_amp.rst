@@ -140,7 +140,8 @@ Prediction against Monte Carlo
 The Monte Carlo figures come from ``benches/offset.sp``: the column (16 bitcells, precharge,
 write driver, amplifier and output latch) with SAE from the delay chain at trim 2 and 200 fF of
 further SAE load, the signed offset found by bisection over seven transients, 30 fixed-seed
-samples at each corner (``signoff sim signoff/dahsen.toml offset --corner CORNER``). The model
+samples at each corner. The testbench figures below are those of CI's sign-off run of commit
+0d80368 (``.ci/run``, which runs the offset testbench at every corner). The model
 figures are ``python3 model/offset_kcl.py point --corner CORNER --samples 2000 --rise-ps 100
 --bitline-ff 25``.
 
@@ -163,18 +164,18 @@ figures are ``python3 model/offset_kcl.py point --corner CORNER --samples 2000 -
      - 1.05
    * - slow_cold
      - 5.97
-     - 5.81
+     - 5.88
      - 0.57
      - 17.9
-     - 18.0
-     - 1.00
+     - 18.2
+     - 1.02
    * - fast_hot
      - 5.88
-     - 6.00
-     - 1.50
+     - 6.03
+     - 1.53
      - 17.7
-     - 19.5
-     - 1.10
+     - 19.6
+     - 1.11
    * - sf_cold
      - 5.95
      - 5.82

@@ -37,36 +37,36 @@ no figure is extracted. The runs are named by the command that made them; figure
 are in `build/signoff/dahsen/report.json` after `make test`.
 
 All figures in this table come from one run: CI's sign-off run (`.ci/run`, which runs
-`make test` and with it `signoff run signoff/dahsen.toml`) in a fresh clone of commit b5aa057,
-on 2026-12-25. The circuits and benches have not changed since that commit. Its last line was
-SIGNOFF OPEN: 9 of 20 rows met, and every other row is on the pending list.
+`make test` and with it `signoff run signoff/dahsen.toml`) in a fresh clone of commit 0d80368,
+on 2026-12-25. Later commits change only documents and the pending list's reasons. Its last
+line was SIGNOFF OPEN: 9 of 20 rows met, and every other row is on the pending list.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| sense amplifier offset, \|mean\| + 3 sigma, 30 samples a corner | within 45 mV | 19.58 mV | fs_hot (typical 19.07, slow_cold 18.01, fast_hot 19.50, sf_cold 18.28) | met on the schematic; not extracted |
-| bitline differential at SAE | at least 70 mV | 414.5 mV | sf_cold (typical 485.2) | met on the schematic |
-| read static noise margin at 1.08 V, mean - 3 sigma, 30 samples a corner | at least 120 mV | 162.8 mV | fast_hot | met |
-| clock to DOUT on a read | at most 5 ns | 4.31 ns | slow_cold at 85 C (4.19 ns at 0 C; typical 3.03 ns) | met on the schematic |
-| header release to rail within 60 mV | at most 10 ns | 3.30 ns | slow_cold (fast_hot 2.26) | met on the schematic |
+| sense amplifier offset, \|mean\| + 3 sigma, 30 samples a corner | within 45 mV | 19.61 mV | fast_hot (typical 19.07, slow_cold 18.22, sf_cold 18.28, fs_hot 19.58) | met on the schematic; not extracted |
+| bitline differential at SAE | at least 70 mV | 811.1 mV | sf_cold (typical 985.8) | met on the schematic |
+| read static noise margin at 1.08 V, mean - 3 sigma, 30 samples a corner | at least 120 mV | 142.0 mV | fast_hot (fs_hot 155.1) | met |
+| clock to DOUT on a read | at most 5 ns | 4.23 ns | slow_cold at 85 C (4.14 ns at 0 C; typical 2.96 ns) | met on the schematic |
+| header release to rail within 60 mV | at most 10 ns | 3.30 ns | slow_cold (fast_hot 2.25) | met on the schematic |
 | wrong bits on the first read after wake | 0 | 0 | all five corners | met on the schematic |
 | whole macro function, 768 bits checked a corner | 0 wrong bits | 0 | typical, and at all five corners | met on the schematic |
-| active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.118 mW | typical | met on the schematic |
-| sleep supply current | at most 2.0 uA | not measured | fast_hot | open: the controller's current is not counted yet; the rest of the macro alone draws 2.18 uA at fast_hot, above the row |
-| sleep current with the rail at half supply (the project's own row) | at most 2.0 uA | not measured | fast_hot | open: as above; the rest of the macro alone draws 1.48 uA |
+| active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.126 mW | typical | met on the schematic |
+| sleep supply current | at most 2.0 uA | not measured | fast_hot | open: the controller's current is not counted yet; the rest of the macro draws 0.78 uA at fast_hot |
+| sleep current with the rail at half supply (the project's own row) | at most 2.0 uA | not measured | fast_hot | open: as above; the rest of the macro draws 0.72 uA |
 | model agreement, logic bench, reset test, flow rows | | not measured | | open: not built |
 
 The macro testbench also printed, at every corner, 16 of 16 output latches forced to the
-opposite of the last read before release, no stray change on DOUT, and the rail at most
-0.0001 V at release (typical -0.007 V).
+opposite of the last read before release, no stray change on DOUT, and the rail within 10 mV
+of ground at release.
 
 ### Run times
 
 CPU minutes per bench in the same run (each ngspice run is one thread; the run shared 8 cores
-among at most 8 runs): offset 22.3 minutes for 150 samples (8.9 s each), snm 0.9 minutes for
-150 samples, read 40.4 minutes for 7 runs (5.8 minutes each on average, 10.0 at most), macro
-387.6 minutes for 5 runs (77.5 minutes each on average, 89.7 at fast_hot). CI's wall time was
-5812 s (97 minutes), against an aim of 30 minutes on 8 cores: the aim is not met, because one
-macro run alone takes up to 90 minutes on one core.
+among at most 8 runs): offset 24.8 minutes for 150 samples (9.9 s each), snm 1.0 minute for
+150 samples, read 35.0 minutes for 7 runs (5.0 minutes each on average, 5.7 at most), macro
+349.0 minutes for 5 runs (69.8 minutes each on average, 76.5 at most). CI's wall time was
+5093 s (85 minutes), against an aim of 30 minutes on 8 cores: the aim is not met, because one
+macro run alone takes over an hour on one core.
 
 Rows still open, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -113,7 +113,7 @@ the pending list, and is not a sign-off.
 ## Commands
 
 The main job, the whole macro at the typical corner (checkerboard, sleep, wake and inverse on
-every row; one run of about 100 CPU minutes on one core):
+every row; one run of 70 to 80 CPU minutes on one core):
 
     make macro-typical
 
