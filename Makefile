@@ -74,13 +74,14 @@ clean:
 	rm -f $(BUILD)/sg13g2_lgcp_1.v $(BUILD)/controller_cosim.vvp $(BUILD)/controller_tb.vvp
 	rm -f $(BUILD)/array.sp $(BUILD)/macro.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp $(BUILD)/signoff.log
 
-# block testbenches at every corner, outside the sign-off run
-BLOCK_BENCHES := cells_smoke decoder_chain header_release bitcell_leakage
-CORNERS := typical slow_cold fast_hot sf_cold fs_hot
+# block testbenches outside the sign-off run, one folder each under build/blocks
+BLOCKS := benches/blocks.toml
+BLOCK_BENCHES := cells_smoke decoder_chain header_release bitcell_leakage cosim_smoke
+CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
+CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
+JOBS ?= 2
 
-blocks: $(foreach b,$(BLOCK_BENCHES),$(foreach c,$(CORNERS),block-$(b)-$(c)))
-
-block-%:
-	@bench=$$(echo $* | sed -E 's/-(typical|slow_cold|fast_hot|sf_cold|fs_hot)$$//'); \
-	corner=$$(echo $* | sed -E 's/.*-//'); \
-	echo "== $$bench $$corner"; benches/block_run $$bench $$corner
+blocks: cosim
+	for bench in $(BLOCK_BENCHES); do \
+	    signoff sim $(BLOCKS) $$bench --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/blocks/$$bench || exit 1; \
+	done

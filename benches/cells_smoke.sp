@@ -5,7 +5,6 @@ array-side cells: write and restore on a 16-cell bitline, output latch, hold lat
 .include ../cells/output_latch.sp
 .include ../cells/dout_hold.sp
 .include ../cells/iso_and.sp
-.include "sg13g2_stdcell.spice"
 
 vsupply supply 0 {vdd}
 rvdd supply vdd 1

@@ -4,7 +4,6 @@ row decoder, delay chain and control buffers from the controller edge
 .include ../cells/ctrl_buffer.sp
 .include ../cells/data_buffer.sp
 .include ../cells/wordline_clamp.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 * Both periphery rails ramp up with wl_en low, as after a header release.

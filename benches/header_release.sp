@@ -1,6 +1,5 @@
 header release, inrush, off-current and drop under read current
 .include ../cells/header.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * always-on supply, header current through its own meter
 vsup supply 0 {vdd}

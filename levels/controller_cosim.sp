@@ -14,8 +14,10 @@ ainputs [ %vd(clk vss) %vd(reset_n vss) %vd(en vss) %vd(we vss) %vd(addr0 vss) %
 .model pin_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * controller rtl in icarus
-* outputs leave 0.75 ns after the clock edge, the larger clk to q of sg13g2_dfrbp_1
-* in the slow 1.08 v 125 c liberty at 19 ps clock slew and 108 ff (rise 0.751, fall 0.666)
+* outputs leave 1.3 ns after the clock edge: clock gate, flop and pulse gate in series in the
+* slow 1.08 v 125 c liberty (lgcp_1 0.436 at 97 ps and 65 ff, dfrbp_1 0.464 at 174 ps and
+* 23 ff, xor2_1 0.395 at 174 ps and 23 ff, all rising). every output takes the longest path,
+* so the addresses leave with wl_en rather than ahead of it.
 * decks pass vvp with their root path, since no substitution reaches an included file
 * clamp, iso and header_n cross inverted so that they start asleep
 acore [ clk_in reset_n_in en_in we_in addr0_in addr1_in addr2_in addr3_in din0_in din1_in din2_in
@@ -24,7 +26,7 @@ acore [ clk_in reset_n_in en_in we_in addr0_in addr1_in addr2_in addr3_in din0_i
 + [ a0_out a1_out a2_out a3_out wl_en_out pre_n_out wr_out d0_out d1_out d2_out d3_out d4_out d5_out
 + d6_out d7_out d8_out d9_out d10_out d11_out d12_out d13_out d14_out d15_out sae_go_out
 + ~clamp_out ~iso_out ~header_n_out ready_out ] controller_rtl
-.model controller_rtl d_cosim simulation="ivlng" sim_args=[{vvp}] delay=0.75n
+.model controller_rtl d_cosim simulation="ivlng" sim_args=[{vvp}] delay=1.3n
 
 * logic to pins
 aoutputs [ a0_out a1_out a2_out a3_out wl_en_out pre_n_out wr_out d0_out d1_out d2_out d3_out d4_out

@@ -310,6 +310,40 @@ module controller_tb;
     after_rise;
     check(wl_en === 1'b1 && wr === 1'b1 && d === 16'h00FF, "write accepted after a single-edge sleep");
 
+    // a write on the sleep edge completes, and a write on the release edge is refused
+    @(negedge clk);
+    #2;
+    en    = 1'b1;
+    we    = 1'b1;
+    addr  = 4'hF;
+    din   = 16'hAAAA;
+    sleep = 1'b1;
+    after_rise;
+    check(wl_en === 1'b1 && wr === 1'b1 && a === 4'hF && d === 16'hAAAA, "write on the sleep edge is taken");
+    pulses_before = pulse_count[3];
+    after_fall;
+    check(pulse_count[3] == pulses_before + 1, "write on the sleep edge completes");
+    check(clamp === 1'b1 && iso === 1'b1 && ready === 1'b0, "clamped after the sleep-edge write");
+    after_rise;
+    expect_asleep("after a sleep-edge write");
+    repeat (4) @(posedge clk);
+    @(negedge clk);
+    #3;
+    addr  = 4'h0;
+    din   = 16'h1234;
+    sleep = 1'b0;
+    pulses_before = pulse_count[3];
+    after_rise;
+    check(header_n === 1'b0, "header on at the release edge of a write request");
+    check(wl_en === 1'b0 && wr === 1'b0 && a === 4'hF && d === 16'hAAAA,
+          "write on the release edge is refused");
+    after_fall;
+    check(pulse_count[3] == pulses_before, "no write pulse in the release cycle");
+    expect_awake_idle("after a release edge with a write request");
+    after_rise;
+    check(wl_en === 1'b1 && wr === 1'b1 && a === 4'h0 && d === 16'h1234,
+          "write accepted on the first access edge after release");
+
     // reset under sleep, then a wake like any other
     request(1'b0, 1'b0, 4'h0, 16'h0000);
     sleep = 1'b1;

@@ -1,6 +1,5 @@
 controller d_cosim smoke test
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../levels/controller_cosim.sp
 
 * supply
