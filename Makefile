@@ -1,4 +1,6 @@
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
+endif
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 IVERILOG := iverilog -g2012
 BUILD := build
@@ -8,7 +10,7 @@ KIT_CELLS := $(BUILD)/sg13g2_lgcp_1.v $(CELL_VERILOG)/sg13g2_udp.v
 PYTHON ?= python3
 GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks clean
+.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims clean
 
 all: cosim generated
 
@@ -85,3 +87,19 @@ blocks: cosim
 	for bench in $(BLOCK_BENCHES); do \
 	    signoff sim $(BLOCKS) $$bench --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/blocks/$$bench || exit 1; \
 	done
+
+# each block's shortest testbench at the crossings of the specification's ranges
+CROSSING_BENCHES := cells_smoke decoder_chain header_release bitcell_leakage
+
+crossings: cosim
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(BLOCKS) $$bench --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings/$$bench || exit 1; \
+	done
+
+# the scatter of the 30-sample offset figure, from 300 samples (about 100 CPU minutes)
+offset-300:
+	signoff sim signoff/dahsen.toml offset --samples 300 --corner typical,slow_cold -j $(JOBS) --out $(BUILD)/offset_300
+
+# split and access at every trim code and corner
+trims: cosim
+	signoff sim signoff/dahsen.toml read --at trim=0,1,2,3 --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/trims
