@@ -53,7 +53,6 @@ rdin15 data_high din15 1k
 xcontroller clk reset_n en we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8
 + din9 din10 din11 din12 din13 din14 din15 sleep a0 a1 a2 a3 wl_en pre_n wr d0 d1 d2 d3 d4 d5 d6 d7
 + d8 d9 d10 d11 d12 d13 d14 d15 sae_go clamp iso header_n ready vdd vss controller_cosim
-+ vvp="$ROOT/build/controller_cosim.vvp"
 
 * next stage load
 cload_a0 a0 0 10f
@@ -91,6 +90,7 @@ cload_ready ready 0 10f
 .tran 20p 230n
 
 .control
+shell ln -sf "$ROOT/build/controller_cosim.vvp" controller_cosim.vvp
 run
 
 * edges at half supply

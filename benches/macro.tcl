@@ -169,7 +169,7 @@ for {set b 0} {$b < $bits} {incr b} { lappend douts dout$b }
 set dins {}
 for {set b 0} {$b < $bits} {incr b} { lappend dins din$b }
 puts "xmacro clk reset_n en we addr0 addr1 addr2 addr3 $dins"
-puts "+ sleep trim0 trim1 $douts ready vdd vddc vddp 0 macro vvp=\"\$ROOT/build/controller_cosim.vvp\""
+puts "+ sleep trim0 trim1 $douts ready vdd vddc vddp 0 macro"
 puts ""
 puts "* each output drives a kit buffer and 10 fF"
 for {set b 0} {$b < $bits} {incr b} {
@@ -244,6 +244,7 @@ puts "set noaskquit"
 set qs {}
 for {set b 0} {$b < $bits} {incr b} { lappend qs xmacro.q$b }
 puts "save [join [concat $douts $qs [list vddp xmacro.header_n xmacro.sae xmacro.xarray.bl0 xmacro.xarray.blb0 xmacro.xarray.bl1 xmacro.xarray.blb1 clk vsupply#branch]] { }]"
+puts "shell ln -sf \"\$ROOT/build/controller_cosim.vvp\" controller_cosim.vvp"
 puts "run"
 puts "let vdd_level = v(clk)\[0\] * 0 + maximum(v(clk))"
 puts "let half = vdd_level / 2"

@@ -1,7 +1,6 @@
 .subckt controller_cosim clk reset_n en we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 + din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 sleep a0 a1 a2 a3 wl_en pre_n wr d0 d1 d2
 + d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sae_go clamp iso header_n ready vdd vss
-+ vvp="build/controller_cosim.vvp"
 
 * pins to logic
 ainputs [ %vd(clk vss) %vd(reset_n vss) %vd(en vss) %vd(we vss) %vd(addr0 vss) %vd(addr1 vss)
@@ -18,7 +17,8 @@ ainputs [ %vd(clk vss) %vd(reset_n vss) %vd(en vss) %vd(we vss) %vd(addr0 vss) %
 * slow 1.08 v 125 c liberty (lgcp_1 0.436 at 97 ps and 65 ff, dfrbp_1 0.464 at 174 ps and
 * 23 ff, xor2_1 0.395 at 174 ps and 23 ff, all rising). every output takes the longest path,
 * so the addresses leave with wl_en rather than ahead of it.
-* decks pass vvp with their root path, since no substitution reaches an included file
+* the model is found in the run folder, where each deck links it before the run, because
+* ngspice lower-cases a path given on an element line
 * clamp, iso and header_n cross inverted so that they start asleep
 acore [ clk_in reset_n_in en_in we_in addr0_in addr1_in addr2_in addr3_in din0_in din1_in din2_in
 + din3_in din4_in din5_in din6_in din7_in din8_in din9_in din10_in din11_in din12_in din13_in
@@ -26,7 +26,7 @@ acore [ clk_in reset_n_in en_in we_in addr0_in addr1_in addr2_in addr3_in din0_i
 + [ a0_out a1_out a2_out a3_out wl_en_out pre_n_out wr_out d0_out d1_out d2_out d3_out d4_out d5_out
 + d6_out d7_out d8_out d9_out d10_out d11_out d12_out d13_out d14_out d15_out sae_go_out
 + ~clamp_out ~iso_out ~header_n_out ready_out ] controller_rtl
-.model controller_rtl d_cosim simulation="ivlng" sim_args=[{vvp}] delay=1.3n
+.model controller_rtl d_cosim simulation="ivlng" sim_args=["controller_cosim.vvp"] delay=1.3n
 
 * logic to pins
 aoutputs [ a0_out a1_out a2_out a3_out wl_en_out pre_n_out wr_out d0_out d1_out d2_out d3_out d4_out
