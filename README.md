@@ -129,7 +129,3 @@ five corners, each in its own folder under `build/blocks/`:
     make blocks
 
 `.ci/run` installs what these use and runs `make test`.
-
-Keep the project in a folder whose path is in lower case: ngspice turns the netlist into lower
-case, the path to the controller's compiled model with it, and the co-simulation then cannot
-open the model, leaves the controller's outputs undriven and the macro asleep.
