@@ -10,7 +10,7 @@ KIT_CELLS := $(BUILD)/sg13g2_lgcp_1.v $(CELL_VERILOG)/sg13g2_udp.v
 PYTHON ?= python3
 GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims clean
+.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims header-quarter clean
 
 all: cosim generated
 
@@ -103,3 +103,12 @@ offset-300:
 # split and access at every trim code and corner
 trims: cosim
 	signoff sim signoff/dahsen.toml read --at trim=0,1,2,3 --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/trims
+
+# the macro testbench with a quarter-width header on a patched copy of the project, at slow_cold
+QUARTER := $(BUILD)/header_quarter
+
+header-quarter:
+	rm -rf $(QUARTER) && mkdir -p $(QUARTER)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(QUARTER)
+	cd $(QUARTER) && patch -p1 < tests/cases/header_quarter.patch && $(MAKE) cosim generated
+	cd $(QUARTER) && signoff sim signoff/dahsen.toml macro --corner slow_cold -j 1 --out build/macro_slow_cold

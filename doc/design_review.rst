@@ -2,10 +2,10 @@ Design review
 =============
 
 Findings R1 to R13 are those of the Design review of the first plan, which worked concrete
-cases by hand and ran no simulations. Cases S1 to S3 come from a second reading of the plan.
-The table keeps each failing case, its severity, the fix, and the test or run that covers it now.
-Where the covering part is not built yet, the row of ``signoff/pending`` that waits for it is
-named instead.
+cases by hand and ran no simulations. Cases S1 to S3 come from a second reading of the plan, and
+findings L1 to L20 from the review of the first landing. The table keeps each failing case, its
+severity, the fix, and the test or run that exercises it now. Where that part is not built yet,
+the row of ``signoff/pending`` that waits for it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -129,3 +129,131 @@ named instead.
        (``sleep_without_controller_ua``, ``sleep_mid_without_controller_ua``). The rows
        ``sleep_current`` and the project's own ``sleep_current_midrail`` stay unmeasured and
        pending until the controller's transistor copy is in the macro (R11).
+   * - L1
+     - The wake read came on the second access edge after release, and EN was never high on
+       the release edge, so a controller that accepted that edge passed.
+     - high
+     - EN is high on the release edge (a read of row 0, which must be refused), and the wake
+       read is issued on the first access edge after release.
+     - macro testbench at every corner (``wake_read``); controller testbench (``make
+       test-rtl``).
+   * - L2
+     - The forced output-latch value equalled the first word read after wake, so a hold latch
+       that reopened early or a wake read that resolved nothing went unseen.
+     - high
+     - The wake read returns the word of the last read before sleep, the output latches are
+       forced to its complement, and DOUT is judged at every sample against the last accepted
+       read.
+     - macro testbench at every corner (``function_corners``, ``wake_read``).
+   * - L3
+     - No testbench wrote on the edge at which SLEEP is first high, or asked for an access on
+       the release edge.
+     - medium
+     - Row 15 is written on the sleep edge and read after wake; EN is high on the release edge.
+     - macro testbench at every corner; controller testbench (``make test-rtl``).
+   * - L4
+     - At trim 2 SAE came 0.87 ns after the wordline at slow_cold, with a 936 mV split, which
+       spent most of the access margin on split that no amplifier needs.
+     - medium
+     - The delay chain is re-spaced so that trim 2 gives 220 to 300 mV at slow_cold and
+       sf_cold.
+     - read testbench (``bitline_split``, ``read_access``); every trim code at every corner
+       with ``make trims``, outside CI.
+   * - L5
+     - The offset grid came from a linearisation along the common-mode path, not from the
+       metastable KCL solution, and the isolating pair's edge term had no channel charge.
+     - medium
+     - The metastable KCL prediction is reported at every corner beside the path integration,
+       which is solved with scipy and has the channel-charge term; the Monte Carlo is run once
+       with the amplifier's mismatch off.
+     - ``make test-model``; the table of predictions and Monte Carlo in the sense amplifier
+       document.
+   * - L6
+     - The sign-off took 410 CPU minutes, most of it in five macro runs of over an hour each.
+     - high
+     - Tolerances per testbench, checked figure by figure at typical against the first cut's;
+       the macro sequence cut to the reads it needs; the longest benches listed first; a step
+       ceiling on the read testbench.
+     - measured ``minutes`` of every bench in ``signoff/dahsen.toml``; the comparison table
+       and CI's wall time in the README.
+   * - L7
+     - The controller's sleep current needs its netlist at transistor level, which the macro
+       run would simulate through every access.
+     - high
+     - A short sleep testbench holds the controller's flow netlist.
+     - not built: ``sleep_bench`` and ``controller_netlist`` in ``signoff/pending``.
+   * - L8
+     - Decks named the kit's cell library by an absolute path, and CI named one Python.
+     - medium
+     - Every kit path comes from ``$PDK_ROOT``, Python from PATH, and ``signoff`` supplies the
+       kit cells to every testbench.
+     - CI in a fresh clone.
+   * - L9
+     - A project script repeated the corner setup that the sign-off command already does.
+     - medium
+     - The block testbenches are benches of their own configuration, run by ``signoff sim``.
+     - ``make blocks`` and ``make crossings`` with ``benches/blocks.toml``.
+   * - L10
+     - The pending list lacked the crossings, the rule script, the controller's netlist, the
+       quarter-width header run and the 300-sample offset run.
+     - medium
+     - Each is listed until it is built.
+     - CI's printed pending list.
+   * - L11
+     - The forced-state check sampled while the force was still on.
+     - low
+     - The check samples after the force is off.
+     - macro testbench (``forced_bits``).
+   * - L12
+     - No write margin figure.
+     - medium
+     - A write-trip testbench with 30 mismatch samples at 1.08 V.
+     - ``write_margin``, the project's own row, at every corner.
+   * - L13
+     - The cosimulated outputs left after one flop's delay, while four of them also pass the
+       clock gate and an output gate.
+     - low
+     - The output delay is the clock-gate, flop and output-gate path of the kit's slow Liberty.
+     - read testbench at slow_cold (``read_access``).
+   * - L14
+     - Precharge came back on at the falling clock edge, 1.1 ns before the selected wordline
+       fell at slow_cold, and fought the cell.
+     - medium
+     - Precharge is released through a replica of the wordline's falling path, so it comes
+       back only once the selected wordline is low.
+     - read and macro testbenches print ``overlap_ns`` at every corner; the decoder testbench
+       prints the gap on both edges.
+   * - L15
+     - The periphery rail sagged 0.26 V at slow_cold during a read.
+     - medium
+     - A wider header and the kit's MIM capacitors on VDDP.
+     - ``rail_sag``, the project's own row on the read testbench; ``header_release``.
+   * - L16
+     - The always-on flops and the closed clock gate leak about 1.4 uA at fast_hot, which with
+       the rest of the macro exceeds the sleep current row.
+     - high
+     - Only the sleep handshake and the reset synchroniser stay on VDD.
+     - not built: ``sleep_bench``, ``controller_netlist`` and ``dahsen:spec:sleep_current`` in
+       ``signoff/pending``.
+   * - L17
+     - With the wake word equal to the held word, a controller that refused the first access
+       or never fired SAE after wake passed.
+     - high
+     - At the wake sample every output latch must hold the wake word, and ``hold_en`` must
+       pulse in the first access cycle and not in the release cycle.
+     - macro testbench at every corner (``wake_read``).
+   * - L18
+     - Cutting cycles alone gained little, because each cycle cost about 28 s.
+     - medium
+     - Tolerances and the sequence cut together, and a short sleep testbench.
+     - measured minutes of every bench; CI's wall time in the README.
+   * - L19
+     - Taps one stage apart left trim 1 near zero split and alternated in polarity.
+     - medium
+     - Taps of the same polarity, two stages apart.
+     - ``make trims``, outside CI, recorded in the README.
+   * - L20
+     - The sleep testbench's own write and read would be left unjudged.
+     - medium
+     - Its wrong bits become a row of the project's own.
+     - not built: ``sleep_bench`` in ``signoff/pending``.
