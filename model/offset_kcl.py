@@ -1,17 +1,29 @@
 #!/usr/bin/env python3
-"""Input offset of the 7T latch sense amplifier from KCL at metastability.
+"""Input offset of the 7T latch sense amplifier, predicted two ways from its KCL.
 
-The method follows Design Optimization of Sense Amplifiers using Deeply-scaled
-FinFET Devices (Sections III.B, III.C and IV): KCL at out, outb and the footer
-node is solved at the metastable point, device parameters are drawn from the
-kit's mismatch coefficients, and the spread of the solution gives the offset.
+The metastable prediction is the method of Design Optimization of Sense
+Amplifiers using Deeply-scaled FinFET Devices (Sections III.B and III.C).  KCL
+at out, outb and the footer node is solved with scipy at the metastable point,
+with SAE high and both bitlines at the precharge level, for each fixed-seed
+draw of threshold and current-factor shifts from the kit's mismatch library.
+Since the bitlines are sampled onto out and outb before SAE rises, the offset
+of a draw is the metastable point's out minus outb.  The isolating pair is off
+there and counts only through its leakage.
+
+The path prediction integrates the same KCL with scipy from the start of the
+SAE edge along the common-mode path (out equal to outb), with the bitline as a
+further node while the isolating pair still conducts, and the differential mode
+linearised about the path.  A shift is referred to the input by how far the
+differential mode has grown when it acts.  The isolating pair's channel charge,
+released onto out and the bitline as SAE turns it off, is part of the path.
+
 At 1.08 to 1.32 V the metastable point sits near threshold, so each device uses
-an all-region (EKV form) current model fitted to the kit at each corner.  Its
-weak-inversion limit is the subthreshold law of the paper's equation (1).
+an all-region (EKV form) current fitted to the kit at every corner, whose weak
+inversion limit is the subthreshold law of the paper's equation (1).
 
     python3 model/offset_kcl.py fit                 refit every corner from the kit
-    python3 model/offset_kcl.py grid --corner slow_cold
     python3 model/offset_kcl.py point --corner typical
+    python3 model/offset_kcl.py grid --corner fast_hot
 """
 
 import argparse
@@ -27,6 +39,7 @@ import tomllib
 from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy.integrate import solve_ivp
 from scipy.optimize import least_squares, root
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -301,83 +314,101 @@ class Amplifier:
         return solution.x
 
     def static_offset(self, shifts=None, guess=None):
-        """BL minus BLB, in V, that leaves the latch at its metastable point."""
+        """Out minus outb at the metastable point, in V, taken as the input offset."""
         vo, vob, _ = self.metastable(shifts, guess=guess)
         return vo - vob
 
-    def trajectory_weights(self, rise_s, bitline_f, settle_s=1.5e-9, step_s=0.5e-12):
-        """Input-referred weight of each device parameter along the metastable trajectory.
+    def channel_charge(self, name, sae, vbl, vo, shift=None):
+        """Inversion charge of an isolating device in C (holes, so positive)."""
+        p, width = self.device(name, shift)
+        _, _, length, _ = self.base[name]
+        vdd, ut = self.vdd, p["ut"]
+        vp = ((vdd - sae) - p["vt0"]) / p["n"]
+        forward = softplus((vp - (vdd - vbl)) / (2 * ut))
+        reverse = softplus((vp - (vdd - vo)) / (2 * ut))
+        return 1e-15 * p["cg_ff_um2"] * width * length * p["n"] * ut * (forward + reverse)
 
-        The latch leaves the sampled state on the common-mode path where out
-        equals outb.  KCL at out, outb and the footer node is integrated along
-        that path from the start of the SAE edge, and the differential mode is
-        linearised about it, with the bitlines as two more nodes because the
-        isolating pair still conducts while SAE rises.  A parameter shift acts
-        like an input in proportion to how far the differential mode has grown
-        when it is applied, so early shifts count most and the isolating pair's
-        share comes only from the SAE edge.  Once the path settles at the
-        metastable point the weights tend to the static KCL solution.
+    def trajectory_weights(self, rise_s, bitline_f, settle_s=1.5e-9, drain_share=0.5):
+        """Input-referred weight of each device parameter along the common-mode path.
+
+        KCL at out, the bitline and the footer node is integrated from the start
+        of the SAE edge with out equal to outb, and the differential mode is
+        linearised about that path.  Each parameter shift drives the differential
+        mode like a current source, so its weight is the differential it has
+        built up at the end, divided by what a unit input has grown to.  The
+        isolating pair also dumps its channel charge as SAE turns it off, a share
+        drain_share of it onto out and the rest onto the bitline.
         """
         vdd = self.vdd
         vcm = vdd - 0.05
         c_out, c_bl = self.c_out, bitline_f
         c_tail = 1e-15 * (self.base["foot"][0]["cj_ff_um"] * self.sizes.width_foot
                           + 2 * self.base["pd5"][0]["cj_ff_um"] * self.sizes.width_n)
+        names = [(name, kind) for name in ("iso1", "pu2", "pd5") for kind in ("vt", "beta")]
+        delta, h = 1e-3, 1e-4
 
-        def out_current(vo, vob, vbl, vtail, sae, shifts):
+        def edge(time):
+            if time < rise_s:
+                return vdd * time / rise_s, vdd / rise_s
+            return vdd, 0.0
+
+        def out_node(vo, vob, vbl, vtail, sae, slope, shifts):
             pu, wu = self.device("pu2", shifts.get("pu2"))
             iso, wi = self.device("iso1", shifts.get("iso1"))
             pd, wd = self.device("pd5", shifts.get("pd5"))
             lift = current(pu, vdd - vob, vdd - vo, 0.0, wu)
             through = current(iso, vdd - sae, vdd - vo, vdd - vbl, wi)
             pull = current(pd, vob, vo, vtail, wd)
-            return lift + through - pull, through, pull
+            # charge released by the gate edge alone
+            released = slope * (self.channel_charge("iso1", sae - h / 2, vbl, vo, shifts.get("iso1"))
+                                - self.channel_charge("iso1", sae + h / 2, vbl, vo, shifts.get("iso1"))) / h
+            into_out = lift + through - pull + drain_share * released
+            into_bitline = -through + (1 - drain_share) * released
+            return into_out, into_bitline, pull
 
         def foot_current(vtail, sae):
             p, w = self.device("foot")
             return current(p, sae, vtail, 0.0, w)
 
+        def slope_of(time, state):
+            sae, slope = edge(time)
+            vc, vb, vt = state[:3]
+            sens = state[3:].reshape(1 + len(names), 2)
+            into_out, into_bitline, pull = out_node(vc, vc, vb, vt, sae, slope, {})
+            plus = out_node(vc + h / 2, vc - h / 2, vb, vt, sae, slope, {})
+            minus = out_node(vc - h / 2, vc + h / 2, vb, vt, sae, slope, {})
+            bl_plus = out_node(vc, vc, vb + h / 2, vt, sae, slope, {})
+            bl_minus = out_node(vc, vc, vb - h / 2, vt, sae, slope, {})
+            matrix = np.array([[(plus[0] - minus[0]) / h / c_out, (bl_plus[0] - bl_minus[0]) / h / c_out],
+                               [(plus[1] - minus[1]) / h / c_bl, (bl_plus[1] - bl_minus[1]) / h / c_bl]])
+            forcing = np.zeros_like(sens)
+            for index, (name, kind) in enumerate(names, start=1):
+                shifted = out_node(vc, vc, vb, vt, sae, slope, {name: {kind: delta}})
+                forcing[index] = [(shifted[0] - into_out) / delta / c_out,
+                                  (shifted[1] - into_bitline) / delta / c_bl]
+            common = [into_out / c_out, into_bitline / c_bl, (2 * pull - foot_current(vt, sae)) / c_tail]
+            return np.concatenate([common, (sens @ matrix.T + forcing).ravel()])
+
         tail_start = root(lambda v: [current(self.device("pd5")[0], vcm, vcm, v[0], self.sizes.width_n)
                                      - 0.5 * foot_current(v[0], 0.0)], [vcm - 0.4]).x[0]
-        names = [(name, kind) for name in ("iso1", "pu2", "pd5") for kind in ("vt", "beta")]
-        vc, vb, vt = vcm, vcm, tail_start
-        # differential state [out, bitline] for the input and for each parameter
-        states = np.zeros((1 + len(names), 2))
-        states[0] = [1.0, 1.0]
-        h = 1e-4
-        steps = int((rise_s + settle_s) / step_s)
-        for step in range(steps):
-            time = step * step_s
-            sae = vdd * min(1.0, time / rise_s)
-            into_out, through, pull = out_current(vc, vc, vb, vt, sae, {})
-            foot = foot_current(vt, sae)
-            # linearised differential: d/dt [do, db] = M [do, db] + forcing
-            plus = out_current(vc + h / 2, vc - h / 2, vb, vt, sae, {})
-            minus = out_current(vc - h / 2, vc + h / 2, vb, vt, sae, {})
-            d_out_d_out = (plus[0] - minus[0]) / h
-            bl_plus = out_current(vc, vc, vb + h / 2, vt, sae, {})
-            bl_minus = out_current(vc, vc, vb - h / 2, vt, sae, {})
-            d_out_d_bl = (bl_plus[0] - bl_minus[0]) / h
-            d_through_d_out = (plus[1] - minus[1]) / h
-            d_through_d_bl = (bl_plus[1] - bl_minus[1]) / h
-            matrix = np.array([[d_out_d_out / c_out, d_out_d_bl / c_out],
-                               [-d_through_d_out / c_bl, -d_through_d_bl / c_bl]])
-            forcing = np.zeros_like(states)
-            for index, (name, kind) in enumerate(names, start=1):
-                shifted = out_current(vc, vc, vb, vt, sae, {name: {kind: 1e-3}})
-                forcing[index, 0] = (shifted[0] - into_out) / 1e-3 / c_out
-                forcing[index, 1] = -(shifted[1] - through) / 1e-3 / c_bl
-            states = states + step_s * (states @ matrix.T + forcing)
-            vc += step_s * into_out / c_out
-            vb += step_s * (-through) / c_bl
-            vt = max(0.0, vt + step_s * (2 * pull - foot) / c_tail)
-        gain_in = states[0, 0]
+        sens = np.zeros((1 + len(names), 2))
+        sens[0] = [1.0, 1.0]
+        state = np.concatenate([[vcm, vcm, tail_start], sens.ravel()])
+        # the edge's corner is a kink in SAE, so it is integrated in two spans
+        for start, stop in ((0.0, rise_s), (rise_s, rise_s + settle_s)):
+            span = solve_ivp(slope_of, (start, stop), state, method="LSODA", rtol=1e-6, atol=1e-9,
+                             max_step=rise_s / 20)
+            if not span.success:
+                raise ModelError(f"path integration failed: {span.message}")
+            state = span.y[:, -1]
+        sens = state[3:].reshape(1 + len(names), 2)
+        gain_in = sens[0, 0]
         weights = {}
         for index, (name, kind) in enumerate(names, start=1):
             partner = {"iso1": "iso4", "pu2": "pu3", "pd5": "pd6"}[name]
-            weights[(name, kind)] = -states[index, 0] / gain_in
-            weights[(partner, kind)] = states[index, 0] / gain_in
-        return weights, vc
+            weights[(name, kind)] = -sens[index, 0] / gain_in
+            weights[(partner, kind)] = sens[index, 0] / gain_in
+        return weights, state[0]
 
 
 def draw_shifts(amp, samples, seed, mismatch=None, only=None):
@@ -400,14 +431,15 @@ def draw_shifts(amp, samples, seed, mismatch=None, only=None):
     return draws
 
 
-def static_offsets(amp, draws):
-    """Offsets in mV from the static metastable point alone, as in the paper."""
+def metastable_offsets(amp, samples=1000, seed=1, only=None):
+    """Offsets in mV from the KCL solution at metastability, one per sample."""
     nominal = amp.metastable()
-    return np.array([1e3 * amp.static_offset(sample, guess=nominal) for sample in draws])
+    return np.array([1e3 * amp.static_offset(sample, guess=nominal)
+                     for sample in draw_shifts(amp, samples, seed, only=only)])
 
 
-def monte_carlo(amp, samples=1000, seed=1, rise_s=150e-12, bitline_f=40e-15, only=None):
-    """Offsets in mV of fixed-seed samples along the metastable trajectory."""
+def path_offsets(amp, samples=1000, seed=1, rise_s=100e-12, bitline_f=25e-15, only=None):
+    """Offsets in mV from the weights of the path integration, one per sample."""
     weights, _ = amp.trajectory_weights(rise_s, bitline_f)
     offsets = []
     for sample in draw_shifts(amp, samples, seed, only=only):
@@ -421,6 +453,9 @@ def monte_carlo(amp, samples=1000, seed=1, rise_s=150e-12, bitline_f=40e-15, onl
 
 def bound(offsets_mv):
     return abs(float(np.mean(offsets_mv))) + 3 * float(np.std(offsets_mv, ddof=1))
+
+
+PAIRS = (("pull_down", ["pd5", "pd6"]), ("pull_up", ["pu2", "pu3"]), ("isolating", ["iso1", "iso4"]))
 
 
 # command line
@@ -438,17 +473,18 @@ def command_fit(args):
 
 
 def command_grid(args):
-    lengths = [l for l in LENGTHS_UM if l >= 0.13]
     widths = [0.5, 1.0, 2.0, 3.0]
+    rise, bitline = args.rise_ps * 1e-12, args.bitline_ff * 1e-15
     print(f"|mean| + 3 sigma in mV at {args.corner}, {args.samples} samples, seed {args.seed}")
-    print("L_cc um  " + "".join(f"  W_iso {w:<4}" for w in widths))
-    for length in lengths:
-        cells = []
-        for width in widths:
-            amp = Amplifier(args.corner, replace(Sizes(), length_cc=length, width_iso=width), args.kit)
-            cells.append(bound(monte_carlo(amp, args.samples, args.seed, args.rise_ps * 1e-12,
-                                           args.bitline_ff * 1e-15)))
-        print(f"{length:<8.2f}" + "".join(f"  {c:10.1f}" for c in cells))
+    for title, predict in (("metastable", lambda amp: metastable_offsets(amp, args.samples, args.seed)),
+                           ("path", lambda amp: path_offsets(amp, args.samples, args.seed, rise, bitline))):
+        print(f"{title}\nL_cc um  " + "".join(f"  W_iso {w:<4}" for w in widths))
+        for length in LENGTHS_UM:
+            cells = []
+            for width in widths:
+                amp = Amplifier(args.corner, replace(Sizes(), length_cc=length, width_iso=width), args.kit)
+                cells.append(bound(predict(amp)))
+            print(f"{length:<8.2f}" + "".join(f"  {c:10.1f}" for c in cells))
 
 
 def command_point(args):
@@ -456,20 +492,18 @@ def command_point(args):
     amp = Amplifier(args.corner, sizes, args.kit)
     rise, bitline = args.rise_ps * 1e-12, args.bitline_ff * 1e-15
     vo, _, vtail = amp.metastable()
-    offsets = monte_carlo(amp, args.samples, args.seed, rise, bitline)
-    static = static_offsets(amp, draw_shifts(amp, args.samples, args.seed))
     print(f"corner = {args.corner}")
     print(f"metastable_v = {vo:.4f}")
     print(f"tail_v = {vtail:.4f}")
     print(f"c_out_ff = {amp.c_out * 1e15:.2f}")
-    print(f"static_sigma_mv = {np.std(static, ddof=1):.3f}")
-    print(f"mean_mv = {np.mean(offsets):.3f}")
-    print(f"sigma_mv = {np.std(offsets, ddof=1):.3f}")
-    print(f"bound_mv = {bound(offsets):.2f}")
-    for group, members in (("pull_down", ["pd5", "pd6"]), ("pull_up", ["pu2", "pu3"]),
-                           ("isolating", ["iso1", "iso4"])):
-        part = monte_carlo(amp, args.samples, args.seed, rise, bitline, only=members)
-        print(f"sigma_{group}_mv = {np.std(part, ddof=1):.3f}")
+    for title, predict in (("metastable", lambda only: metastable_offsets(amp, args.samples, args.seed, only)),
+                           ("path", lambda only: path_offsets(amp, args.samples, args.seed, rise, bitline, only))):
+        offsets = predict(None)
+        print(f"{title}_mean_mv = {np.mean(offsets):.3f}")
+        print(f"{title}_sigma_mv = {np.std(offsets, ddof=1):.3f}")
+        print(f"{title}_bound_mv = {bound(offsets):.2f}")
+        for group, members in PAIRS:
+            print(f"{title}_sigma_{group}_mv = {np.std(predict(members), ddof=1):.3f}")
 
 
 def main(argv=None):
@@ -481,12 +515,12 @@ def main(argv=None):
     for name in ("grid", "point"):
         p = sub.add_parser(name)
         p.add_argument("--corner", required=True)
-        p.add_argument("--samples", type=int, default=500)
+        p.add_argument("--samples", type=int, default=2000 if name == "point" else 400)
         p.add_argument("--seed", type=int, default=1)
-        p.add_argument("--rise-ps", type=float, default=150.0)
+        p.add_argument("--rise-ps", type=float, default=100.0)
         p.add_argument("--length-cc", type=float, default=Sizes.length_cc)
         p.add_argument("--width-iso", type=float, default=Sizes.width_iso)
-        p.add_argument("--bitline-ff", type=float, default=40.0)
+        p.add_argument("--bitline-ff", type=float, default=25.0)
     args = parser.parse_args(argv)
     try:
         if args.kit != KIT:

@@ -25,7 +25,8 @@ def trip_shift(side, delta):
 
 def test_identical_devices_give_zero(amp):
     assert abs(amp.static_offset({})) < 1e-9
-    assert abs(model.monte_carlo(amp, samples=20, seed=3, only=[]).max()) < 1e-9
+    assert np.abs(model.metastable_offsets(amp, samples=20, seed=3, only=[])).max() < 1e-6
+    assert np.abs(model.path_offsets(amp, samples=20, seed=3, only=[])).max() < 1e-9
 
 
 def test_trip_point_shift_gives_its_own_size(amp):
@@ -50,13 +51,47 @@ def test_unequal_pull_downs_in_both_orders(amp):
     assert abs(weights[("pd5", "vt")]) == pytest.approx(1.0, abs=0.15)
 
 
-def test_monte_carlo_is_repeatable_and_near_pelgrom(amp):
-    first = model.monte_carlo(amp, samples=400, seed=7, rise_s=60e-12)
-    again = model.monte_carlo(amp, samples=400, seed=7, rise_s=60e-12)
+def test_path_offsets_are_repeatable_and_near_pelgrom(amp):
+    first = model.path_offsets(amp, samples=400, seed=7, rise_s=60e-12)
+    again = model.path_offsets(amp, samples=400, seed=7, rise_s=60e-12)
     assert np.array_equal(first, again)
-    pair_only = model.monte_carlo(amp, samples=2000, seed=7, rise_s=60e-12, only=["pd5", "pd6"])
+    pair_only = model.path_offsets(amp, samples=2000, seed=7, rise_s=60e-12, only=["pd5", "pd6"])
     pelgrom = 3.9 * np.sqrt(2) / np.sqrt(amp.sizes.width_n * amp.sizes.length_cc)
     assert np.std(pair_only) == pytest.approx(pelgrom, rel=0.25)
+
+
+def test_metastable_offsets_are_repeatable_and_signed(amp):
+    first = model.metastable_offsets(amp, samples=200, seed=5)
+    assert np.array_equal(first, model.metastable_offsets(amp, samples=200, seed=5))
+    assert first.min() < 0 < first.max()
+    assert abs(np.mean(first)) < 0.5 * np.std(first)
+
+
+# isolating pair's channel charge
+
+def test_channel_charge_follows_threshold(amp):
+    vcm = amp.vdd - 0.05
+    on = amp.channel_charge("iso1", 0.0, vcm, vcm)
+    off = amp.channel_charge("iso1", amp.vdd, vcm, vcm)
+    assert off < 1e-3 * on
+    # in strong inversion every volt of threshold removes the whole gate charge per volt
+    p, width = amp.device("iso1")
+    gate = 1e-15 * p["cg_ff_um2"] * width * amp.sizes.length_short
+    higher = amp.channel_charge("iso1", 0.0, vcm, vcm, {"vt": 0.010})
+    assert (higher - on) / 0.010 == pytest.approx(-gate, rel=0.05)
+
+
+def test_channel_charge_moves_the_isolating_weight(amp, monkeypatch):
+    with_charge, _ = amp.trajectory_weights(100e-12, 25e-15)
+    monkeypatch.setattr(amp, "channel_charge", lambda *args, **kwargs: 0.0)
+    without, _ = amp.trajectory_weights(100e-12, 25e-15)
+    change = with_charge[("iso1", "vt")] - without[("iso1", "vt")]
+    # a higher threshold on iso1 leaves less charge on out, so BL must make up for it;
+    # half the charge lands on out, and some of it leaks on to the bitline before cut-off
+    p, width = amp.device("iso1")
+    gate = 1e-15 * p["cg_ff_um2"] * width * amp.sizes.length_short
+    assert 0.5 * gate / (amp.c_out + 25e-15) < change < 0.5 * gate / amp.c_out
+    assert with_charge[("iso4", "vt")] == pytest.approx(-with_charge[("iso1", "vt")], rel=1e-9)
 
 
 def run(*args):
