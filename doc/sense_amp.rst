@@ -35,9 +35,8 @@ read of 1, which discharges BLB, takes ``outb`` to 0.
 Offset model
 ------------
 
-``model/offset_kcl.py`` follows the reference's Sections III.B and III.C. KCL is written at
-``out``, ``outb`` and the footer node, and solved with scipy. Each device uses an all-region
-current of the EKV form,
+``model/offset_kcl.py`` predicts the offset in two ways from KCL at ``out``, ``outb`` and the
+footer node, solved with scipy. Each device uses an all-region current of the EKV form,
 
 .. math::
 
@@ -47,7 +46,8 @@ current of the EKV form,
    \qquad F(x) = \ln^2\left(1 + e^{x/2}\right)
 
 with voltages referred to the bulk (mirrored for PMOS). In weak inversion it reduces to the
-reference's subthreshold law, equation (1). ``V_T0``, ``n``, ``k_p``, ``theta``, ``lambda`` and
+reference's subthreshold law, equation (1), with a DIBL term added. The footer uses the same form
+in place of the reference's alpha-power law. ``V_T0``, ``n``, ``k_p``, ``theta``, ``lambda`` and
 ``sigma`` are fitted for each device type and length at each corner to the kit's PSP models. The
 fit data comes from ``model/iv_sweep.sp``, and ``python3 model/offset_kcl.py fit`` writes
 ``model/device_fit.csv``. The worst root-mean-square error of log current over the sweeps is
@@ -55,146 +55,259 @@ fit data comes from ``model/iv_sweep.sp``, and ``python3 model/offset_kcl.py fit
 
 Mismatch is drawn per device from the kit's own coefficients, read from its mismatch library:
 threshold 3.9 mV um (NMOS) and 2.2 mV um (PMOS), current factor 0.5 and 0.33 percent um, and
-width and length 4 and 2 nm.
+width and length 4 and 2 nm. Width and length shifts are folded into the current factor. Both
+predictions use the same fixed-seed draws.
 
-At 1.08 to 1.32 V the static metastable point lies near threshold (0.39 to 0.42 V) with the
-footer node within 15 mV of ground. The static solution of the three KCL equations, the
-reference's method, gives a sigma of 4.7 mV at typical. It weights the pull-up pair by its
-transconductance at that point, yet in this supply range the latch decides earlier, while the
-pull-down pair is in strong inversion and the pull-ups are still off. The prediction therefore
-integrates the same KCL along the common-mode path from the start of the SAE edge, with the
-bitlines as nodes because the isolating pair still conducts during the edge, and linearises the
-differential mode about that path. Each parameter is referred to the input by how far the
-differential mode has grown when it acts (review finding R13). The SAE edge is a 100 ps ramp,
-which matches the delay chain's output, and each bitline carries 25 fF.
+The metastable prediction is the specified method, that of the reference's Section III.B, adapted
+to this amplifier. KCL is solved with SAE high and both bitlines 50 mV below the supply, as in the
+offset testbench. The isolating pair is then off and counts only through its leakage, so no
+bitline difference can bring ``out`` and ``outb`` together as in the reference. The offset of a
+draw is taken instead as ``out`` minus ``outb`` at the metastable point, because the bitlines are
+sampled onto ``out`` and ``outb`` before SAE rises. At 1.08 to 1.32 V that point lies near
+threshold (0.39 to 0.42 V) with the footer node within 15 mV of ground.
+
+The path prediction is kept as a stated correction. The static solution weights the pull-up pair
+by its transconductance at the metastable point, yet in this supply range the latch decides
+earlier, while the pull-down pair is in strong inversion and the pull-ups are still off. The path
+prediction therefore integrates KCL at ``out``, the bitline and the footer node along the
+common-mode path from the start of the SAE edge, and linearises the differential mode about that
+path. A shift is referred to the input by the difference it has built up at the end, divided by
+what a unit bitline difference at the start has grown to (review finding R13). The isolating
+pair's channel charge, released as SAE turns it off, is shared equally between ``out`` and the
+bitline. The SAE edge is a 100 ps ramp, which matches the delay chain's output, and each bitline
+carries 25 fF.
 
 Chosen point
 ------------
 
-The model prints |mean| + 3 sigma over a grid of cross-coupled length and isolating width. At
-fast_hot, 400 samples, seed 1:
+The model prints |mean| + 3 sigma over a grid of cross-coupled length and isolating width
+(``python3 model/offset_kcl.py grid --corner fast_hot``, 400 samples, seed 1). The metastable
+prediction does not depend on the isolating width, because the pair is off at that point.
 
 .. list-table::
    :header-rows: 1
 
    * - L (um)
-     - W_iso 0.5 um
-     - W_iso 1.0 um
-     - W_iso 2.0 um
-     - W_iso 3.0 um
+     - metastable
+     - path, W_iso 0.5 um
+     - path, W_iso 1.0 um
+     - path, W_iso 2.0 um
+     - path, W_iso 3.0 um
    * - 0.13
-     - 35.4
-     - 34.3
-     - 32.6
-     - 31.4
+     - 28.0
+     - 35.6
+     - 34.4
+     - 32.3
+     - 30.8
    * - 0.20
-     - 28.5
-     - 27.7
-     - 26.4
-     - 25.6
+     - 22.6
+     - 28.4
+     - 27.5
+     - 25.8
+     - 24.6
    * - 0.30
-     - 23.4
-     - 22.8
-     - 21.9
-     - 21.3
+     - 18.5
+     - 23.2
+     - 22.6
+     - 21.2
+     - 20.2
    * - 0.50
-     - 18.4
-     - 18.1
-     - 17.6
-     - 17.3
+     - 14.3
+     - 18.3
+     - 17.8
+     - 16.9
+     - 16.2
    * - 1.00
-     - 13.5
+     - 10.2
      - 13.4
      - 13.2
-     - 13.1
+     - 12.7
+     - 12.3
 
 .. figure:: offset_grid.png
 
-   Predicted |mean| + 3 sigma against cross-coupled length at W_iso = 1.0 um, 400 samples,
-   drawn by ``model/plot_offset.py``.
+   Both predictions of |mean| + 3 sigma against cross-coupled length at W_iso = 1.0 um, 400
+   samples, seed 1, drawn by ``model/plot_offset.py``.
 
 The isolating width moves the offset little, so it is set by bitline tracking and cut-off speed
-at 1.0 um. A cross-coupled length of 0.5 um gives 1.0 um2 on the pull-down pair and keeps the
-prediction near 18 mV, which holds the 30 mV stretch row with margin for the scatter of a
+at 1.0 um. A cross-coupled length of 0.5 um gives 1.0 um2 on the pull-down pair and keeps both
+predictions below 18 mV, which holds the 30 mV stretch row with margin for the scatter of a
 30-sample sigma (review finding R5) without slowing the latch as a 1 um length would.
 
-Budget by device pair, from the model at typical, 2000 samples:
+Budget by device pair, from the model at typical, 2000 samples, seed 1:
 
 .. list-table::
    :header-rows: 1
 
    * - pair
-     - sigma (mV)
+     - metastable sigma (mV)
+     - path sigma (mV)
    * - pull-down pd5, pd6
-     - 6.03
+     - 4.41
+     - 5.85
    * - pull-up pu2, pu3
-     - 0.09
+     - 1.65
+     - 0.08
    * - isolating iso1, iso4
-     - 0.01
+     - 0.00
+     - 0.20
    * - all devices
-     - 6.03
+     - 4.71
+     - 5.86
 
 Prediction against Monte Carlo
 ------------------------------
 
 The Monte Carlo figures come from ``benches/offset.sp``: the column (16 bitcells, precharge,
 write driver, amplifier and output latch) with SAE from the delay chain at trim 2 and 200 fF of
-further SAE load, the signed offset found by bisection over seven transients, 30 fixed-seed
-samples at each corner. The testbench figures below are those of CI's sign-off run of commit
-0d80368 (``.ci/run``, which runs the offset testbench at every corner). The model
-figures are ``python3 model/offset_kcl.py point --corner CORNER --samples 2000 --rise-ps 100
---bitline-ff 25``.
+further SAE load, the signed offset found by bisection over seven transients to 1 mV. They were
+run on the schematic with ``signoff sim signoff/dahsen.toml offset --corner
+typical,slow_cold,fast_hot,sf_cold,fs_hot -j 2 --out build/offset30``, 30 samples at each corner
+with seeds 1 to 30, and took 18.7 CPU minutes in all. The model figures are ``python3
+model/offset_kcl.py point --corner CORNER`` with its defaults: 2000 samples, seed 1, a 100 ps SAE
+edge and 25 fF on each bitline. Each ratio is the prediction over the Monte Carlo figure.
+
+.. list-table:: Sigma (mV)
+   :header-rows: 1
+
+   * - corner
+     - Monte Carlo
+     - metastable
+     - ratio
+     - path
+     - ratio
+   * - typical
+     - 5.98
+     - 4.71
+     - 0.79
+     - 5.86
+     - 0.98
+   * - slow_cold
+     - 5.88
+     - 4.51
+     - 0.77
+     - 5.78
+     - 0.98
+   * - fast_hot
+     - 6.03
+     - 4.83
+     - 0.80
+     - 5.78
+     - 0.96
+   * - sf_cold
+     - 5.82
+     - 4.61
+     - 0.79
+     - 5.74
+     - 0.99
+   * - fs_hot
+     - 6.04
+     - 4.77
+     - 0.79
+     - 5.92
+     - 0.98
+
+.. list-table:: |mean| + 3 sigma (mV)
+   :header-rows: 1
+
+   * - corner
+     - Monte Carlo mean
+     - Monte Carlo
+     - metastable
+     - ratio
+     - path
+     - ratio
+   * - typical
+     - 1.13
+     - 19.1
+     - 14.1
+     - 0.74
+     - 17.6
+     - 0.92
+   * - slow_cold
+     - 0.57
+     - 18.2
+     - 13.6
+     - 0.74
+     - 17.4
+     - 0.95
+   * - fast_hot
+     - 1.53
+     - 19.6
+     - 14.5
+     - 0.74
+     - 17.4
+     - 0.89
+   * - sf_cold
+     - 0.83
+     - 18.3
+     - 13.8
+     - 0.76
+     - 17.2
+     - 0.94
+   * - fs_hot
+     - 1.47
+     - 19.6
+     - 14.3
+     - 0.73
+     - 17.8
+     - 0.91
+
+The metastable prediction is about 20 percent low in sigma at every corner, and the path
+prediction is within 4 percent. Neither model has a systematic term, so the testbench mean adds
+to the difference in |mean| + 3 sigma. Note that a 30-sample sigma has a relative standard error
+of about 13 percent, and the five corners share their seeds, so they are not five independent
+checks of the ratio. The figures are on the schematic. The column is not drawn yet, so the
+extracted offset row stays open.
+
+Control without amplifier mismatch
+----------------------------------
+
+The same Monte Carlo was run once more with the kit's mismatch switched off (``mm_ok=0``) on the
+seven amplifier devices only, in copies of the run decks under ``build/offset30_control`` with
+the same seeds. The product's cells are unchanged. The bitcells, precharge, write driver, output
+latch and delay chain keep their mismatch, and the run took 21.3 CPU minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - model sigma (mV)
-     - testbench sigma (mV)
-     - testbench mean (mV)
-     - model |mean| + 3 sigma (mV)
-     - testbench |mean| + 3 sigma (mV)
-     - testbench / model
+     - mean (mV)
+     - sigma (mV)
+     - |mean| + 3 sigma (mV)
+     - range (mV)
    * - typical
-     - 6.03
-     - 5.98
-     - 1.13
-     - 18.2
-     - 19.1
-     - 1.05
+     - -0.20
+     - 0.79
+     - 2.6
+     - -1.5 to 0.5
    * - slow_cold
-     - 5.97
-     - 5.88
-     - 0.57
-     - 17.9
-     - 18.2
-     - 1.02
+     - -0.37
+     - 1.20
+     - 4.0
+     - -2.5 to 1.5
    * - fast_hot
-     - 5.88
-     - 6.03
-     - 1.53
-     - 17.7
-     - 19.6
-     - 1.11
+     - -0.30
+     - 0.85
+     - 2.8
+     - -2.5 to 0.5
    * - sf_cold
-     - 5.95
-     - 5.82
-     - 0.83
-     - 17.9
-     - 18.3
-     - 1.02
+     - -0.17
+     - 0.80
+     - 2.6
+     - -1.5 to 0.5
    * - fs_hot
-     - 6.05
-     - 6.04
-     - 1.47
-     - 18.2
-     - 19.6
-     - 1.08
+     - -0.33
+     - 0.91
+     - 3.1
+     - -2.5 to 0.5
 
-The model has no systematic term, so the testbench mean of about 1 mV, which comes from the
-output latch and the unequal loading of the set and reset detectors, is the main part of the
-difference. The figures are on the schematic: the column is not drawn yet, so the extracted
-offset row stays open.
+The testbench's systematic part is below 0.4 mV at every corner, which is within the 1 mV step of
+the bisection. The mean of 0.6 to 1.5 mV in the full run is therefore the scatter of a 30-sample
+mean of the amplifier's own mismatch (its standard error is about 1.1 mV), not an offset of the
+bench or of the output latch. The remaining sigma of 0.8 to 1.2 mV comes from the other blocks'
+mismatch and the bisection step. Taken out in quadrature, it lowers the full run's sigma by 0.05
+to 0.12 mV, so the ratios above hardly change.
 
 Runs with one pair's mismatch
 -----------------------------
@@ -208,17 +321,23 @@ latch keep their mismatch in these runs.
 
    * - pair with mismatch
      - testbench sigma (mV)
-     - model sigma (mV)
+     - metastable sigma (mV)
+     - path sigma (mV)
    * - pull-down
      - 5.56
-     - 6.03
+     - 4.41
+     - 5.85
    * - pull-up
      - 1.18
-     - 0.09
+     - 1.65
+     - 0.08
    * - isolating
      - 1.26
-     - 0.01
+     - 0.00
+     - 0.20
 
-The pull-down pair carries the offset, as the model says. The 1.2 to 1.3 mV seen with only the
-pull-up or only the isolating pair is not separated from the share of the output latch and the
-bitcells, whose mismatch stays on in these runs.
+The pull-down pair carries the offset, as both predictions say. The 1.2 to 1.3 mV seen with only
+the pull-up or only the isolating pair includes the share of the output latch and the bitcells,
+whose mismatch stays on in these runs. With the control's 0.79 mV at typical taken out in quadrature, the pull-up pair's own share is
+about 0.9 mV and the isolating pair's about 1.0 mV. The path prediction gives both pairs far
+less, and the metastable prediction gives the pull-up pair more and the isolating pair nothing.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws doc/offset_grid.png: predicted |mean| + 3 sigma against cross-coupled length."""
+"""Draws doc/offset_grid.png: both predictions of |mean| + 3 sigma against cross-coupled length."""
 
 import os
 import sys
@@ -15,12 +15,14 @@ import offset_kcl as model  # noqa: E402
 OUT = os.path.join(model.ROOT, "doc", "offset_grid.png")
 
 figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-for corner in ("slow_cold", "typical", "fast_hot"):
-    bounds = []
+for corner, colour in (("slow_cold", "tab:blue"), ("typical", "tab:orange"), ("fast_hot", "tab:red")):
+    metastable, path = [], []
     for length in model.LENGTHS_UM:
         amp = model.Amplifier(corner, replace(model.Sizes(), length_cc=length))
-        bounds.append(model.bound(model.monte_carlo(amp, 400, 1, 100e-12, 25e-15)))
-    axes.plot(model.LENGTHS_UM, bounds, marker="o", label=corner)
+        metastable.append(model.bound(model.metastable_offsets(amp, 400, 1)))
+        path.append(model.bound(model.path_offsets(amp, 400, 1)))
+    axes.plot(model.LENGTHS_UM, metastable, marker="o", color=colour, label=f"{corner}, metastable")
+    axes.plot(model.LENGTHS_UM, path, marker="s", color=colour, linestyle="--", label=f"{corner}, path")
 axes.axhline(45, color="black", linestyle="--", linewidth=1, label="limit")
 axes.axhline(30, color="grey", linestyle=":", linewidth=1, label="stretch")
 axes.axvline(0.5, color="grey", linewidth=0.8)
