@@ -1,25 +1,30 @@
 #!/usr/bin/env python3
 """Input offset of the 7T latch sense amplifier, predicted two ways from its KCL.
 
-The metastable prediction is the method of Design Optimization of Sense
+The metastable prediction adapts the method of Design Optimization of Sense
 Amplifiers using Deeply-scaled FinFET Devices (Sections III.B and III.C).  KCL
-at out, outb and the footer node is solved with scipy at the metastable point,
-with SAE high and both bitlines at the precharge level, for each fixed-seed
-draw of threshold and current-factor shifts from the kit's mismatch library.
-Since the bitlines are sampled onto out and outb before SAE rises, the offset
-of a draw is the metastable point's out minus outb.  The isolating pair is off
-there and counts only through its leakage.
+at out, outb and the footer node is solved with scipy's root finder, with SAE
+high and both bitlines 50 mV below the supply as in the offset testbench, for
+each fixed-seed draw of threshold and current-factor shifts scaled from the
+kit's mismatch coefficients.  The kit's width and length shifts are folded
+into the current factor.  Here the isolating pair is off once SAE is high and
+counts only through its leakage, so no bitline difference can bring out and
+outb together as in the reference.  The offset of a draw is taken instead as
+out minus outb at the metastable point, because the bitlines are sampled onto
+out and outb before SAE rises.
 
-The path prediction integrates the same KCL with scipy from the start of the
-SAE edge along the common-mode path (out equal to outb), with the bitline as a
-further node while the isolating pair still conducts, and the differential mode
-linearised about the path.  A shift is referred to the input by how far the
-differential mode has grown when it acts.  The isolating pair's channel charge,
-released onto out and the bitline as SAE turns it off, is part of the path.
+The path prediction is a correction to that figure.  It integrates KCL at out,
+the bitline and the footer node with scipy from the start of the SAE ramp
+along the common-mode path (out equal to outb), and linearises the
+differential mode about that path.  A shift is referred to the input by the
+difference it has built up at the end of the integration, divided by what a
+unit bitline difference at the start has grown to.  The isolating pair's
+channel charge, released as SAE turns it off, is shared equally between out
+and the bitline.
 
-At 1.08 to 1.32 V the metastable point sits near threshold, so each device uses
-an all-region (EKV form) current fitted to the kit at every corner, whose weak
-inversion limit is the subthreshold law of the paper's equation (1).
+Every device, the footer included, uses an all-region current of the EKV form
+fitted to the kit at each corner.  In weak inversion it reduces to the
+subthreshold law of the reference's equation (1) with a DIBL term added.
 
     python3 model/offset_kcl.py fit                 refit every corner from the kit
     python3 model/offset_kcl.py point --corner typical

@@ -67,6 +67,19 @@ def test_metastable_offsets_are_repeatable_and_signed(amp):
     assert abs(np.mean(first)) < 0.5 * np.std(first)
 
 
+
+def test_isolating_pair_counts_only_through_leakage(amp):
+    everything = model.metastable_offsets(amp, samples=200, seed=5)
+    isolating = model.metastable_offsets(amp, samples=200, seed=5, only=["iso1", "iso4"])
+    assert np.std(isolating) < 0.01 * np.std(everything)
+
+
+def test_metastable_bitlines_match_the_offset_testbench(amp):
+    with open(os.path.join(HERE, "..", "benches", "offset.sp")) as handle:
+        assert ".param vcm={vdd-0.05}" in handle.read()
+    level = amp.vdd - 0.05
+    assert np.allclose(amp.metastable(), amp.metastable(vbl=level, vblb=level))
+
 # isolating pair's channel charge
 
 def test_channel_charge_follows_threshold(amp):
