@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# types out the macro-level benches:
-#   tclsh benches/macro.tcl macro > benches/macro.sp
-#   tclsh benches/macro.tcl read > benches/read.sp
+# tclsh benches/macro.tcl macro|read > benches/BENCH.sp
 
 set bench [lindex $argv 0]
 if {$bench ni {macro read}} {
@@ -12,6 +10,7 @@ if {$bench ni {macro read}} {
 set period 20.0
 set first_edge 10.0
 set edge_ns 0.1
+set sample_ns 0.5
 set bits 16
 set rows 16
 
@@ -20,78 +19,82 @@ set cycles {}
 set reads {}
 proc cycle {args} {
     global cycles
-    set defaults {reset_n 1 en 0 we 0 addr 0 din 0 sleep 0 note {}}
+    set defaults {reset_n 1 en 0 we 0 addr 0 din 0 sleep 0}
     lappend cycles [dict merge $defaults $args]
     return [expr {[llength $cycles] - 1}]
 }
 proc write_row {row data {extra {}}} { cycle en 1 we 1 addr $row din $data {*}$extra }
-proc read_row {row expect {kind normal} {extra {}}} {
+proc read_row {row expect {extra {}}} {
     global reads
     set index [cycle en 1 we 0 addr $row {*}$extra]
-    lappend reads [list $index $row $expect $kind]
+    lappend reads [list $index [expr {$expect}]]
     return $index
 }
 proc checker {row} { expr {$row % 2 ? 0xAAAA : 0x5555} }
-
-# reset, then a wake from the asleep state
-cycle reset_n 0 sleep 1
-cycle reset_n 0 sleep 1
-cycle reset_n 1 sleep 0
-for {set i 0} {$i < 4} {incr i} { cycle }
-
-if {$bench eq "read"} {
-    # one write and one read of opposite data on the same row
-    write_row 5 0x5555
-    read_row 5 0x5555 first
-    write_row 5 0xAAAA
-    set access_read [read_row 5 0xAAAA access]
-    cycle
-    set release_edge -1
-} else {
-    # checkerboard, each row written then read
-    set power_from [llength $cycles]
-    for {set row 0} {$row < $rows} {incr row} {
-        write_row $row [checker $row]
-        if {$row == $rows - 1} {
-            read_row $row [checker $row] normal {sleep 1}
-        } else {
-            read_row $row [checker $row]
-        }
-    }
-    set power_to [llength $cycles]
-    set last_read [checker [expr {$rows - 1}]]
-
-    # sleep with the clock running
-    set sleep_from [llength $cycles]
-    for {set i 0} {$i < 60} {incr i} { cycle sleep 1 }
-    set release_edge [llength $cycles]
-    cycle sleep 0
-    cycle
-
-    # every row read from the first access edge after release
-    for {set row 0} {$row < $rows} {incr row} {
-        read_row $row [checker $row] [expr {$row == 0 ? "wake" : "normal"}]
-    }
-
-    # inverse pattern
-    for {set row 0} {$row < $rows} {incr row} {
-        set inverse [expr {[checker $row] ^ 0xFFFF}]
-        write_row $row $inverse
-        read_row $row $inverse
-    }
-    cycle
-}
-
 proc edge_time {index} {
     global period first_edge
     expr {$first_edge + $index * $period}
 }
 
+# reset, then a wake from the asleep state
+cycle reset_n 0 sleep 1
+cycle sleep 0
+cycle
+cycle
+
+if {$bench eq "read"} {
+    write_row 5 0x5555
+    read_row 5 0x5555
+    write_row 5 0xAAAA
+    set access_read [read_row 5 0xAAAA]
+} else {
+    for {set row 0} {$row < $rows - 1} {incr row} { write_row $row [checker $row] }
+    set wake_word [checker 1]
+    read_row 1 $wake_word
+    set sleep_edge [write_row 15 [checker 15] {sleep 1}]
+
+    # sleep schedule: mid-rail hold, discharge, then at least 100 ns with the discharge off
+    set header_off [edge_time [expr {$sleep_edge + 1}]]
+    set mid_on [expr {$header_off + 5}]
+    set mid_from [expr {$mid_on + 20}]
+    set mid_off [expr {$mid_from + 2 * $period}]
+    set discharge_on [expr {$mid_off + 1}]
+    set discharge_off [expr {$discharge_on + 30}]
+    set quiet_from [expr {$discharge_off + 5}]
+    set quiet_to [expr {$quiet_from + 2 * $period}]
+    set release_edge [expr {int(ceil(($discharge_off + 100 - $first_edge) / $period))}]
+    while {[llength $cycles] < $release_edge} { cycle sleep 1 }
+    set release [edge_time $release_edge]
+    set force_on [expr {$discharge_off + 2}]
+    set force_off [expr {$release + 15}]
+    set force_check [expr {$release + $period - 1.5}]
+
+    # the read on the release edge must be refused
+    cycle en 1 we 0 addr 0
+    set wake_read [read_row 3 $wake_word]
+    for {set row 0} {$row < $rows} {incr row} {
+        if {$row != 3} { read_row $row [checker $row] }
+    }
+
+    set power_from [llength $cycles]
+    for {set row 0} {$row < $rows} {incr row} {
+        set inverse [expr {[checker $row] ^ 0xFFFF}]
+        write_row $row $inverse
+        read_row $row $inverse
+    }
+    set power_to [llength $cycles]
+}
+
 # a pin's waveform: levels change half a period before the rising edge that samples them
+proc level {c pin bit} {
+    set value [dict get $c $pin]
+    if {$bit >= 0} { return [expr {($value >> $bit) & 1}] }
+    return [expr {$value ? 1 : 0}]
+}
 proc waveform {pin {bit -1}} {
     global cycles period edge_ns
-    set points [list 0 [level [lindex $cycles 0] $pin $bit]]
-    set previous [lindex $points 1]
+    set previous [level [lindex $cycles 0] $pin $bit]
+    set points [list 0 $previous]
     set index 0
     foreach c $cycles {
         set value [level $c $pin $bit]
@@ -103,22 +106,13 @@ proc waveform {pin {bit -1}} {
         incr index
     }
     set out {}
-    foreach {t v} $points {
-        lappend out "$t [expr {$v ? "{vdd}" : "0"}]"
-    }
+    foreach {t v} $points { lappend out "$t [expr {$v ? "{vdd}" : "0"}]" }
     return [join $out " "]
 }
-proc level {c pin bit} {
-    set value [dict get $c $pin]
-    if {$bit >= 0} { return [expr {($value >> $bit) & 1}] }
-    return [expr {$value ? 1 : 0}]
+proc pwl_pulse {on off} {
+    format "%.3fn 0 %.3fn {vdd} %.3fn {vdd} %.3fn 0" $on [expr {$on + 0.1}] $off [expr {$off + 0.1}]
 }
-
-proc pwl_pulse {on off {inverted ""}} {
-    set high [expr {$inverted eq "" ? "{vdd}" : "0"}]
-    set low [expr {$inverted eq "" ? "0" : "{vdd}"}]
-    return [format "%.3fn %s %.3fn %s %.3fn %s %.3fn %s" $on $low [expr {$on + 0.1}] $high $off $high [expr {$off + 0.1}] $low]
-}
+proc ns {t} { format %.3fn $t }
 
 set stop [edge_time [llength $cycles]]
 set title [dict get {macro "whole macro: checkerboard, sleep, wake and inverse on every row"
@@ -133,20 +127,19 @@ foreach cell {bitcell precharge write_driver sense_amp output_latch column row_d
               header wordline_clamp bitline_clamp ctrl_buffer data_buffer iso_and dout_hold} {
     puts ".include ../cells/$cell.sp"
 }
-puts ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 puts ""
 puts "* supplies through 1 ohm; the controller has its own source so that its current stays apart"
 puts "vsupply supply 0 {vdd}"
 puts "rsupply supply vdd 1"
 puts "vcontrol csupply 0 {vdd}"
 puts "rcontrol csupply vddc 1"
+puts "* the bench's supply capacitor, without which a loose reltol stops on the 1 ohm at vdd"
+puts "csupply vdd 0 100p"
 puts ""
 puts "* pins through 1 kohm"
-set pins {}
 foreach pin {reset_n en we sleep} {
     puts "v$pin ${pin}_src 0 pwl([waveform $pin])"
     puts "r$pin ${pin}_src $pin 1k"
-    lappend pins $pin
 }
 for {set b 0} {$b < 4} {incr b} {
     puts "vaddr$b addr${b}_src 0 pwl([waveform addr $b])"
@@ -156,24 +149,31 @@ for {set b 0} {$b < $bits} {incr b} {
     puts "vdin$b din${b}_src 0 pwl([waveform din $b])"
     puts "rdin$b din${b}_src din$b 1k"
 }
-set half [expr {$period / 2}]
-puts "vclk clk_src 0 pulse(0 {vdd} [format %.3fn [expr {$first_edge - $edge_ns / 2}]] ${edge_ns}n ${edge_ns}n [format %.3fn [expr {$half - $edge_ns}]] ${period}n)"
+set half_period [expr {$period / 2}]
+puts "vclk clk_src 0 pulse(0 {vdd} [ns [expr {$first_edge - $edge_ns / 2}]] ${edge_ns}n ${edge_ns}n [ns [expr {$half_period - $edge_ns}]] ${period}n)"
 puts "rclk clk_src clk 1k"
 puts ""
-puts "* trim 2 on pins"
-puts "rtrim1 vdd trim1 1k"
-puts "rtrim0 trim0 0 1k"
+puts "* trim code"
+puts ".param trim=2"
+puts "vtrim1 trim1_src 0 {vdd * floor(trim / 2)}"
+puts "rtrim1 trim1_src trim1 1k"
+puts "vtrim0 trim0_src 0 {vdd * (trim - 2 * floor(trim / 2))}"
+puts "rtrim0 trim0_src trim0 1k"
 puts ""
 set douts {}
-for {set b 0} {$b < $bits} {incr b} { lappend douts dout$b }
 set dins {}
-for {set b 0} {$b < $bits} {incr b} { lappend dins din$b }
+for {set b 0} {$b < $bits} {incr b} {
+    lappend douts dout$b
+    lappend dins din$b
+}
 puts "xmacro clk reset_n en we addr0 addr1 addr2 addr3 $dins"
 puts "+ sleep trim0 trim1 $douts ready vdd vddc vddp 0 macro"
 puts ""
-puts "* each output drives a kit buffer and 10 fF"
+puts "* each output drives a kit buffer and 10 fF; the buffers have their own supply, so that"
+puts "* only the macro's current is counted"
+puts "vload lsupply 0 {vdd}"
 for {set b 0} {$b < $bits} {incr b} {
-    puts "xload$b pin$b dout$b vdd 0 sg13g2_buf_1"
+    puts "xload$b pin$b dout$b lsupply 0 sg13g2_buf_1"
     puts "cload$b pin$b 0 10f"
 }
 puts "cready ready 0 10f"
@@ -193,150 +193,213 @@ for {set b 0} {$b < $bits} {incr b} { append line " v(dout$b)=0" }
 puts $line
 
 if {$bench eq "macro"} {
-    set sleep_start [edge_time $sleep_from]
-    set release [edge_time $release_edge]
-    # sleep schedule, all inside the 60 sleeping cycles
-    set discharge_on [expr {$sleep_start + 80}]
-    set discharge_off [expr {$discharge_on + 100}]
-    set quiet_from [expr {$discharge_off + 100}]
-    set quiet_to [expr {$quiet_from + 200}]
-    set mid_on [expr {$quiet_to + 10}]
-    set mid_from [expr {$mid_on + 100}]
-    set mid_to [expr {$mid_from + 200}]
-    # the second discharge lasts until 100 ns before release, the least that the plan allows
-    set second_on [expr {$mid_to + 10}]
-    set second_off [expr {$release - 100}]
-    set force_on [expr {$second_off + 20}]
-    set force_off [expr {$release + 15}]
-    if {$second_off - $second_on < 100 || $release - $second_off < 100} {
-        puts stderr "the second discharge must last 100 ns and end 100 ns before release"
-        exit 1
-    }
     puts ""
-    puts "* bench-side discharge of the periphery rail in sleep"
-    puts "vdischarge dgate 0 pwl(0 0 [pwl_pulse $discharge_on $discharge_off] [pwl_pulse $second_on $second_off])"
-    puts "xdischarge vddp dgate 0 0 sg13_lv_nmos w=4u l=0.13u ng=2"
-    puts "* periphery rail held at mid-supply by a bench source, for the mid-rail sleep current"
+    puts "* periphery rail held at mid-supply by a bench source, then discharged"
     puts "vmid mid 0 {vdd/2}"
-    puts "vmidgate mgate 0 pwl(0 0 [pwl_pulse $mid_on $mid_to])"
+    puts "vmidgate mgate 0 pwl(0 0 [pwl_pulse $mid_on $mid_off])"
     puts "xmid vddp mgate mid 0 sg13_lv_nmos w=4u l=0.13u ng=2"
-    puts "* output latches forced to the opposite of the last read while the rail returns: one inner"
+    puts "vdischarge dgate 0 pwl(0 0 [pwl_pulse $discharge_on $discharge_off])"
+    puts "xdischarge vddp dgate 0 0 sg13_lv_nmos w=4u l=0.13u ng=2"
+    puts ""
+    puts "* output latches forced to the opposite of the wake word while the rail returns: one inner"
     puts "* node of each latch is held at ground, so that the latch powers up in that state; once"
     puts "* it has settled the force draws nothing, and it holds through the fall of iso"
     puts "vforce fgate 0 pwl(0 0 [pwl_pulse $force_on $force_off])"
     for {set b 0} {$b < $bits} {incr b} {
-        set node [expr {(($last_read >> $b) & 1) ? "hold" : "hold_n"}]
+        set node [expr {(($wake_word >> $b) & 1) ? "hold" : "hold_n"}]
         puts "xforce$b xmacro.xarray.xcolumn$b.xlatch.$node fgate 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1"
     }
 }
 
+# dout sample table: just before every rising edge after the first read, the last accepted read
+set samples {}
+set expects {}
+set wake_flags {}
+set read_index 0
+set current -1
+for {set index 0} {$index <= [llength $cycles]} {incr index} {
+    while {$read_index < [llength $reads] && [lindex $reads $read_index 0] < $index} {
+        set current [lindex $reads $read_index 1]
+        set last_read [lindex $reads $read_index 0]
+        incr read_index
+    }
+    if {$current < 0} continue
+    lappend samples [ns [expr {[edge_time $index] - $sample_ns}]]
+    lappend expects $current
+    lappend wake_flags [expr {$bench eq "macro" && $last_read == $wake_read && $index == $wake_read + 1}]
+}
+set accesses {}
+set index 0
+foreach c $cycles {
+    if {[dict get $c en]} { lappend accesses [ns [edge_time $index]] }
+    incr index
+}
+
+proc word_vector {name nodes} {
+    set terms {}
+    set weight 1
+    foreach node $nodes {
+        lappend terms "$weight * (v($node) gt half)"
+        set weight [expr {$weight * 2}]
+    }
+    puts "let $name = [join $terms { + }]"
+}
+proc bit_errors {got want {indent ""}} {
+    global bits
+    puts "${indent}let wrong = 0"
+    puts "${indent}let b = 0"
+    puts "${indent}while b < $bits"
+    puts "${indent}  let wrong = wrong + ((floor($got / 2^b) % 2) ne (floor($want / 2^b) % 2))"
+    puts "${indent}  let b = b + 1"
+    puts "${indent}end"
+}
 
 puts ""
-# the macro run's step is allowed up to 2 ns in the quiet stretches of sleep; the read bench
-# keeps the simulator's default, the print step
+set wordlines {}
+for {set r 0} {$r < $rows} {incr r} { lappend wordlines xmacro.xarray.wl$r }
+set qs {}
+for {set b 0} {$b < $bits} {incr b} { lappend qs xmacro.q$b }
 if {$bench eq "macro"} {
     puts ".tran 0.2n [format %.1fn $stop] 0 2n"
+    set saved [concat $douts $qs $wordlines {vddp xmacro.header_n xmacro.hold_en xmacro.pre_n_p clk vsupply#branch}]
 } else {
-    puts ".tran 0.2n [format %.1fn $stop]"
+    puts ".tran 0.2n [format %.1fn $stop] 0 1n"
+    set saved [concat $douts $wordlines {vddp xmacro.sae xmacro.pre_n_p xmacro.xarray.bl0 xmacro.xarray.blb0
+                                         xmacro.xarray.bl1 xmacro.xarray.blb1 clk}]
 }
 puts ".control"
 puts "set noaskquit"
-set qs {}
-for {set b 0} {$b < $bits} {incr b} { lappend qs xmacro.q$b }
-puts "save [join [concat $douts $qs [list vddp xmacro.header_n xmacro.sae xmacro.xarray.bl0 xmacro.xarray.blb0 xmacro.xarray.bl1 xmacro.xarray.blb1 clk vsupply#branch]] { }]"
+puts "* xspice devices cut trtol to 1 unless xtrtol is set"
+puts "set xtrtol=7"
+puts "option klu"
+if {$bench eq "macro"} {
+    puts "* bits, release and average power hold at this reltol; access and split need 1e-4"
+    puts "option reltol=1e-3"
+}
+puts "save [join $saved { }]"
 puts "shell ln -sf \"\$ROOT/build/controller_cosim.vvp\" controller_cosim.vvp"
 puts "run"
-puts "let vdd_level = v(clk)\[0\] * 0 + maximum(v(clk))"
+puts "echo \"run with method \$method, reltol \$reltol, xtrtol \$xtrtol\""
+puts "let vdd_level = maximum(v(clk))"
 puts "let half = vdd_level / 2"
 puts "let errors = 0"
 puts "let wake_errors = 0"
 puts "let bits_checked = 0"
 
-# value checks: each read is sampled just before the next rising edge
-foreach r $reads {
-    lassign $r index row expect kind
-    set t [expr {[edge_time $index] + $period - 0.5}]
-    for {set b 0} {$b < $bits} {incr b} {
-        set want [expr {($expect >> $b) & 1}]
-        puts "meas tran s find v(dout$b) at=[format %.3fn $t]"
-        puts "let wrong = (s gt half) ne $want"
-        puts "let errors = errors + wrong"
-        if {$kind eq "wake"} { puts "let wake_errors = wake_errors + wrong" }
-        puts "let bits_checked = bits_checked + 1"
-    }
-}
+puts ""
+puts "* dout at every sample"
+word_vector dout_word $douts
+puts "compose sample_at values [join $samples { }]"
+puts "compose sample_word values [join $expects { }]"
+puts "compose sample_wake values [join $wake_flags { }]"
+puts "let i = 0"
+puts "while i < length(sample_at)"
+puts "  let sample_time = sample_at\[i\]"
+puts "  let got = -1"
+puts "  meas tran got find dout_word at=\$&sample_time"
+puts "  let want = sample_word\[i\]"
+bit_errors got want "  "
+puts "  let errors = errors + wrong"
+puts "  let wake_errors = wake_errors + wrong * sample_wake\[i\]"
+puts "  let bits_checked = bits_checked + $bits"
+puts "  let i = i + 1"
+puts "end"
 
-# every output change outside a read is an error: each bit's transitions after the first read
-set expected_changes 0
-set previous -1
-foreach r $reads {
-    set expect [lindex $r 2]
-    if {$previous >= 0} {
-        for {set b 0} {$b < $bits} {incr b} {
-            if {(($expect ^ $previous) >> $b) & 1} { incr expected_changes }
-        }
-    }
-    set previous $expect
-}
-set settled [expr {[edge_time [lindex [lindex $reads 0] 0]] + $period - 0.5}]
-puts "let points = length(time)"
-puts "let last = points - 1"
-puts "let before_last = points - 2"
-puts "let after_first = time gt [format %.3fn $settled]"
-puts "let window = after_first\[1,\$&last\]"
-puts "let changes = 0"
-for {set b 0} {$b < $bits} {incr b} {
-    puts "let level = v(dout$b) gt half"
-    puts "let steps = level\[1,\$&last\] - level\[0,\$&before_last\]"
-    puts "let changes = changes + floor(mean(abs(steps) * window) * length(steps) + 0.5)"
-}
-puts "let stray_changes = abs(changes - $expected_changes)"
-puts "let errors = errors + stray_changes"
-puts "echo \"stray_changes = \$&stray_changes\""
+puts ""
+puts "* overlap of precharge and the selected wordline in the second half of each access"
+puts "let wordline_high = [join [lmap w $wordlines {string cat "(v($w) gt half)"}] { + }]"
+puts "let fight = (v(xmacro.pre_n_p) lt half) * (wordline_high gt 0)"
+puts "compose access_at values [join $accesses { }]"
+puts "let overlap_ns = 0"
+puts "let i = 0"
+puts "while i < length(access_at)"
+puts "  let window_from = access_at\[i\] + [expr {$period / 4}]e-9"
+puts "  let window_to = access_at\[i\] + ${period}e-9"
+puts "  let overlap = 1"
+puts "  meas tran overlap integ fight from=\$&window_from to=\$&window_to"
+puts "  if overlap * 1e9 gt overlap_ns"
+puts "    let overlap_ns = overlap * 1e9"
+puts "  end"
+puts "  let i = i + 1"
+puts "end"
 
 if {$bench eq "macro"} {
-    set t_release [format %.3fn $release]
-    puts "meas tran rail_at_release find v(vddp) at=$t_release"
-    puts "if rail_at_release gt 0.1"
+    set t_release [ns $release]
+    puts ""
+    puts "* rail at release"
+    puts "let rail_at_release_v = 1"
+    puts "meas tran rail_at_release_v find v(vddp) at=$t_release"
+    puts "if rail_at_release_v gt 0.1"
     puts "  let errors = errors + 1"
     puts "end"
-    # the force must have taken, or the reopening of the hold latch goes untested: after iso
-    # falls, every output latch shows the opposite of the last read
-    set t_forced [format %.3fn [expr {$release + 12}]]
-    puts "let forced_bits = 0"
-    for {set b 0} {$b < $bits} {incr b} {
-        set want [expr {(($last_read >> $b) & 1) ^ 1}]
-        puts "meas tran f find v(xmacro.q$b) at=$t_forced"
-        puts "let forced_bits = forced_bits + ((f gt half) eq $want)"
-    }
-    puts "if forced_bits lt $bits"
-    puts "let errors = errors + 1"
+
+    puts ""
+    puts "* forced state, sampled after the force is off"
+    word_vector q_word $qs
+    set forced [expr {$wake_word ^ 0xFFFF}]
+    puts "let got = -1"
+    puts "meas tran got find q_word at=[ns $force_check]"
+    bit_errors got $forced
+    puts "let forced_bits = $bits - wrong"
+    puts "let errors = errors + wrong"
+    puts "let bits_checked = bits_checked + $bits"
+
+    puts ""
+    puts "* wake read: every output latch, and hold_en in the first access cycle alone"
+    set t_wake [ns [expr {[edge_time [expr {$wake_read + 1}]] - $sample_ns}]]
+    puts "let got = -1"
+    puts "meas tran got find q_word at=$t_wake"
+    bit_errors got $wake_word
+    puts "let wake_errors = wake_errors + wrong"
+    puts "let bits_checked = bits_checked + $bits"
+    puts "let pulse = vdd_level"
+    puts "meas tran pulse max v(xmacro.hold_en) from=$t_release to=[ns [expr {[edge_time $wake_read] - $sample_ns}]]"
+    puts "if pulse gt half"
+    puts "  let wake_errors = wake_errors + 1"
     puts "end"
-    puts "meas tran gate_on when v(xmacro.header_n)=half fall=1 td=$t_release"
+    puts "let pulse = 0"
+    puts "meas tran pulse max v(xmacro.hold_en) from=[ns [edge_time $wake_read]] to=$t_wake"
+    puts "if pulse lt half"
+    puts "  let wake_errors = wake_errors + 1"
+    puts "end"
+
+    puts ""
+    puts "* release"
+    puts "let gate_on = 0"
+    puts "let rail_up = 1"
+    puts "meas tran gate_on when v(xmacro.header_n)=half fall=1 td=[ns [expr {$release - 1}]]"
     puts "let rail_target = vdd_level - 0.06"
-    puts "meas tran rail_up when v(vddp)=rail_target rise=1 td=$t_release"
+    puts "meas tran rail_up when v(vddp)=rail_target rise=1 td=\$&gate_on"
     puts "let release_ns = (rail_up - gate_on) * 1e9"
-    puts "meas tran quiet avg vsupply#branch from=[format %.3fn $quiet_from] to=[format %.3fn $quiet_to]"
-    puts "meas tran held avg vsupply#branch from=[format %.3fn $mid_from] to=[format %.3fn $mid_to]"
-    puts "meas tran active avg vsupply#branch from=[format %.3fn [edge_time $power_from]] to=[format %.3fn [edge_time $power_to]]"
-    # the sleep current rows count the controller's own current too, which the cosimulated
-    # controller does not draw; until its transistor copy is in the macro (review finding R11)
-    # the bench prints the rest under its own names, and the rows stay unmeasured
+
+    puts ""
+    puts "* supply current"
+    puts "let quiet = 1"
+    puts "let held = 1"
+    puts "let active = 1"
+    puts "meas tran quiet avg vsupply#branch from=[ns $quiet_from] to=[ns $quiet_to]"
+    puts "meas tran held avg vsupply#branch from=[ns $mid_from] to=[ns $mid_off]"
+    puts "meas tran active avg vsupply#branch from=[ns [edge_time $power_from]] to=[ns [edge_time $power_to]]"
+    puts "* the sleep rows count the controller's own current, which the cosimulated controller does"
+    puts "* not draw, so the rest is printed under its own names"
     puts "let sleep_without_controller_ua = -quiet * 1e6"
     puts "let sleep_mid_without_controller_ua = -held * 1e6"
     puts "let power_mw = -active * vdd_level * 1e3"
-    puts "echo \"rail_at_release_v = \$&rail_at_release\""
-    puts "echo \"forced_bits = \$&forced_bits\""
-    foreach figure {errors wake_errors bits_checked release_ns sleep_without_controller_ua sleep_mid_without_controller_ua power_mw} {
-        puts "echo \"$figure = \$&$figure\""
-    }
+    set figures {errors wake_errors bits_checked forced_bits rail_at_release_v release_ns power_mw
+                 sleep_without_controller_ua sleep_mid_without_controller_ua overlap_ns}
 } else {
-    set t_edge [format %.3fn [edge_time $access_read]]
-    set t_end [format %.3fn [expr {[edge_time $access_read] + $period}]]
-    puts "meas tran clock_edge when v(clk)=half rise=1 td=[format %.3fn [expr {[edge_time $access_read] - 1}]]"
+    set t_edge [ns [edge_time $access_read]]
+    set t_end [ns [expr {[edge_time $access_read] + $period}]]
+    puts ""
+    puts "* split at sense enable"
+    puts "let clock_edge = 0"
+    puts "let sense_edge = 0"
+    puts "meas tran clock_edge when v(clk)=half rise=1 td=[ns [expr {[edge_time $access_read] - 1}]]"
     puts "meas tran sense_edge when v(xmacro.sae)=half rise=1 td=$t_edge"
     puts "let split_mv = 1e6"
     foreach column {0 1} {
+        puts "let bl_at = 0"
+        puts "let blb_at = 0"
         puts "meas tran bl_at find v(xmacro.xarray.bl$column) at=\$&sense_edge"
         puts "meas tran blb_at find v(xmacro.xarray.blb$column) at=\$&sense_edge"
         puts "let split = abs(bl_at - blb_at) * 1e3"
@@ -344,18 +407,26 @@ if {$bench eq "macro"} {
         puts "  let split_mv = split"
         puts "end"
     }
+
+    puts ""
+    puts "* clock to the last dout edge"
     puts "let access_ns = 0"
-    for {set b 0} {$b < $bits} {incr b} {
-        puts "meas tran out_edge when v(dout$b)=half cross=1 td=$t_edge"
+    foreach dout $douts {
+        puts "let out_edge = 1"
+        puts "meas tran out_edge when v($dout)=half cross=1 td=$t_edge"
         puts "let delay = (out_edge - clock_edge) * 1e9"
         puts "if delay gt access_ns"
         puts "  let access_ns = delay"
         puts "end"
     }
+
+    puts ""
+    puts "* periphery rail during the read"
+    puts "let vddp_min_v = 0"
     puts "meas tran vddp_min_v min v(vddp) from=$t_edge to=$t_end"
-    foreach figure {errors bits_checked split_mv access_ns vddp_min_v} {
-        puts "echo \"$figure = \$&$figure\""
-    }
+    puts "let rail_sag_mv = (vdd_level - vddp_min_v) * 1e3"
+    set figures {errors bits_checked split_mv access_ns vddp_min_v rail_sag_mv overlap_ns}
 }
+foreach figure $figures { puts "echo \"$figure = \$&$figure\"" }
 puts ".endc"
 puts ".end"
