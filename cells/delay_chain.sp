@@ -3,31 +3,28 @@
 xni go_n sae_go vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpi go_n sae_go vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* chain stages
-* A 0.35 um channel gives near 150 ps a stage at slow_cold with few devices.
-* The chain then speeds up less than the decoder at fast corners, which only
-* widens the split. The two shorter stages set the first tap.
-xn1 s1 go_n vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1
-xp1 s1 go_n vddp vddp sg13_lv_pmos w=0.6u l=0.2u ng=1
-xn2 s2 s1 vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1
-xp2 s2 s1 vddp vddp sg13_lv_pmos w=0.6u l=0.2u ng=1
-xn3 tap0 s2 vss vss sg13_lv_nmos w=0.3u l=0.35u ng=1
-xp3 tap0 s2 vddp vddp sg13_lv_pmos w=0.6u l=0.35u ng=1
-xn4 s4 tap0 vss vss sg13_lv_nmos w=0.3u l=0.35u ng=1
-xp4 s4 tap0 vddp vddp sg13_lv_pmos w=0.6u l=0.35u ng=1
-xn5 tap1 s4 vss vss sg13_lv_nmos w=0.3u l=0.35u ng=1
-xp5 tap1 s4 vddp vddp sg13_lv_pmos w=0.6u l=0.35u ng=1
-xn6 s6 tap1 vss vss sg13_lv_nmos w=0.3u l=0.35u ng=1
-xp6 s6 tap1 vddp vddp sg13_lv_pmos w=0.6u l=0.35u ng=1
-xn7 tap2 s6 vss vss sg13_lv_nmos w=0.3u l=0.35u ng=1
-xp7 tap2 s6 vddp vddp sg13_lv_pmos w=0.6u l=0.35u ng=1
-xn8 s8 tap2 vss vss sg13_lv_nmos w=0.3u l=0.35u ng=1
-xp8 s8 tap2 vddp vddp sg13_lv_pmos w=0.6u l=0.35u ng=1
-xn9 tap3 s8 vss vss sg13_lv_nmos w=0.3u l=0.35u ng=1
-xp9 tap3 s8 vddp vddp sg13_lv_pmos w=0.6u l=0.35u ng=1
-* dummy stage gives tap3 the same load as the other taps
-xn10 s10 tap3 vss vss sg13_lv_nmos w=0.3u l=0.35u ng=1
-xp10 s10 tap3 vddp vddp sg13_lv_pmos w=0.6u l=0.35u ng=1
+* chain, taps two stages apart so that all four have one polarity
+xn1 s1 go_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xp1 s1 go_n vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1
+xn2 s2 s1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xp2 s2 s1 vddp vddp sg13_lv_pmos w=1.2u l=0.13u ng=1
+xn3 tap0 s2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xp3 tap0 s2 vddp vddp sg13_lv_pmos w=1.2u l=0.13u ng=1
+xn4 s4 tap0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xp4 s4 tap0 vddp vddp sg13_lv_pmos w=1.2u l=0.13u ng=1
+xn5 tap1 s4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xp5 tap1 s4 vddp vddp sg13_lv_pmos w=1.2u l=0.13u ng=1
+xn6 s6 tap1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xp6 s6 tap1 vddp vddp sg13_lv_pmos w=1.2u l=0.13u ng=1
+xn7 tap2 s6 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xp7 tap2 s6 vddp vddp sg13_lv_pmos w=1.2u l=0.13u ng=1
+xn8 s8 tap2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xp8 s8 tap2 vddp vddp sg13_lv_pmos w=1.2u l=0.13u ng=1
+xn9 tap3 s8 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xp9 tap3 s8 vddp vddp sg13_lv_pmos w=1.2u l=0.13u ng=1
+* dummy load on tap3
+xn10 s10 tap3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xp10 s10 tap3 vddp vddp sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 * trim complements
 xnt0 trim0_n trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
