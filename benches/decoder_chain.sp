@@ -48,8 +48,8 @@ xclampc wlc0 wlc1 wlc2 wlc3 wlc4 wlc5 wlc6 wlc7 wlc8 wlc9 wlc10 wlc11 wlc12 wlc1
 * wordline loads, 32 access gates and 10 fF wire a row
 vbl bl 0 {vdd}
 .subckt wordline_load wl bl
-xlow 0 wl 0 0 sg13_lv_nmos w=0.22u l=0.3u ng=1 m=16
-xhigh bl wl bl 0 sg13_lv_nmos w=0.22u l=0.3u ng=1 m=16
+xlow 0 wl 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
+xhigh bl wl bl 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 cwire wl 0 10f
 .ends
 xl0 wl0 bl wordline_load
