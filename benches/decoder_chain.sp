@@ -2,6 +2,7 @@ row decoder, delay chain and control buffers from the controller edge
 .include ../cells/row_decoder.sp
 .include ../cells/delay_chain.sp
 .include ../cells/ctrl_buffer.sp
+.include ../cells/precharge_release.sp
 .include ../cells/data_buffer.sp
 .include ../cells/wordline_clamp.sp
 
@@ -109,7 +110,7 @@ xsl3 sae3 vddp vdd sae_load
 
 * control line buffers
 * pre_n into 48 precharge gates, wr into 32 write driver gates
-xpre pre_in pre_n vddp 0 ctrl_buffer
+xpre pre_in pre_n vddp 0 precharge_release
 xpreload vddp pre_n vddp vddp sg13_lv_pmos w=0.75u l=0.13u ng=1 m=48
 cprewire pre_n 0 40f
 xwr wr_in wr vddp 0 ctrl_buffer
@@ -268,6 +269,12 @@ let pre_rise = 1e12*(pb - pa)
 let pre_fall = 1e12*(pd - pc)
 echo "pre_delay_ps_rise = $&pre_rise"
 echo "pre_delay_ps_fall = $&pre_fall"
+
+* precharge against the selected wordline, row 5
+let pre_before_wl = 1e9*(ww5 - pb)
+echo "pre_off_before_wl_ns = $&pre_before_wl"
+let pre_after_wl = 1e9*(pd - wwf5)
+echo "pre_on_after_wl_ns = $&pre_after_wl"
 meas tran qa when v(wr_in)=$&half rise=1
 meas tran qb when v(wr)=$&halfp rise=1 from=11n
 meas tran qc when v(wr_in)=$&half fall=1

@@ -124,7 +124,7 @@ puts ".include ../levels/controller_cosim.sp"
 puts ".include ../levels/array.sp"
 puts ".include ../levels/macro.sp"
 foreach cell {bitcell precharge write_driver sense_amp output_latch column row_decoder delay_chain
-              header wordline_clamp bitline_clamp ctrl_buffer data_buffer iso_and dout_hold} {
+              header wordline_clamp bitline_clamp ctrl_buffer precharge_release data_buffer iso_and dout_hold} {
     puts ".include ../cells/$cell.sp"
 }
 puts ""

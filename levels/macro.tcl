@@ -27,7 +27,7 @@ puts "* periphery supply"
 puts "xheader header_n vdd vddp header"
 puts ""
 puts "* control and data buffers on the periphery"
-puts "xbuffer_pre pre_n pre_n_p vddp vss ctrl_buffer"
+puts "xprecharge_release pre_n pre_n_p vddp vss precharge_release"
 puts "xbuffer_wr wr wr_p vddp vss ctrl_buffer"
 for {set i 0} {$i < $bits} {incr i} {
     puts "xdata$i d$i d_p$i db_p$i vddp vss data_buffer"
