@@ -9,7 +9,7 @@ vmeter vdd header_vdd 0
 * header gate from a kit buffer on vdd, released at 110 ns
 vgate gate_src 0 pwl(0 {vdd} 110n {vdd} 110.1n 0)
 xdrive header_n gate_src vdd 0 sg13g2_buf_2
-xheader header_n header_vdd vddp header
+xheader header_n header_vdd vddp 0 header
 
 * periphery load, 2 pF estimated
 cperi vddp 0 2p

@@ -1,6 +1,15 @@
-.subckt header header_n vdd vddp
-* The width sets release near 4 ns into 2 pF at slow_cold. A length above
-* minimum cuts the off-current by near 2.5 for the same release, because the
-* leakage falls faster with length than the drive does.
-xp vddp header_n vdd vdd sg13_lv_pmos w=8u l=0.18u ng=8
+.subckt header header_n vdd vddp vss
+* a length above minimum leaks about 2.5 times less for the same release
+xp vddp header_n vdd vdd sg13_lv_pmos w=18u l=0.18u ng=18
+
+* periphery decoupling
+* mim capacitors above the periphery hold the rail through the sae edge
+xdecap0 vddp vss cap_cmim w=18u l=18u
+xdecap1 vddp vss cap_cmim w=18u l=18u
+xdecap2 vddp vss cap_cmim w=18u l=18u
+xdecap3 vddp vss cap_cmim w=18u l=18u
+xdecap4 vddp vss cap_cmim w=18u l=18u
+xdecap5 vddp vss cap_cmim w=18u l=18u
+xdecap6 vddp vss cap_cmim w=18u l=18u
+xdecap7 vddp vss cap_cmim w=18u l=18u
 .ends header

@@ -24,7 +24,7 @@ puts "+ a0 a1 a2 a3 wl_en pre_n wr [range $bits d] sae_go clamp iso header_n rea
 puts "+ controller_cosim"
 puts ""
 puts "* periphery supply"
-puts "xheader header_n vdd vddp header"
+puts "xheader header_n vdd vddp vss header"
 puts ""
 puts "* control and data buffers on the periphery"
 puts "xprecharge_release pre_n pre_n_p vddp vss precharge_release"
