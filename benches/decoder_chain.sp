@@ -7,7 +7,7 @@ row decoder, delay chain and control buffers from the controller edge
 .include ../cells/wordline_clamp.sp
 
 * supplies
-* Both periphery rails ramp up with wl_en low, as after a header release.
+* both periphery rails ramp up with wl_en low, as after a header release
 vsup supply 0 {vdd}
 rsup supply vdd 1
 vperi periphery 0 pwl(0 0 1n 0 5n {vdd})

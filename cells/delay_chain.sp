@@ -32,7 +32,7 @@ xpt0 trim0_n trim0 vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1
 xnt1 trim1_n trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpt1 trim1_n trim1 vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* tap buffers keep the mux load off the chain, so the taps stay evenly spaced
+* tap buffers
 xnk0 tap0_n tap0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 xpk0 tap0_n tap0 vddp vddp sg13_lv_pmos w=0.8u l=0.13u ng=1
 xnk1 tap1_n tap1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
@@ -56,7 +56,7 @@ xpm4 pair01 trim1 picked_n vddp sg13_lv_pmos w=0.5u l=0.13u ng=1
 xnm5 pair23 trim1 picked_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpm5 pair23 trim1_n picked_n vddp sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* sae driver, fanout near 3 per stage into about 0.25 pF
+* sae driver, fanout near 3 into about 0.25 pF
 xnb1 drive1 picked_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xpb1 drive1 picked_n vddp vddp sg13_lv_pmos w=2.4u l=0.13u ng=2
 xnb2 drive2 drive1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2

@@ -1,7 +1,5 @@
 .subckt wordline_clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 clamp vss
-* Minimum size leaks least, because in these models both the gate current
-* (clamp on, in sleep) and the off-current (clamp off, wordline high) grow
-* with channel length.
+* minimum size, since both the gate current in sleep and the off-current grow with length
 xn0 wl0 clamp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xn1 wl1 clamp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xn2 wl2 clamp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
