@@ -2,11 +2,12 @@ row decoder, delay chain and control buffers from the controller edge
 .include ../cells/row_decoder.sp
 .include ../cells/delay_chain.sp
 .include ../cells/ctrl_buffer.sp
+.include ../cells/precharge_release.sp
 .include ../cells/data_buffer.sp
 .include ../cells/wordline_clamp.sp
 
 * supplies
-* Both periphery rails ramp up with wl_en low, as after a header release.
+* both periphery rails ramp up with wl_en low, as after a header release
 vsup supply 0 {vdd}
 rsup supply vdd 1
 vperi periphery 0 pwl(0 0 1n 0 5n {vdd})
@@ -48,8 +49,8 @@ xclampc wlc0 wlc1 wlc2 wlc3 wlc4 wlc5 wlc6 wlc7 wlc8 wlc9 wlc10 wlc11 wlc12 wlc1
 * wordline loads, 32 access gates and 10 fF wire a row
 vbl bl 0 {vdd}
 .subckt wordline_load wl bl
-xlow 0 wl 0 0 sg13_lv_nmos w=0.22u l=0.3u ng=1 m=16
-xhigh bl wl bl 0 sg13_lv_nmos w=0.22u l=0.3u ng=1 m=16
+xlow 0 wl 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
+xhigh bl wl bl 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 cwire wl 0 10f
 .ends
 xl0 wl0 bl wordline_load
@@ -109,7 +110,7 @@ xsl3 sae3 vddp vdd sae_load
 
 * control line buffers
 * pre_n into 48 precharge gates, wr into 32 write driver gates
-xpre pre_in pre_n vddp 0 ctrl_buffer
+xpre pre_in pre_n vddp 0 precharge_release
 xpreload vddp pre_n vddp vddp sg13_lv_pmos w=0.75u l=0.13u ng=1 m=48
 cprewire pre_n 0 40f
 xwr wr_in wr vddp 0 ctrl_buffer
@@ -268,6 +269,12 @@ let pre_rise = 1e12*(pb - pa)
 let pre_fall = 1e12*(pd - pc)
 echo "pre_delay_ps_rise = $&pre_rise"
 echo "pre_delay_ps_fall = $&pre_fall"
+
+* precharge against the selected wordline, row 5
+let pre_before_wl = 1e9*(ww5 - pb)
+echo "pre_off_before_wl_ns = $&pre_before_wl"
+let pre_after_wl = 1e9*(pd - wwf5)
+echo "pre_on_after_wl_ns = $&pre_after_wl"
 meas tran qa when v(wr_in)=$&half rise=1
 meas tran qb when v(wr)=$&halfp rise=1 from=11n
 meas tran qc when v(wr_in)=$&half fall=1

@@ -24,10 +24,10 @@ puts "+ a0 a1 a2 a3 wl_en pre_n wr [range $bits d] sae_go clamp iso header_n rea
 puts "+ controller_cosim"
 puts ""
 puts "* periphery supply"
-puts "xheader header_n vdd vddp header"
+puts "xheader header_n vdd vddp vss header"
 puts ""
 puts "* control and data buffers on the periphery"
-puts "xbuffer_pre pre_n pre_n_p vddp vss ctrl_buffer"
+puts "xprecharge_release pre_n pre_n_p vddp vss precharge_release"
 puts "xbuffer_wr wr wr_p vddp vss ctrl_buffer"
 for {set i 0} {$i < $bits} {incr i} {
     puts "xdata$i d$i d_p$i db_p$i vddp vss data_buffer"
