@@ -122,3 +122,27 @@ Array leakage above the sleep current row at fast_hot
    sizes, printed 0.78 uA of sleep current at fast_hot without the controller's share (0.72 uA
    with the rail at half supply), no wrong bit at any corner, and a read noise margin of
    142.0 mV at fast_hot.
+
+Periphery rail sag above 100 mV with a 12 um header
+   With the header widened to 12 um and six 18 x 18 um MIM capacitors on VDDP, the read
+   testbench still sagged 105 and 109 mV at slow_cold (0 and 85 C) and 118 and 123 mV at sf_cold
+   (copies of the read deck run by hand with ``signoff sim``, schematic). About 0.6 pC is drawn
+   within a nanosecond, first by the precharge line at the start of the access and then by the
+   SAE driver and sixteen amplifiers, and a header near 290 ohm recovers with a time constant
+   near 1.5 ns. An 18 um header (0.18 um long) with eight MIM capacitors gives 75.5 to 90.6 mV at
+   slow_cold and sf_cold. The hot corners and typical still sag 103 to 135 mV, which the
+   ``rail_sag`` row does not hold, because there access keeps more than 2 ns of margin.
+
+Decoder testbench loaded with the old access devices
+   After the bitcell was sized again, the decoder and chain testbench still loaded its wordlines
+   with the earlier 0.22/0.3 um access devices, so its wordline delay and address margin
+   described a cell that no longer existed. The load now takes the bitcell's own 0.15/0.13 um
+   access devices.
+
+Amplifier slips that only slow the amplifier miss the access row
+   A footer drawn ten times too long, and the pull-down pair with width and length swapped, moved
+   access at slow_cold and 0 C only from 4.69 to 5.17 and 5.05 ns on the read testbench, because
+   SAE then fired with over 800 mV on the bitlines and the amplifier merely passed it on. The
+   planted amplifier fault is therefore a crossed isolating pair, which reads the complement of
+   every bit, and the read testbench's wrong bits became a row of the project's own
+   (``read_errors``).
