@@ -10,7 +10,7 @@ KIT_CELLS := $(BUILD)/sg13g2_lgcp_1.v $(CELL_VERILOG)/sg13g2_udp.v
 PYTHON ?= python3
 GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims clean
+.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims tolerance clean
 
 all: cosim generated
 
@@ -103,3 +103,20 @@ offset-300:
 # split and access at every trim code and corner
 trims: cosim
 	signoff sim signoff/dahsen.toml read --at trim=0,1,2,3 --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/trims
+
+# the macro and read benches against the first cut's tolerances at typical; the macro
+# sequence goes in three pieces, because at those tolerances the whole of it outgrows 25 CPU minutes
+TOLERANCE_BENCHES := macro_wake macro_wake_first macro_power_low macro_power_low_first \
+                     macro_power_high macro_power_high_first read read_first
+
+tolerance: cosim | $(BUILD)
+	tclsh benches/macro.tcl macro -piece wake > $(BUILD)/macro_wake.sp
+	tclsh benches/macro.tcl macro -piece wake -tolerance first > $(BUILD)/macro_wake_first.sp
+	tclsh benches/macro.tcl macro -piece power -rows 0-7 > $(BUILD)/macro_power_low.sp
+	tclsh benches/macro.tcl macro -piece power -rows 0-7 -tolerance first > $(BUILD)/macro_power_low_first.sp
+	tclsh benches/macro.tcl macro -piece power -rows 8-15 > $(BUILD)/macro_power_high.sp
+	tclsh benches/macro.tcl macro -piece power -rows 8-15 -tolerance first > $(BUILD)/macro_power_high_first.sp
+	tclsh benches/macro.tcl read -tolerance first > $(BUILD)/read_first.sp
+	for bench in $(TOLERANCE_BENCHES); do \
+	    signoff sim benches/tolerance.toml $$bench --corner typical --out $(BUILD)/tolerance/$$bench || exit 1; \
+	done

@@ -1,9 +1,19 @@
 #!/usr/bin/env tclsh
 # tclsh benches/macro.tcl macro|read > benches/BENCH.sp
+# the tolerance comparison decks go to build/ and are not committed:
+#   tclsh benches/macro.tcl macro -piece wake|power ?-rows 0-7? ?-tolerance first? > build/DECK.sp
 
+set usage "usage: macro.tcl macro|read ?-piece all|wake|power? ?-rows FIRST-LAST? ?-tolerance bench|first?"
 set bench [lindex $argv 0]
-if {$bench ni {macro read}} {
-    puts stderr "usage: macro.tcl macro|read"
+set options [dict merge {-piece all -rows 0-15 -tolerance bench} [lrange $argv 1 end]]
+set piece [dict get $options -piece]
+set tolerance [dict get $options -tolerance]
+lassign [split [dict get $options -rows] -] power_first power_last
+if {$bench ni {macro read} || [dict size $options] != 3 || $piece ni {all wake power}
+    || $tolerance ni {bench first} || ($bench eq "read" && $piece ne "all")
+    || ![string is integer -strict $power_first] || ![string is integer -strict $power_last]
+    || $power_first < 0 || $power_last >= 16 || $power_first > $power_last} {
+    puts stderr $usage
     exit 2
 }
 
@@ -42,12 +52,16 @@ cycle sleep 0
 cycle
 cycle
 
+set wake_read -1
+set power_from -1
 if {$bench eq "read"} {
     write_row 5 0x5555
     read_row 5 0x5555
     write_row 5 0xAAAA
     set access_read [read_row 5 0xAAAA]
-} else {
+}
+
+if {$bench eq "macro" && $piece in {all wake}} {
     for {set row 0} {$row < $rows - 1} {incr row} { write_row $row [checker $row] }
     set wake_word [checker 1]
     read_row 1 $wake_word
@@ -72,12 +86,18 @@ if {$bench eq "read"} {
     # the read on the release edge must be refused
     cycle en 1 we 0 addr 0
     set wake_read [read_row 3 $wake_word]
-    for {set row 0} {$row < $rows} {incr row} {
-        if {$row != 3} { read_row $row [checker $row] }
+    if {$piece eq "all"} {
+        for {set row 0} {$row < $rows} {incr row} {
+            if {$row != 3} { read_row $row [checker $row] }
+        }
+    } else {
+        read_row 15 [checker 15]
     }
+}
 
+if {$bench eq "macro" && $piece in {all power}} {
     set power_from [llength $cycles]
-    for {set row 0} {$row < $rows} {incr row} {
+    for {set row $power_first} {$row <= $power_last} {incr row} {
         set inverse [expr {[checker $row] ^ 0xFFFF}]
         write_row $row $inverse
         read_row $row $inverse
@@ -133,8 +153,8 @@ puts "vsupply supply 0 {vdd}"
 puts "rsupply supply vdd 1"
 puts "vcontrol csupply 0 {vdd}"
 puts "rcontrol csupply vddc 1"
-puts "* the bench's supply capacitor, without which a loose reltol stops on the 1 ohm at vdd"
-puts "csupply vdd 0 100p"
+puts "* the bench's supply capacitor; with 100 pF the macro bench stopped on a too small timestep at vdd"
+puts "csupply vdd 0 1n"
 puts ""
 puts "* pins through 1 kohm"
 foreach pin {reset_n en we sleep} {
@@ -192,7 +212,7 @@ set line ".ic"
 for {set b 0} {$b < $bits} {incr b} { append line " v(dout$b)=0" }
 puts $line
 
-if {$bench eq "macro"} {
+if {$wake_read >= 0} {
     puts ""
     puts "* periphery rail held at mid-supply by a bench source, then discharged"
     puts "vmid mid 0 {vdd/2}"
@@ -226,7 +246,7 @@ for {set index 0} {$index <= [llength $cycles]} {incr index} {
     if {$current < 0} continue
     lappend samples [ns [expr {[edge_time $index] - $sample_ns}]]
     lappend expects $current
-    lappend wake_flags [expr {$bench eq "macro" && $last_read == $wake_read && $index == $wake_read + 1}]
+    lappend wake_flags [expr {$wake_read >= 0 && $last_read == $wake_read && $index == $wake_read + 1}]
 }
 set accesses {}
 set index 0
@@ -263,23 +283,31 @@ if {$bench eq "macro"} {
     puts ".tran 0.2n [format %.1fn $stop] 0 2n"
     set saved [concat $douts $qs $wordlines {vddp xmacro.header_n xmacro.hold_en xmacro.pre_n_p clk vsupply#branch}]
 } else {
-    puts ".tran 0.2n [format %.1fn $stop] 0 1n"
+    # the first cut had no step ceiling, so the print step bounded it
+    set ceiling [expr {$tolerance eq "first" ? "" : " 0 1n"}]
+    puts ".tran 0.2n [format %.1fn $stop]$ceiling"
     set saved [concat $douts $wordlines {vddp xmacro.sae xmacro.pre_n_p xmacro.xarray.bl0 xmacro.xarray.blb0
                                          xmacro.xarray.bl1 xmacro.xarray.blb1 clk}]
 }
 puts ".control"
 puts "set noaskquit"
-puts "* xspice devices cut trtol to 1 unless xtrtol is set"
-puts "set xtrtol=7"
+if {$tolerance eq "bench"} {
+    puts "* xspice devices cut trtol to 1 unless xtrtol is set"
+    puts "set xtrtol=7"
+}
 puts "option klu"
-if {$bench eq "macro"} {
+if {$bench eq "macro" && $tolerance eq "bench"} {
     puts "* bits, release and average power hold at this reltol; access and split need 1e-4"
     puts "option reltol=1e-3"
 }
 puts "save [join $saved { }]"
 puts "shell ln -sf \"\$ROOT/build/controller_cosim.vvp\" controller_cosim.vvp"
 puts "run"
-puts "echo \"run with method \$method, reltol \$reltol, xtrtol \$xtrtol\""
+if {$tolerance eq "bench"} {
+    puts "echo \"run with method \$method, reltol \$reltol, xtrtol \$xtrtol\""
+} else {
+    puts "echo \"run with method \$method, reltol \$reltol, no xtrtol\""
+}
 puts "let vdd_level = maximum(v(clk))"
 puts "let half = vdd_level / 2"
 puts "let errors = 0"
@@ -324,6 +352,9 @@ puts "  let i = i + 1"
 puts "end"
 
 if {$bench eq "macro"} {
+    set figures {errors bits_checked}
+}
+if {$wake_read >= 0} {
     set t_release [ns $release]
     puts ""
     puts "* rail at release"
@@ -334,7 +365,7 @@ if {$bench eq "macro"} {
     puts "end"
 
     puts ""
-    puts "* forced state, sampled after the force is off"
+    puts "* forced state, sampled after the force is off and before the wake read"
     word_vector q_word $qs
     set forced [expr {$wake_word ^ 0xFFFF}]
     puts "let got = -1"
@@ -346,19 +377,21 @@ if {$bench eq "macro"} {
 
     puts ""
     puts "* wake read: every output latch, and hold_en in the first access cycle alone"
-    set t_wake [ns [expr {[edge_time [expr {$wake_read + 1}]] - $sample_ns}]]
+    set wake_edge [edge_time $wake_read]
+    set t_wake [ns [expr {$wake_edge + $period - $sample_ns}]]
     puts "let got = -1"
     puts "meas tran got find q_word at=$t_wake"
     bit_errors got $wake_word
     puts "let wake_errors = wake_errors + wrong"
     puts "let bits_checked = bits_checked + $bits"
     puts "let pulse = vdd_level"
-    puts "meas tran pulse max v(xmacro.hold_en) from=$t_release to=[ns [expr {[edge_time $wake_read] - $sample_ns}]]"
+    puts "meas tran pulse max v(xmacro.hold_en) from=$t_release to=[ns [expr {$wake_edge - $sample_ns}]]"
     puts "if pulse gt half"
     puts "  let wake_errors = wake_errors + 1"
     puts "end"
+    puts "* the pulse must come while sae is high, before the falling edge, so that a late iso shows"
     puts "let pulse = 0"
-    puts "meas tran pulse max v(xmacro.hold_en) from=[ns [edge_time $wake_read]] to=$t_wake"
+    puts "meas tran pulse max v(xmacro.hold_en) from=[ns $wake_edge] to=[ns [expr {$wake_edge + $period / 2}]]"
     puts "if pulse lt half"
     puts "  let wake_errors = wake_errors + 1"
     puts "end"
@@ -373,20 +406,28 @@ if {$bench eq "macro"} {
     puts "let release_ns = (rail_up - gate_on) * 1e9"
 
     puts ""
-    puts "* supply current"
+    puts "* sleep current"
     puts "let quiet = 1"
     puts "let held = 1"
-    puts "let active = 1"
     puts "meas tran quiet avg vsupply#branch from=[ns $quiet_from] to=[ns $quiet_to]"
     puts "meas tran held avg vsupply#branch from=[ns $mid_from] to=[ns $mid_off]"
-    puts "meas tran active avg vsupply#branch from=[ns [edge_time $power_from]] to=[ns [edge_time $power_to]]"
     puts "* the sleep rows count the controller's own current, which the cosimulated controller does"
     puts "* not draw, so the rest is printed under its own names"
     puts "let sleep_without_controller_ua = -quiet * 1e6"
     puts "let sleep_mid_without_controller_ua = -held * 1e6"
+    lappend figures wake_errors forced_bits rail_at_release_v release_ns
+    lappend figures sleep_without_controller_ua sleep_mid_without_controller_ua
+}
+if {$power_from >= 0} {
+    puts ""
+    puts "* supply power"
+    puts "let active = 1"
+    puts "meas tran active avg vsupply#branch from=[ns [edge_time $power_from]] to=[ns [edge_time $power_to]]"
     puts "let power_mw = -active * vdd_level * 1e3"
-    set figures {errors wake_errors bits_checked forced_bits rail_at_release_v release_ns power_mw
-                 sleep_without_controller_ua sleep_mid_without_controller_ua overlap_ns}
+    lappend figures power_mw
+}
+if {$bench eq "macro"} {
+    lappend figures overlap_ns
 } else {
     set t_edge [ns [edge_time $access_read]]
     set t_end [ns [expr {[edge_time $access_read] + $period}]]
