@@ -297,7 +297,8 @@ if {$tolerance eq "bench"} {
 }
 puts "option klu"
 if {$bench eq "macro" && $tolerance eq "bench"} {
-    puts "* bits, release and average power hold at this reltol; access and split need 1e-4"
+    puts "* against 1e-4 at typical, this reltol held every bit and the release of the sequence up to"
+    puts "* the wake reads; the power window stopped on a too small timestep at vdd and is not compared"
     puts "option reltol=1e-3"
 }
 puts "save [join $saved { }]"
