@@ -106,8 +106,8 @@ trims: cosim
 
 # the macro and read benches against the first cut's tolerances at typical; the macro
 # sequence goes in three pieces, because at those tolerances the whole of it outgrows 25 CPU minutes
-TOLERANCE_BENCHES := macro_wake macro_wake_first macro_power_low macro_power_low_first \
-                     macro_power_high macro_power_high_first read read_first
+TOLERANCE_BENCHES := read read_first macro_wake macro_wake_first macro_power_low_first \
+                     macro_power_high_first macro_power_low macro_power_high
 
 tolerance: cosim | $(BUILD)
 	tclsh benches/macro.tcl macro -piece wake > $(BUILD)/macro_wake.sp
