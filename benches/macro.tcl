@@ -153,7 +153,7 @@ puts "vsupply supply 0 {vdd}"
 puts "rsupply supply vdd 1"
 puts "vcontrol csupply 0 {vdd}"
 puts "rcontrol csupply vddc 1"
-puts "* the bench's supply capacitor; with 100 pF the macro bench stopped on a too small timestep at vdd"
+puts "* the bench's supply capacitor, as on every bench"
 puts "csupply vdd 0 1n"
 puts ""
 puts "* pins through 1 kohm"
@@ -280,7 +280,10 @@ for {set r 0} {$r < $rows} {incr r} { lappend wordlines xmacro.xarray.wl$r }
 set qs {}
 for {set b 0} {$b < $bits} {incr b} { lappend qs xmacro.q$b }
 if {$bench eq "macro"} {
-    puts ".tran 0.2n [format %.1fn $stop] 0 2n"
+    # with xtrtol 7 under a 2 ns ceiling the run stopped on a too small timestep at vdd at the
+    # sae edge of a read, so only the first cut's settings keep 2 ns
+    set ceiling [expr {$tolerance eq "first" ? " 0 2n" : " 0 1n"}]
+    puts ".tran 0.2n [format %.1fn $stop]$ceiling"
     set saved [concat $douts $qs $wordlines {vddp xmacro.header_n xmacro.hold_en xmacro.pre_n_p clk vsupply#branch}]
 } else {
     # the first cut had no step ceiling, so the print step bounded it
@@ -296,10 +299,9 @@ if {$tolerance eq "bench"} {
     puts "set xtrtol=7"
 }
 puts "option klu"
-if {$bench eq "macro" && $tolerance eq "bench"} {
-    puts "* against 1e-4 at typical, this reltol held every bit and the release of the sequence up to"
-    puts "* the wake reads; the power window stopped on a too small timestep at vdd and is not compared"
-    puts "option reltol=1e-3"
+if {$bench eq "macro"} {
+    puts "* reltol stays at 1e-4: from 2e-4 up, with a 2 ns ceiling, the run stopped on a too small"
+    puts "* timestep at vdd between the release and the power window at four of the five corners"
 }
 puts "save [join $saved { }]"
 puts "shell ln -sf \"\$ROOT/build/controller_cosim.vvp\" controller_cosim.vvp"

@@ -12,6 +12,8 @@ sense amplifier input offset by bisection on the column
 vsup vsup 0 {vdd}
 rsup vsup vddp 1
 rsupa vsup vdd 1
+csup vddp 0 1n
+csupa vdd 0 1n
 
 * bitline differential through the source impedance
 vbl blsrc 0 {vcm+dv/2}

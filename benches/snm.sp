@@ -3,6 +3,7 @@ read static noise margin of one bitcell, butterfly from two open-loop halves
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
+csupply vdd 0 1n
 rwordline vdd wl 1k
 
 vsweep sweep 0 0

@@ -3,6 +3,7 @@ write trip of one bitcell, both bitlines swept in turn with the wordline at the 
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
+csupply vdd 0 1n
 rwordline vdd wl 1k
 
 * one sweep writes q high, lowers bl to write it low, restores bl and lowers blb to write it
