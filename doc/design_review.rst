@@ -31,8 +31,8 @@ the row of ``signoff/pending`` that waits for it is named instead.
        free-running output latch would show write data.
      - high
      - The output latch is set and reset only while SAE is high.
-     - macro testbench counts every DOUT change outside a read as an error
-       (``stray_changes`` in ``errors``).
+     - macro testbench, every corner: DOUT is sampled before every clock edge, writes included,
+       and must equal the last accepted read (``errors``).
    * - R3
      - The model took no wake time and no offset, so a read on the release edge passed.
      - high
@@ -52,14 +52,15 @@ the row of ``signoff/pending`` that waits for it is named instead.
        about one run in four.
      - medium
      - The offset is designed to sigma at most 9 mV and \|mean\| at most 8 mV.
-     - offset testbench, every corner (``sense_offset``). The 300-sample scatter run is not
-       made yet.
+     - offset testbench, every corner (``sense_offset``); the 300-sample run at typical and
+       slow_cold (``make offset-300``), recorded in the sense amplifier document.
    * - R6
      - A read sampled on the SLEEP edge is lost when iso forces the outputs low.
      - high
      - DOUT passes an always-on hold latch.
-     - macro testbench: the last checkerboard read is issued with SLEEP high and checked
-       after sleep and after wake.
+     - macro testbench, every corner: DOUT is judged against the last read before sleep at
+       every sample through sleep and wake, and row 15, written on the sleep edge, is read after
+       wake.
    * - R7
      - A read testbench fed the periphery from the ideal supply and hid the rail sag behind
        the header.
@@ -109,8 +110,10 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - high
      - The hold latch enable is SAE and not iso, so it stays closed from sleep until the
        first read after wake.
-     - macro testbench forces every output latch to the opposite of the last read while the
-       rail returns, and counts DOUT changes.
+     - macro testbench, every corner: every output latch is forced to the complement of the
+       wake word while the rail returns, the forced state is sampled after the force is off
+       (``forced_bits``), DOUT is judged at every sample, and at the wake sample every output
+       latch must hold the wake word (``wake_read``).
    * - S2
      - Routing skew that delivers an address bit after ``wl_en`` opens the previous row, while
        the cosimulated outputs all switch together.

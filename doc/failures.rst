@@ -146,3 +146,19 @@ Amplifier slips that only slow the amplifier miss the access row
    planted amplifier fault is therefore a crossed isolating pair, which reads the complement of
    every bit, and the read testbench's wrong bits became a row of the project's own
    (``read_errors``).
+
+Macro testbench stopped on a too small timestep at the supply node
+   With ``set xtrtol=7`` and ``option reltol=1e-3`` the macro testbench ran at typical on the
+   earlier header, but on the 18 um header with its MIM capacitors it stopped with "timestep
+   too small ... trouble with node vdd" at four of the five corners (the sign-off configuration
+   run into ``build/macro5``): at 633 ns at slow_cold, 673 ns at sf_cold, 693 ns at typical and
+   1073 ns at fs_hot, after the release or in the power window. Only fast_hot finished, in 17
+   CPU minutes. Copies of the slow_cold deck (``build/exp_run``) stopped at the same instant
+   without KLU, with ``rshunt``, and with ``xtrtol`` 3, at 73 ns with ``method=trap``, and at
+   693 ns with reltol 2e-4. At reltol 1e-4 with ``xtrtol`` 7 and the first cut's 2 ns ceiling,
+   the two halves of the power window still stopped, 2.66 ns after a read's clock edge, at the
+   SAE edge, while the same halves ran to the end under a 1 ns ceiling (and under 0.5 ns, and
+   at reltol 1e-3 under 1 ns). The cause was not found beyond this: the steps that the loose
+   truncation control allows across the SAE edge, when sixteen amplifiers and their drivers
+   switch, leave Newton iterations that do not converge at any step. The macro testbench now
+   keeps reltol 1e-4 with ``xtrtol`` 7 under a 1 ns ceiling, as the read testbench does.

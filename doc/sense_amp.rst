@@ -309,6 +309,36 @@ bench or of the output latch. The remaining sigma of 0.8 to 1.2 mV comes from th
 mismatch and the bisection step. Taken out in quadrature, it lowers the full run's sigma by 0.05
 to 0.12 mV, so the ratios above hardly change.
 
+Scatter of the 30-sample figure
+-------------------------------
+
+A 30-sample sigma scatters by about 13 percent, so the offset was also run with 300 samples at
+typical and slow_cold (``make offset-300``, seeds 1 to 300, on the present amplifier and column
+before the bench supply capacitor was added, 600 runs of about 9.6 CPU seconds each, into
+``build/offset_300``).
+
+.. list-table:: 300 samples
+   :header-rows: 1
+
+   * - corner
+     - mean (mV)
+     - sigma (mV)
+     - \|mean\| + 3 sigma (mV)
+     - ten 30-sample sets (mV)
+   * - typical
+     - -0.18
+     - 6.76
+     - 20.45
+     - 18.1 to 26.3
+   * - slow_cold
+     - -0.17
+     - 6.69
+     - 20.23
+     - 17.8 to 27.2
+
+The ten disjoint 30-sample sets give a standard deviation of 2.5 and 2.6 mV in the 30-sample
+figure, and their worst is 18 mV inside the 45 mV limit and 2.8 mV inside the 30 mV stretch.
+
 Runs with one pair's mismatch
 -----------------------------
 

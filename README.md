@@ -96,10 +96,10 @@ rail, and VDDC, the controller's supply, so that the controller's current can be
 | `cells/` | hand-written SPICE leaf cells and the column |
 | `levels/` | the array and macro netlists, typed out by the Tcl scripts beside them, and the controller's d_cosim wrapper |
 | `rtl/` | the controller in synthesisable SystemVerilog |
-| `benches/` | ngspice testbenches; `macro.sp` and `read.sp` are typed out by `macro.tcl` |
+| `benches/` | ngspice testbenches, `macro.sp` and `read.sp` typed out by `macro.tcl`, and the configurations of the block testbenches and of the tolerance comparison |
 | `model/` | the sense amplifier's offset model, its fit deck and the fitted table |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | the offset model's tests, the controller's Icarus testbench and a d_cosim smoke deck |
+| `tests/` | the offset model's tests, the controller's Icarus testbench, the planted faults (`tests/faults/`) and the project's own test cases (`tests/cases/`) |
 | `doc/` | the sense amplifier, the design review table and the design failures |
 
 ## Tools
@@ -112,8 +112,8 @@ the pending list, and is not a sign-off.
 
 ## Commands
 
-The main job, the whole macro at the typical corner (checkerboard, sleep, wake and inverse on
-every row; one run of 70 to 80 CPU minutes on one core):
+The main job, the whole macro at the typical corner (reset, checkerboard, sleep, wake and the
+inverse pattern on every row, in one run of about MACRO_TYP CPU minutes on one core):
 
     make macro-typical
 
@@ -122,10 +122,15 @@ netlists match their scripts, and the whole sign-off run:
 
     make test
 
-The block testbenches (`benches/cells_smoke.sp`, `benches/decoder_chain.sp`,
-`benches/header_release.sp` and `benches/bitcell_leakage.sp`) run outside the sign-off at all
-five corners, each in its own folder under `build/blocks/`:
-
-    make blocks
-
 `.ci/run` installs what these use and runs `make test`.
+
+Runs outside the sign-off, each into its own folder under `build/`:
+
+| command | what it runs |
+|---|---|
+| `make blocks` | the block testbenches (`cells_smoke`, `decoder_chain`, `header_release`, `bitcell_leakage`, `cosim_smoke`) at the five corners, with `benches/blocks.toml` |
+| `make crossings` | the first four of these at the crossings of the specification's ranges |
+| `make trims` | the read testbench at every trim code and corner |
+| `make offset-300` | the offset testbench with 300 samples at typical and slow_cold |
+| `make header-quarter` | the macro testbench at slow_cold on a copy of the project with a quarter-width header (`tests/cases/header_quarter.patch`) |
+| `make tolerance` | the read testbench and the macro sequence in pieces at the first cut's tolerances and at the benches' own, at typical (`benches/tolerance.toml`) |
