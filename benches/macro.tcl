@@ -274,15 +274,34 @@ proc bit_errors {got want {indent ""}} {
     puts "${indent}end"
 }
 
+# breakpoints every 50 ps while latches resolve: after each read's clock edge, and while the
+# rail returns after reset and at release. With steps up to the ceiling across these edges the
+# run stopped on a too small timestep (failures: macro testbench under gear).
+if {$bench eq "macro" && $tolerance eq "bench"} {
+    set windows {}
+    foreach read $reads { lappend windows [expr {[edge_time [lindex $read 0]] + 1.5}] 3.0 }
+    lappend windows [expr {[edge_time 3] + 1.0}] 8.0
+    if {$wake_read >= 0} { lappend windows [expr {$release + 1.0}] 8.0 }
+    set marks {}
+    foreach {from span} $windows {
+        for {set k 0} {$k * 0.05 <= $span + 1e-9} {incr k} { lappend marks [expr {$from + $k * 0.05}] }
+    }
+    set points {0 0}
+    foreach mark [lsort -real -unique $marks] { lappend points [format %.3fn $mark] 0 }
+    puts ""
+    puts "vpace pace 0 pwl([join $points { }])"
+    puts "rpace pace 0 1meg"
+}
+
 puts ""
 set wordlines {}
 for {set r 0} {$r < $rows} {incr r} { lappend wordlines xmacro.xarray.wl$r }
 set qs {}
 for {set b 0} {$b < $bits} {incr b} { lappend qs xmacro.q$b }
 if {$bench eq "macro"} {
-    # with xtrtol 7 under a 2 ns ceiling the run stopped on a too small timestep at vdd at the
-    # sae edge of a read, so only the first cut's settings keep 2 ns
-    set ceiling [expr {$tolerance eq "first" ? " 0 2n" : " 0 1n"}]
+    # the bench's own settings add breakpoints where latches resolve (vpace); only the first
+    # cut's settings keep 2 ns
+    set ceiling [expr {$tolerance eq "first" ? " 0 2n" : " 0 0.5n"}]
     puts ".tran 0.2n [format %.1fn $stop]$ceiling"
     set saved [concat $douts $qs $wordlines {vddp xmacro.header_n xmacro.hold_en xmacro.pre_n_p clk vsupply#branch}]
 } else {
@@ -299,9 +318,9 @@ if {$tolerance eq "bench"} {
     puts "set xtrtol=7"
 }
 puts "option klu"
-if {$bench eq "macro"} {
-    puts "* reltol stays at 1e-4: from 2e-4 up, with a 2 ns ceiling, the run stopped on a too small"
-    puts "* timestep at vdd between the release and the power window at four of the five corners"
+if {$bench eq "macro" && $tolerance eq "bench"} {
+    puts "* bits, release and average power hold against the first cut's 1e-4 (README, run times)"
+    puts "option reltol=1e-3"
 }
 puts "save [join $saved { }]"
 puts "shell ln -sf \"\$ROOT/build/controller_cosim.vvp\" controller_cosim.vvp"

@@ -162,3 +162,47 @@ Macro testbench stopped on a too small timestep at the supply node
    truncation control allows across the SAE edge, when sixteen amplifiers and their drivers
    switch, leave Newton iterations that do not converge at any step. The macro testbench now
    keeps reltol 1e-4 with ``xtrtol`` 7 under a 1 ns ceiling, as the read testbench does.
+
+Macro testbench past its budget, and stopped on a too small timestep at every setting tried
+   The whole macro testbench at the settings above (gear, reltol 1e-4, ``xtrtol`` 7, 1 ns
+   ceiling; commit 7642213, ``signoff sim signoff/dahsen.toml macro`` at all five corners on
+   one core each) stopped at sf_cold at 793.0 ns, 3.0 ns after a read's clock edge, with
+   "timestep too small ... trouble with node vdd", and the other four corners had run 28 CPU
+   minutes without finishing, past the 25 minutes that a run may take; they were stopped there.
+   Attempts on copies of the deck, each with where it stopped:
+
+   * sf_cold with ``itl4`` 100: 793.0 ns, the same instant;
+   * reltol 1e-3 under the 1 ns ceiling, all five corners: 652.8 ns at typical, 712.3 ns at
+     fast_hot, 933.3 ns at slow_cold, 1232.6 ns at fs_hot and 1433.0 ns at sf_cold; with
+     ``itl4`` 100 as well, 1433.0 ns at sf_cold;
+   * the wake part at typical and reltol 1e-3, which stops at 652.76 ns while the sixteen output
+     latches flip in the first read after wake: ``gmin`` 1e-10, ``rshunt`` 1e9, and ``abstol``
+     1e-10 with ``vntol`` 1e-5 stopped at the same instant; a 0.5 ns ceiling and
+     ``method=trap`` ran through;
+   * reltol 1e-3 under a 0.5 ns ceiling, all five corners: typical, slow_cold and fast_hot ran
+     to the end in 15 to 16 CPU minutes with no wrong bit, sf_cold stopped at 833.0 ns and
+     fs_hot at 1032.6 ns;
+   * the same at sf_cold with one change each: a 0.25 ns ceiling stopped at 1273.0 ns, gear of
+     first order at 833.0 ns, reltol 5e-4 at 693.0 ns, ``xtrtol`` 3 at 792.9 ns, the default
+     solver in place of KLU at 793.0 ns, ``abstol`` 1e-10 at 953.0 ns; ``abstol`` 1e-9 stopped
+     at 1193.0 ns at sf_cold and at 693.3 ns at slow_cold;
+   * ``method=trap`` at reltol 1e-3 under a 0.5 ns ceiling, all five corners: sf_cold ran to the
+     end in 11.7 CPU minutes with no wrong bit over 1008, and the other four stopped, typical
+     at 73.2 ns while the rail returned after reset.
+
+   Every stop falls where latches resolve: 2.6 to 3.3 ns after a read's clock edge, when SAE is
+   high and the sixteen output latches flip, or while the rail returns and the latches power up.
+   The saved waveforms up to the stop show no discontinuity in any source or controller output,
+   and a step that fails is not rescued by any smaller step. With every change the stops moved
+   to other reads, as if each read's latch edge carried a small chance of a failed Newton
+   solution from which the step control cannot recover. The cause in the simulator was not
+   found.
+
+   The testbench now gives the step control what it lacked there: a bench source that drives
+   only a 1 Mohm resistor puts a breakpoint every 50 ps from 1.5 to 4.5 ns after each read's
+   clock edge and for 8 ns from the rail's return after reset and at release, so that every
+   latch edge is crossed in short steps. With gear at reltol 1e-3, ``xtrtol`` 7 and a 0.5 ns
+   ceiling, the whole testbench then ran to the end at all five corners, with no wrong bit over
+   1008 a corner, in 20 minutes of wall time for the five (``signoff sim signoff/dahsen.toml
+   macro`` at all five corners, five at once on eight cores). Its figures against the first
+   cut's settings are in the README's run-time table.
