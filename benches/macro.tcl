@@ -277,7 +277,7 @@ proc bit_errors {got want {indent ""}} {
 # breakpoints every 50 ps while latches resolve: after each read's clock edge, and while the
 # rail returns after reset and at release. With steps up to the ceiling across these edges the
 # run stopped on a too small timestep (failures: macro testbench under gear).
-if {$bench eq "macro" && $tolerance eq "bench"} {
+if {$tolerance eq "bench"} {
     set windows {}
     foreach read $reads { lappend windows [expr {[edge_time [lindex $read 0]] + 1.5}] 3.0 }
     lappend windows [expr {[edge_time 3] + 1.0}] 8.0

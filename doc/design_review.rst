@@ -24,8 +24,10 @@ the row of ``signoff/pending`` that waits for it is named instead.
        100 ns before release. A rail above 0.1 V at release is an error. Bitline clamps on the
        header's gate hold the bitlines at ground in sleep, so that they cannot charge the rail
        again once the discharge lets go.
-     - macro testbench, every corner (``header_release``, ``function_corners``).  A
-       quarter-width header is not run.
+     - macro testbench, every corner (``header_release``, ``function_corners``). With a
+       quarter-width header (``make header-quarter``, ``tests/cases/header_quarter.patch``) the
+       macro testbench at slow_cold misses ``header_release`` with 27.4 ns, against 5.5 ns with
+       the full header.
    * - R2
      - During a write the isolating pair is on, the amplifier nodes follow the bitlines and a
        free-running output latch would show write data.

@@ -206,3 +206,11 @@ Macro testbench past its budget, and stopped on a too small timestep at every se
    1008 a corner, in 20 minutes of wall time for the five (``signoff sim signoff/dahsen.toml
    macro`` at all five corners, five at once on eight cores). Its figures against the first
    cut's settings are in the README's run-time table.
+
+   The read testbench, at gear, reltol 1e-4, ``xtrtol`` 7 and a 1 ns ceiling (commit 6371ce9,
+   ``signoff sim signoff/dahsen.toml read``), stopped the same way at slow_cold and 0 C, at
+   72.9 ns while the rail returned after reset, and runs of ``make trims`` on that commit
+   stopped at slow_cold and 0 C at trims 0 and 2 and at fs_hot and 0 C at trim 0 with the rail
+   still at ground; at sf_cold and 85 C at trim 1 the run gave no access time and 8 wrong bits
+   (its log was not kept, so where it ended was not read). The read testbench now takes the same
+   breakpoints.
