@@ -178,7 +178,8 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - high
      - Tolerances per testbench, checked figure by figure at typical against the first cut's;
        the macro sequence cut to the reads it needs; the longest benches listed first; a step
-       ceiling on the read testbench.
+       ceiling on the read testbench; breakpoints where latches resolve, without which both
+       testbenches stopped on a too small timestep (design failures).
      - measured ``minutes`` of every bench in ``signoff/dahsen.toml``; the comparison table
        and CI's wall time in the README.
    * - L7
@@ -251,7 +252,8 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - Cutting cycles alone gained little, because each cycle cost about 28 s.
      - medium
      - Tolerances and the sequence cut together, and a short sleep testbench.
-     - measured minutes of every bench; CI's wall time in the README.
+     - measured minutes of every bench; CI's wall time in the README (29.7 minutes, the macro
+       runs 18 to 19 CPU minutes each). The sleep testbench is not built (``sleep_bench``).
    * - L19
      - Taps one stage apart left trim 1 near zero split and alternated in polarity.
      - medium
