@@ -188,12 +188,15 @@ Macro testbench past its budget, and stopped on a too small timestep at every se
      at 1193.0 ns at sf_cold and at 693.3 ns at slow_cold;
    * ``method=trap`` at reltol 1e-3 under a 0.5 ns ceiling, all five corners: sf_cold ran to the
      end in 11.7 CPU minutes with no wrong bit over 1008, and the other four stopped, typical
-     at 73.2 ns while the rail returned after reset.
+     at 73.2 ns while the rail returned after reset; on a copy cut at 80 ns, each of ``xtrtol``
+     1, ``gmin`` 1e-9, reltol 1e-4, ``trtol`` 1, ``abstol`` 1e-9, ``chgtol`` 1e-12 and
+     ``vntol`` 1e-4 alone moved past that instant.
 
    Every stop falls where latches resolve: 2.6 to 3.3 ns after a read's clock edge, when SAE is
    high and the sixteen output latches flip, or while the rail returns and the latches power up.
-   The saved waveforms up to the stop show no discontinuity in any source or controller output,
-   and a step that fails is not rescued by any smaller step. With every change the stops moved
+   The waveforms saved up to two of the stops (typical, at 652.76 and 73.2 ns) show nothing
+   abrupt in the clock, the supplies or the controller outputs that were saved, and a step that
+   fails is not rescued by any smaller step. With every change the stops moved
    to other reads, as if each read's latch edge carried a small chance of a failed Newton
    solution from which the step control cannot recover. The cause in the simulator was not
    found.
