@@ -50,7 +50,7 @@ proc edge_time {index} {
 cycle reset_n 0 sleep 1
 cycle sleep 0
 cycle
-cycle
+set reset_wake_edge [cycle]
 
 set wake_read -1
 set power_from -1
@@ -280,14 +280,15 @@ proc bit_errors {got want {indent ""}} {
 if {$tolerance eq "bench"} {
     set windows {}
     foreach read $reads { lappend windows [expr {[edge_time [lindex $read 0]] + 1.5}] 3.0 }
-    lappend windows [expr {[edge_time 3] + 1.0}] 8.0
+    lappend windows [expr {[edge_time $reset_wake_edge] + 1.0}] 8.0
     if {$wake_read >= 0} { lappend windows [expr {$release + 1.0}] 8.0 }
     set marks {}
     foreach {from span} $windows {
         for {set k 0} {$k * 0.05 <= $span + 1e-9} {incr k} { lappend marks [expr {$from + $k * 0.05}] }
     }
     set points {0 0}
-    foreach mark [lsort -real -unique $marks] { lappend points [format %.3fn $mark] 0 }
+    # overlapping windows give marks equal to the printed precision, which pwl would reject
+    foreach mark [lsort -real -unique [lmap mark $marks { format %.3f $mark }]] { lappend points ${mark}n 0 }
     puts ""
     puts "vpace pace 0 pwl([join $points { }])"
     puts "rpace pace 0 1meg"
