@@ -40,7 +40,8 @@ All figures in this table come from one run: CI's sign-off run (`.ci/run`, which
 `make test` and with it `signoff run signoff/dahsen.toml`) in a fresh clone of commit f9eb6b0,
 on 2026-12-25. Later commits change only documents, the pending list's reasons and the read
 testbench's `minutes`. Its last line was SIGNOFF OPEN: 12 of 23 rows met, and every other row
-is on the pending list.
+is on the pending list. CI's run of commit 469f502 (the same typed decks, with the read
+testbench's `minutes` at 5) printed the same figures and the same last line, in 1663 s.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
