@@ -8,7 +8,7 @@ BUILD := build
 KIT_CELLS := $(BUILD)/sg13g2_lgcp_1.v $(CELL_VERILOG)/sg13g2_udp.v
 
 PYTHON ?= python3
-GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
+GENERATED := levels/array.sp levels/macro.sp levels/macro_cells.sp benches/macro.sp benches/read.sp benches/sleep.sp
 
 .PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean
 
@@ -24,18 +24,26 @@ levels/array.sp: levels/array.tcl
 levels/macro.sp: levels/macro.tcl
 	tclsh $< > $@
 
+levels/macro_cells.sp: levels/macro.tcl
+	tclsh $< cells > $@
+
 benches/macro.sp: benches/macro.tcl
 	tclsh $< macro > $@
 
 benches/read.sp: benches/macro.tcl
 	tclsh $< read > $@
 
+benches/sleep.sp: benches/macro.tcl
+	tclsh $< sleep > $@
+
 # the committed netlists and decks must be what their scripts type out
 check-generated: | $(BUILD)
 	tclsh levels/array.tcl > $(BUILD)/array.sp && cmp $(BUILD)/array.sp levels/array.sp
 	tclsh levels/macro.tcl > $(BUILD)/macro.sp && cmp $(BUILD)/macro.sp levels/macro.sp
+	tclsh levels/macro.tcl cells > $(BUILD)/macro_cells.sp && cmp $(BUILD)/macro_cells.sp levels/macro_cells.sp
 	tclsh benches/macro.tcl macro > $(BUILD)/macro_bench.sp && cmp $(BUILD)/macro_bench.sp benches/macro.sp
 	tclsh benches/macro.tcl read > $(BUILD)/read_bench.sp && cmp $(BUILD)/read_bench.sp benches/read.sp
+	tclsh benches/macro.tcl sleep > $(BUILD)/sleep_bench.sp && cmp $(BUILD)/sleep_bench.sp benches/sleep.sp
 
 test-model:
 	$(PYTHON) -m pytest -q tests
@@ -74,7 +82,8 @@ $(BUILD)/controller_tb.vvp: tests/controller_tb.sv rtl/controller.sv $(KIT_CELLS
 # build/ also holds the signoff runs, so only this file's outputs are removed
 clean:
 	rm -f $(BUILD)/sg13g2_lgcp_1.v $(BUILD)/controller_cosim.vvp $(BUILD)/controller_tb.vvp
-	rm -f $(BUILD)/array.sp $(BUILD)/macro.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp $(BUILD)/signoff.log
+	rm -f $(BUILD)/array.sp $(BUILD)/macro.sp $(BUILD)/macro_cells.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp
+	rm -f $(BUILD)/sleep_bench.sp $(BUILD)/signoff.log
 
 # block testbenches outside the sign-off run, one folder each under build/blocks
 BLOCKS := benches/blocks.toml
