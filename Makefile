@@ -10,7 +10,7 @@ KIT_CELLS := $(BUILD)/sg13g2_lgcp_1.v $(CELL_VERILOG)/sg13g2_udp.v
 PYTHON ?= python3
 GENERATED := levels/array.sp levels/macro.sp levels/macro_cells.sp benches/macro.sp benches/read.sp benches/sleep.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean
+.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter sleep-temperature plots clean
 
 all: cosim generated
 
@@ -138,3 +138,18 @@ tolerance: cosim | $(BUILD)
 	for bench in $(TOLERANCE_BENCHES); do \
 	    signoff sim benches/tolerance.toml $$bench --corner typical --out $(BUILD)/tolerance/$$bench || exit 1; \
 	done
+
+# sleep current against temperature at the fast corner's process and supply
+sleep-temperature: generated
+	signoff sim signoff/dahsen.toml sleep --corner fast_hot --at temp=0,27,55,85 -j $(JOBS) --out $(BUILD)/sleep_temperature
+
+# the datasheet's curves, from the folders of make trims, a sign-off run and make sleep-temperature
+PLOT_PYTHON := $(BUILD)/plot-venv/bin/python
+OFFSET_RUN ?= $(BUILD)/signoff/dahsen
+
+$(PLOT_PYTHON):
+	python3 -m venv $(BUILD)/plot-venv
+	$(PLOT_PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+
+plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/plots.py $(BUILD)/trims $(OFFSET_RUN) $(BUILD)/sleep_temperature
