@@ -129,3 +129,9 @@ tolerance: cosim | $(BUILD)
 	for bench in $(TOLERANCE_BENCHES); do \
 	    signoff sim benches/tolerance.toml $$bench --corner typical --out $(BUILD)/tolerance/$$bench || exit 1; \
 	done
+
+# the controller with the kit cells it needs, for the model's own compilations
+CONTROLLER_SOURCES := rtl/controller.sv $(KIT_CELLS)
+
+print-controller-sources: $(BUILD)/sg13g2_lgcp_1.v
+	@echo $(CONTROLLER_SOURCES)
