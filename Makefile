@@ -10,7 +10,8 @@ KIT_CELLS := $(BUILD)/sg13g2_lgcp_1.v $(CELL_VERILOG)/sg13g2_udp.v
 PYTHON ?= python3
 GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean
+.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean \
+        model model-trend model-parameters logic-bench logic-fault print-controller-sources
 
 all: cosim generated
 
@@ -75,6 +76,7 @@ $(BUILD)/controller_tb.vvp: tests/controller_tb.sv rtl/controller.sv $(KIT_CELLS
 clean:
 	rm -f $(BUILD)/sg13g2_lgcp_1.v $(BUILD)/controller_cosim.vvp $(BUILD)/controller_tb.vvp
 	rm -f $(BUILD)/array.sp $(BUILD)/macro.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp $(BUILD)/signoff.log
+	rm -f $(BUILD)/logic_tb.vvp $(BUILD)/logic_bench.log
 
 # block testbenches outside the sign-off run, one folder each under build/blocks
 BLOCKS := benches/blocks.toml
@@ -135,3 +137,38 @@ CONTROLLER_SOURCES := rtl/controller.sv $(KIT_CELLS)
 
 print-controller-sources: $(BUILD)/sg13g2_lgcp_1.v
 	@echo $(CONTROLLER_SOURCES)
+
+# the model bench at typical, and its comparison at trims 0 and 3 for the trend
+model: cosim
+	signoff sim signoff/dahsen.toml model --corner typical --out $(BUILD)/model
+
+model-trend: cosim
+	signoff sim signoff/dahsen.toml model --corner typical --at trim=0,3 -j 1 --out $(BUILD)/model_trend
+
+# the model's parameters at typical for the logic bench, from the model bench's block runs
+MODEL_TYPICAL := $(BUILD)/model_typical
+
+model-parameters: cosim
+	rm -rf $(MODEL_TYPICAL)
+	signoff sim signoff/dahsen.toml model --corner typical --out $(MODEL_TYPICAL)
+	$(PYTHON) model/characterise.py svh --parameters $(MODEL_TYPICAL)/spec/model/typical/parameters.json \
+	    --source "make model-parameters (model/characterise.py svh), from the model bench's block runs at typical" \
+	    > model/typical.svh
+
+# the self-checking bench around the model; a run that stops before its count fails
+logic-bench: $(BUILD)/logic_tb.vvp
+	vvp -N $< | tee $(BUILD)/logic_bench.log
+	@grep '^failures = ' $(BUILD)/logic_bench.log | grep -q '= 0$$'
+
+$(BUILD)/logic_tb.vvp: model/typical.svh model/dahsen.sv tests/logic_tb.sv $(CONTROLLER_SOURCES)
+	$(IVERILOG) -s logic_tb -o $@ $^
+
+# the logic bench on a copy of the project with the controller fault, which must count failures
+CONTROLLER_FAULT := $(BUILD)/controller_fault
+
+logic-fault:
+	rm -rf $(CONTROLLER_FAULT) && mkdir -p $(CONTROLLER_FAULT)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(CONTROLLER_FAULT)
+	cd $(CONTROLLER_FAULT) && patch -p1 < tests/faults/controller.patch
+	-$(MAKE) -C $(CONTROLLER_FAULT) logic-bench
+	grep '^failures = ' $(CONTROLLER_FAULT)/build/logic_bench.log | grep -qv '= 0$$'

@@ -2,7 +2,7 @@
 
 module dahsen #(
     parameter real CONTROLLER_NS     = `DAHSEN_CONTROLLER_NS,
-    parameter real DECODER_NS        = `DAHSEN_DECODER_NS,
+    parameter real WORDLINE_NS       = `DAHSEN_WORDLINE_NS,
     parameter real CHAIN_NS_0        = `DAHSEN_CHAIN_NS_0,
     parameter real CHAIN_NS_1        = `DAHSEN_CHAIN_NS_1,
     parameter real CHAIN_NS_2        = `DAHSEN_CHAIN_NS_2,
@@ -92,7 +92,7 @@ module dahsen #(
   bit          wordline_live = 1'b0;
 
   always @(posedge wl_en_pin) begin
-    wordline_at   = $realtime + DECODER_NS;
+    wordline_at   = $realtime + WORDLINE_NS;
     wordline_row  = a_pin;
     wordline_live = clamp_pin === 1'b0;
   end
@@ -101,7 +101,7 @@ module dahsen #(
 
   // write at the wordline's rise; an unpowered or unknown access leaves the row unknown
   always @(posedge wr_pin) begin
-    #(DECODER_NS);
+    #(WORDLINE_NS);
     if (wordline_live) begin
       if (awake() && !$isunknown(wordline_row)) array_word[wordline_row] = d_pin;
       else if (!$isunknown(wordline_row)) array_word[wordline_row] = 'x;
@@ -128,19 +128,20 @@ module dahsen #(
   // split = bitline slew x (SAE time - wordline time)
   // access = SAE time + amplifier resolution at that split + output latch + hold latch
   real         split_mv = 0.0;
+  realtime     sensed_at;
   real         resolve_ns;
   logic [15:0] sensed;
   logic [15:0] q = 'x;
 
   always @(posedge sae) begin
+    sensed_at = $realtime;
     split_mv = wordline_live ? SLEW_MV_PER_NS * ($realtime - wordline_at) : 0.0;
-    if (!awake() || !wordline_live || $isunknown(wordline_row) || split_mv < OFFSET_MV) begin
-      sensed     = 'x;
-      resolve_ns = AMPLIFIER_BASE_NS + AMPLIFIER_TAU_NS * $ln(REFERENCE_SPLIT_MV / OFFSET_MV);
-    end else begin
-      sensed     = array_word[wordline_row];
-      resolve_ns = AMPLIFIER_BASE_NS + AMPLIFIER_TAU_NS * $ln(REFERENCE_SPLIT_MV / split_mv);
-    end
+    if (!awake() || !wordline_live || $isunknown(wordline_row) || split_mv < OFFSET_MV) sensed = 'x;
+    else sensed = array_word[wordline_row];
+
+    // with no split at all, the unknown result comes as late as a read at the offset
+    resolve_ns = AMPLIFIER_BASE_NS +
+                 AMPLIFIER_TAU_NS * $ln(REFERENCE_SPLIT_MV / (split_mv > 0.0 ? split_mv : OFFSET_MV));
     q <= #(resolve_ns + OUTPUT_LATCH_NS) sensed;
   end
 

@@ -44,7 +44,7 @@ module read_tb;
     changed_at = $realtime;
     #15;
     $display("model_split_mv = %0.4f", macro.split_mv);
-    $display("model_sae_ns = %0.4f", macro.split_mv / macro.SLEW_MV_PER_NS + macro.CONTROLLER_NS + macro.DECODER_NS);
+    $display("model_sae_ns = %0.4f", macro.sensed_at - edge_at);
     $display("model_access_ns = %0.4f", changed_at - edge_at);
     $display("model_unknown = %0d", $isunknown(dout));
     $finish;
