@@ -18,9 +18,9 @@ MODEL_SOURCES = ["model/dahsen.sv", "model/read_tb.sv"]
 # sense_offset row, |mean| + 3 sigma of 30 samples a corner, CI's sign-off run of commit f9eb6b0
 OFFSET_MV = {"typical": 19.07, "slow_cold": 17.84, "fast_hot": 19.55, "sf_cold": 18.28, "fs_hot": 19.58}
 
-# sae_go leads wl_en by these amounts in the column run, so that the split at SAE
+# sae_go follows wl_en by these amounts in the column run, so that the split at SAE
 # runs from a few mV to several hundred
-SAE_LEADS_NS = [0.0, 0.05, 0.1, 0.15, 0.25, 0.35]
+SAE_LAGS_NS = [0.0, 0.05, 0.1, 0.15, 0.25, 0.35]
 
 
 class SimulationFailed(Exception):
@@ -269,12 +269,12 @@ cperiphery vddp 0 2p
 
 def column_deck():
     # writes row 0 with 0 and row 1 with 1, reads row 1 to set the latches, then reads rows 0
-    # and 1 in turn with sae_go launched after wl_en by a growing lead, on a 10 ns cycle
+    # and 1 in turn with sae_go launched after wl_en by a growing lag, on a 10 ns cycle
     period, width = 10.0, 4.0
-    leads = [SAE_LEADS_NS[-1]] + SAE_LEADS_NS
-    starts = [5.0 + period * cycle for cycle in range(2 + len(leads))]
+    lags = [SAE_LAGS_NS[-1]] + SAE_LAGS_NS
+    starts = [5.0 + period * cycle for cycle in range(2 + len(lags))]
     reads = starts[2:]
-    rows = [0, 1, 1] + [cycle % 2 for cycle in range(len(SAE_LEADS_NS))]
+    rows = [0, 1, 1] + [cycle % 2 for cycle in range(len(SAE_LAGS_NS))]
     deck = deck_head("column read against sense enable timing") + supplies() + trim_sources(0)
     deck += driven("a0", levels([(0, 0)] + [(start, row) for start, row in zip(starts, rows)]))
     for pin in ["a1", "a2", "a3", "clamp", "iso", "header_n"]:
@@ -283,8 +283,8 @@ def column_deck():
     deck += driven("pre_n", pulses(starts, width))
     deck += driven("wr", pulses(starts[:2], width))
     deck += driven("d0", levels([(0, 0), (starts[1], 1), (starts[2], 0)]))
-    deck += driven("sae_go", [(0.0, 0)] + [point for start, lead in zip(reads, leads)
-                                          for point in [(start + lead, 0), (start + lead + 0.1, "{vdd}"),
+    deck += driven("sae_go", [(0.0, 0)] + [point for start, lag in zip(reads, lags)
+                                          for point in [(start + lag, 0), (start + lag + 0.1, "{vdd}"),
                                                         (start + width, "{vdd}"), (start + width + 0.1, 0)]])
     deck += column_slice()
     saved = ["wl_en", "sae_go", "wl0", "wl1", "sae", "bl", "blb", "xcolumn.out", "xcolumn.outb",
@@ -306,13 +306,12 @@ vsleep sleep_src 0 0
 rsleep sleep_src sleep 1k
 vlow low 0 0
 """
-    deck += f"ven en_src 0 {pwl(levels([(0, 0), (62.0, 1)]))}\nren en_src en 1k\n"
-    deck += f"vwe we_src 0 {pwl(levels([(0, 0), (62.0, 1), (102.0, 0)]))}\nrwe we_src we 1k\n"
-    deck += f"vaddr0 addr0_src 0 {pwl(levels([(0, 0), (82.0, 1), (102.0, 0), (122.0, 1)]))}\nraddr0 addr0_src addr0 1k\n"
-    deck += f"vaddr1 addr1_src 0 {pwl(levels([(0, 0), (62.0, 1), (82.0, 0), (102.0, 1), (122.0, 0)]))}\nraddr1 addr1_src addr1 1k\n"
-    deck += f"vaddr2 addr2_src 0 {pwl(levels([(0, 0), (82.0, 1), (102.0, 0), (122.0, 1)]))}\nraddr2 addr2_src addr2 1k\n"
-    deck += f"vaddr3 addr3_src 0 {pwl(levels([(0, 0), (62.0, 1), (82.0, 0), (102.0, 1), (122.0, 0)]))}\nraddr3 addr3_src addr3 1k\n"
-    deck += f"vdin0 din0_src 0 {pwl(levels([(0, 0), (82.0, 1), (102.0, 0)]))}\nrdin0 din0_src din0 1k\n"
+    pins = {"en": [(62.0, 1)], "we": [(62.0, 1), (102.0, 0)],
+            "addr0": [(82.0, 1), (102.0, 0), (122.0, 1)], "addr1": [(62.0, 1), (82.0, 0), (102.0, 1), (122.0, 0)],
+            "addr2": [(82.0, 1), (102.0, 0), (122.0, 1)], "addr3": [(62.0, 1), (82.0, 0), (102.0, 1), (122.0, 0)],
+            "din0": [(82.0, 1), (102.0, 0)]}
+    for pin, changes in pins.items():
+        deck += f"v{pin} {pin}_src 0 {pwl(levels([(0, 0)] + changes))}\nr{pin} {pin}_src {pin} 1k\n"
     deck += "".join(f"rdin{bit} low din{bit} 1k\n" for bit in range(1, 16))
     data = " ".join(f"din{bit}" for bit in range(16))
     outputs = " ".join(f"d{bit}" for bit in range(16))
@@ -351,7 +350,8 @@ def crossing(time, wave, level, rising, after=0.0):
         if (rising and before < level <= now) or (not rising and before > level >= now):
             share = (level - before) / (now - before)
             return time[index - 1] + share * (time[index] - time[index - 1])
-    raise SimulationFailed(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {after * 1e9:.2f} ns")
+    direction = "rising" if rising else "falling"
+    raise SimulationFailed(f"no {direction} crossing of {level:.3f} V after {after * 1e9:.2f} ns")
 
 
 def value_at(time, wave, at):
@@ -405,18 +405,18 @@ def measure_column(waves, vdd, reads, rows):
         amplified = crossing(time, np.abs(waves["xcolumn.out"] - waves["xcolumn.outb"]), half, True, after=sense)
         latched = crossing(time, waves["q"], half, row == 1, after=sense)
         pinned = crossing(time, waves["dout"], half, row == 1, after=sense)
-        points.append({"lead_ns": (sense - wordline) * 1e9, "split_mv": at_sense * 1e3,
+        points.append({"sae_after_wordline_ns": (sense - wordline) * 1e9, "split_mv": at_sense * 1e3,
                        "amplifier_ns": (amplified - sense) * 1e9, "latch_ns": (latched - amplified) * 1e9,
                        "hold_ns": (pinned - latched) * 1e9})
     return points
 
 
 def fit_column(points, decoder_ns):
-    # split = slew x (lead - onset): the wordline time is taken where the split starts,
-    # the onset after the wordline's half point
-    leads = np.array([point["lead_ns"] for point in points])
+    # split = slew x (SAE - wordline - onset): the wordline time is taken where the split
+    # starts, the onset after the wordline's half point
+    lags = np.array([point["sae_after_wordline_ns"] for point in points])
     splits = np.array([point["split_mv"] for point in points])
-    slew, intercept = np.polyfit(leads, splits, 1)
+    slew, intercept = np.polyfit(lags, splits, 1)
     onset = -intercept / slew
 
     # amplifier resolution = base + tau ln(100 mV / split), by least squares
@@ -482,10 +482,10 @@ def characterise(workdir, corner, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="the real-number model's block runs and its read against the transistors")
+    parser = argparse.ArgumentParser(description="the model's block runs and its read against the transistors")
     parser.add_argument("action", choices=["bench", "svh"])
     parser.add_argument("--parameters", help="parameters.json of a bench run, for svh")
-    parser.add_argument("--source", default="model/characterise.py svh", help="command named in the svh's first line")
+    parser.add_argument("--source", default="model/characterise.py svh", help="command named in the first line")
     arguments = parser.parse_args()
 
     if arguments.action == "svh":
@@ -515,8 +515,9 @@ def main():
                  "offset_mv", "release_ns"]:
         print(f"{name} = {parameters[name]:.6g}")
     for point in parameters["column_points"]:
-        print(f"column point: lead {point['lead_ns']:.4f} ns, split {point['split_mv']:.2f} mV, amplifier "
-              f"{point['amplifier_ns']:.4f} ns, output latch {point['latch_ns']:.4f} ns, hold {point['hold_ns']:.4f} ns")
+        print(f"column point: SAE {point['sae_after_wordline_ns']:.4f} ns after the wordline, "
+              f"split {point['split_mv']:.2f} mV, amplifier {point['amplifier_ns']:.4f} ns, "
+              f"output latch {point['latch_ns']:.4f} ns, hold {point['hold_ns']:.4f} ns")
     for name, value in model.items():
         print(f"{name} = {value}")
     for name, value in reference.items():
