@@ -5,7 +5,7 @@ CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 IVERILOG := iverilog -g2012
 BUILD := build
 
-KIT_CELLS := $(BUILD)/sg13g2_lgcp_1.v $(CELL_VERILOG)/sg13g2_udp.v
+KIT_CELLS := $(BUILD)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 
 PYTHON ?= python3
 GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
@@ -61,9 +61,10 @@ test-rtl: $(BUILD)/controller_tb.vvp
 $(BUILD):
 	mkdir -p $@
 
-# icarus reports every ifnone path of the kit cell file, so only the gating cell is taken out
-$(BUILD)/sg13g2_lgcp_1.v: $(CELL_VERILOG)/sg13g2_stdcell.v | $(BUILD)
-	{ echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $<; } > $@
+# icarus can't take an edge-sensitive ifnone path, so each is dropped with its path line;
+# the cells' delays are zero either way
+$(BUILD)/sg13g2_stdcell.v: $(CELL_VERILOG)/sg13g2_stdcell.v | $(BUILD)
+	{ echo '`timescale 1ns/10ps'; sed '/^[[:space:]]*ifnone/,+1d' $<; } > $@
 
 $(BUILD)/controller_cosim.vvp: rtl/controller_cosim.sv rtl/controller.sv $(KIT_CELLS)
 	$(IVERILOG) -s controller_cosim -o $@ $^
@@ -73,7 +74,7 @@ $(BUILD)/controller_tb.vvp: tests/controller_tb.sv rtl/controller.sv $(KIT_CELLS
 
 # build/ also holds the signoff runs, so only this file's outputs are removed
 clean:
-	rm -f $(BUILD)/sg13g2_lgcp_1.v $(BUILD)/controller_cosim.vvp $(BUILD)/controller_tb.vvp
+	rm -f $(BUILD)/sg13g2_stdcell.v $(BUILD)/controller_cosim.vvp $(BUILD)/controller_tb.vvp
 	rm -f $(BUILD)/array.sp $(BUILD)/macro.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp $(BUILD)/signoff.log
 
 # block testbenches outside the sign-off run, one folder each under build/blocks

@@ -21,27 +21,51 @@ module controller (
 );
 
   logic       gated_clk;
-  logic       clock_enable;
+  logic       falling_clk;
+  logic       close_request;
+  logic       reopen_n;
+  logic       clock_closed, clock_open;
   logic [1:0] reset_sync;
   logic       rst_n;
   logic       sleep_seen;
   logic       clamp_state;
   logic       header_off;
-  logic       start;
-  logic       wordline_launch, wordline_end;
-  logic       sense_launch, sense_end;
-  logic       write_launch, write_end;
+  logic       clear_armed;
 
   // clock gate
-  // the enable follows sleep without a register, so the gate reopens as soon as
-  // sleep falls and the release edge reaches the flops. it also stays open until
-  // the reset synchroniser has released, so a reset under sleep settles first.
-  assign clock_enable = ~(sleep & header_off & rst_n);
+  // the gate is an and of clk and a flop that only the gated clock's falling edge
+  // can close, so it closes while clk is low and then holds every node still.
+  // it reopens through the flop's reset, which clk high holds off, so it also opens
+  // only while clk is low. sleep falling in the low phase just before a rising edge
+  // would clip that edge, so sleep must change shortly after a rising edge, as a
+  // synchronous soc drives it. reset_n opens it the same way, and an edge clipped
+  // then reaches only flops that reset_n already holds.
+  assign close_request = sleep & header_off & rst_n;
 
-  sg13g2_lgcp_1 clock_gate (
-      .GCLK(gated_clk),
-      .CLK (clk),
-      .GATE(clock_enable)
+  sg13g2_a21o_1 gate_reopen (
+      .X (reopen_n),
+      .A1(sleep),
+      .A2(reset_n),
+      .B1(clk)
+  );
+
+  sg13g2_inv_1 gate_invert (
+      .Y(falling_clk),
+      .A(gated_clk)
+  );
+
+  sg13g2_dfrbp_1 gate_state (
+      .Q      (clock_closed),
+      .Q_N    (clock_open),
+      .CLK    (falling_clk),
+      .D      (close_request),
+      .RESET_B(reopen_n)
+  );
+
+  sg13g2_and2_1 gate_and (
+      .X(gated_clk),
+      .A(clk),
+      .B(clock_open)
   );
 
   // reset synchroniser
@@ -54,11 +78,13 @@ module controller (
   // sleep handshake
   always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) begin
-      sleep_seen <= 1'b1;
-      header_off <= 1'b1;
+      sleep_seen  <= 1'b1;
+      header_off  <= 1'b1;
+      clear_armed <= 1'b1;
     end else begin
-      sleep_seen <= sleep;
-      header_off <= sleep & clamp_state;
+      sleep_seen  <= sleep;
+      header_off  <= sleep & clamp_state;
+      clear_armed <= clamp_state;
     end
 
   always_ff @(negedge gated_clk or negedge rst_n)
@@ -70,11 +96,54 @@ module controller (
   assign ready    = ~clamp_state;
   assign header_n = header_off;
 
-  // access launch
-  assign start = en & ~clamp_state;
+  // access registers on the periphery rail
+  // they are cleared from the rising edge after the clamp until the clamp lets go,
+  // so they come out of the rail's power-up in a known state. clearing them at the
+  // clamp edge itself would move the address while the last wordline still falls.
+  controller_access access (
+      .clk   (gated_clk),
+      .clear (clamp_state & clear_armed),
+      .hold  (clamp_state),
+      .en    (en),
+      .we    (we),
+      .addr  (addr),
+      .din   (din),
+      .a     (a),
+      .wl_en (wl_en),
+      .pre_n (pre_n),
+      .wr    (wr),
+      .d     (d),
+      .sae_go(sae_go)
+  );
 
-  always_ff @(posedge gated_clk or negedge rst_n)
-    if (!rst_n) begin
+endmodule
+
+module controller_access (
+    input  logic        clk,
+    input  logic        clear,
+    input  logic        hold,
+    input  logic        en,
+    input  logic        we,
+    input  logic [3:0]  addr,
+    input  logic [15:0] din,
+    output logic [3:0]  a,
+    output logic        wl_en,
+    output logic        pre_n,
+    output logic        wr,
+    output logic [15:0] d,
+    output logic        sae_go
+);
+
+  logic wordline_launch, wordline_end;
+  logic sense_launch, sense_end;
+  logic write_launch, write_end;
+  logic start;
+
+  assign start = en & ~hold;
+
+  // access launch
+  always_ff @(posedge clk or posedge clear)
+    if (clear) begin
       a               <= '0;
       d               <= '0;
       wordline_launch <= 1'b0;
@@ -92,11 +161,8 @@ module controller (
     end
 
   // access end
-  // reset clears both flops of a pair at once, so a pair that reads 1,1 can
-  // leave a runt on its pulse output while reset is asserted. the wordline
-  // clamps and isolation switch on at the same moment, which covers it.
-  always_ff @(negedge gated_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(negedge clk or posedge clear)
+    if (clear) begin
       wordline_end <= 1'b0;
       sense_end    <= 1'b0;
       write_end    <= 1'b0;
@@ -108,14 +174,15 @@ module controller (
 
   // pulse outputs
   // each pulse is the difference of a rising-edge toggle and its falling-edge
-  // copy, so exactly one input of each gate moves per clock edge and the
-  // outputs cannot glitch. the address outputs and wl_en leave here on the same
-  // edge. the row decoder delays wl_en by a replica of the address path, so the
-  // routing skew of any address bit behind wl_en must stay below that replica
-  // margin, and the flow must bound the skew among wl_en, a, sae_go, pre_n and wr.
-  assign wl_en  = wordline_launch ^ wordline_end;
-  assign pre_n  = wordline_launch ^ wordline_end;
-  assign sae_go = sense_launch ^ sense_end;
-  assign wr     = write_launch ^ write_end;
+  // copy, so exactly one input of each gate moves per clock edge. a pair cleared
+  // from 1,1 can leave a runt, so the pulses are also held low by the clamp,
+  // which rises half a period before the clear. the address outputs and wl_en
+  // leave on the same edge, and the row decoder delays wl_en by a replica of the
+  // address path, so the flow must bound the skew among wl_en, a, sae_go, pre_n
+  // and wr below that replica margin.
+  assign wl_en  = (wordline_launch ^ wordline_end) & ~hold;
+  assign pre_n  = (wordline_launch ^ wordline_end) & ~hold;
+  assign sae_go = (sense_launch ^ sense_end) & ~hold;
+  assign wr     = (write_launch ^ write_end) & ~hold;
 
 endmodule

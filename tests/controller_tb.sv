@@ -100,10 +100,13 @@ module controller_tb;
   always @(posedge sae_go) check(wr === 1'b0, "sae_go and wr never overlap");
   always @(posedge wr) check(sae_go === 1'b0, "wr and sae_go never overlap");
 
-  // a and d move only with an access
+  // a and d move only with an access, or clear while clamped
   realtime address_change = -1.0, data_change = -1.0;
-  always @(a) if (reset_n === 1'b1 && $realtime > 0) address_change = $realtime;
-  always @(d) if (reset_n === 1'b1 && $realtime > 0) data_change = $realtime;
+  always @(a) if (reset_n === 1'b1 && clamp === 1'b0 && $realtime > 0) address_change = $realtime;
+  always @(d) if (reset_n === 1'b1 && clamp === 1'b0 && $realtime > 0) data_change = $realtime;
+  always @(a or d)
+    if (clamp === 1'b1 && $realtime > 0)
+      check(a === 4'h0 && d === 16'h0000, "a and d change while clamped only to clear");
 
   always @(negedge clk)
     if (reset_n === 1'b1) begin
@@ -129,6 +132,13 @@ module controller_tb;
   // activity behind the clock gate
   int gated_edges = 0;
   always @(dut.gated_clk) gated_edges++;
+
+  // the gated clock moves only with clk, in the same direction
+  realtime clk_change = -1.0;
+  always @(clk) clk_change = $realtime;
+  always @(dut.gated_clk)
+    if ($realtime > 0)
+      check($realtime == clk_change && dut.gated_clk === clk, "gated clock edge is a clk edge");
 
   // scenario
   int pulses_before;
@@ -246,10 +256,12 @@ module controller_tb;
     check(clamp === 1'b1 && iso === 1'b1 && ready === 1'b0 && header_n === 1'b0,
           "clamp, iso and not ready on the falling edge after the sleep edge");
     check(wl_en === 1'b0 && pre_n === 1'b0, "precharge on once clamped");
+    check(a === 4'h3, "row held through the clamp edge");
     after_rise;
     check(header_n === 1'b1, "header off one edge after the clamp");
     check(wl_en === 1'b0, "en ignored while entering sleep");
     expect_asleep("after sleep entry");
+    check(a === 4'h0 && d === 16'h0000, "access registers cleared after sleep entry");
 
     // clock gating in sleep
     @(negedge clk);
@@ -335,7 +347,7 @@ module controller_tb;
     pulses_before = pulse_count[3];
     after_rise;
     check(header_n === 1'b0, "header on at the release edge of a write request");
-    check(wl_en === 1'b0 && wr === 1'b0 && a === 4'hF && d === 16'hAAAA,
+    check(wl_en === 1'b0 && wr === 1'b0 && a === 4'h0 && d === 16'h0000,
           "write on the release edge is refused");
     after_fall;
     check(pulse_count[3] == pulses_before, "no write pulse in the release cycle");
