@@ -10,7 +10,7 @@ KIT_CELLS := $(BUILD)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 PYTHON ?= python3
 GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean
+.PHONY: all cosim generated check-generated test-model test-rtl flow signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean
 
 all: cosim generated
 
@@ -44,7 +44,7 @@ fit:
 	$(PYTHON) model/offset_kcl.py fit
 
 # only a last line of SIGNOFF PASS is a sign-off; OPEN means every failure is on signoff/pending
-signoff: cosim
+signoff: cosim flow
 	@echo "pending items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
 	signoff run signoff/dahsen.toml | tee $(BUILD)/signoff.log
@@ -60,6 +60,10 @@ test-rtl: $(BUILD)/controller_tb.vvp
 
 $(BUILD):
 	mkdir -p $@
+
+# the controller through the stock flow, at 2 threads, into build/flow
+flow:
+	tclsh flow/controller.tcl
 
 # icarus can't take an edge-sensitive ifnone path, so each is dropped with its path line;
 # the cells' delays are zero either way

@@ -137,6 +137,7 @@ module controller_access (
   logic wordline_launch, wordline_end;
   logic sense_launch, sense_end;
   logic write_launch, write_end;
+  logic [3:0] row;
   logic start;
 
   assign start = en & ~hold;
@@ -144,13 +145,13 @@ module controller_access (
   // access launch
   always_ff @(posedge clk or posedge clear)
     if (clear) begin
-      a               <= '0;
+      row             <= '0;
       d               <= '0;
       wordline_launch <= 1'b0;
       sense_launch    <= 1'b0;
       write_launch    <= 1'b0;
     end else if (start) begin
-      a               <= addr;
+      row             <= addr;
       wordline_launch <= ~wordline_launch;
       if (we) begin
         d            <= din;
@@ -172,14 +173,17 @@ module controller_access (
       write_end    <= write_launch;
     end
 
-  // pulse outputs
+  // pulse and address outputs
   // each pulse is the difference of a rising-edge toggle and its falling-edge
   // copy, so exactly one input of each gate moves per clock edge. a pair cleared
   // from 1,1 can leave a runt, so the pulses are also held low by the clamp,
   // which rises half a period before the clear. the address outputs and wl_en
   // leave on the same edge, and the row decoder delays wl_en by a replica of the
   // address path, so the flow must bound the skew among wl_en, a, sae_go, pre_n
-  // and wr below that replica margin.
+  // and wr below that replica margin. the clear already holds the row at zero, so
+  // its gate on the address changes nothing but the delay, which it brings closer
+  // to the pulses'.
+  assign a      = row & {4{~clear}};
   assign wl_en  = (wordline_launch ^ wordline_end) & ~hold;
   assign pre_n  = (wordline_launch ^ wordline_end) & ~hold;
   assign sae_go = (sense_launch ^ sense_end) & ~hold;

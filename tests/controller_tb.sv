@@ -104,9 +104,8 @@ module controller_tb;
   realtime address_change = -1.0, data_change = -1.0;
   always @(a) if (reset_n === 1'b1 && clamp === 1'b0 && $realtime > 0) address_change = $realtime;
   always @(d) if (reset_n === 1'b1 && clamp === 1'b0 && $realtime > 0) data_change = $realtime;
-  always @(a or d)
-    if (clamp === 1'b1 && $realtime > 0)
-      check(a === 4'h0 && d === 16'h0000, "a and d change while clamped only to clear");
+  always @(a) if (clamp === 1'b1 && $realtime > 0) check(a === 4'h0, "a changes while clamped only to clear");
+  always @(d) if (clamp === 1'b1 && $realtime > 0) check(d === 16'h0000, "d changes while clamped only to clear");
 
   always @(negedge clk)
     if (reset_n === 1'b1) begin
