@@ -10,7 +10,7 @@ KIT_CELLS := $(BUILD)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 PYTHON ?= python3
 GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl flow signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean
+.PHONY: all cosim generated check-generated test-model test-rtl flow controller-netlist reset-test signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean
 
 all: cosim generated
 
@@ -65,6 +65,12 @@ $(BUILD):
 flow:
 	tclsh flow/controller.tcl
 
+# the flow's final netlist as kit cells at transistor level, on vdd and vddp
+controller-netlist: $(BUILD)/flow/controller.sp
+
+$(BUILD)/flow/controller.sp: flow/netlist.tcl $(BUILD)/flow/results/ihp-sg13g2/controller/base/6_final.v
+	tclsh flow/netlist.tcl
+
 # icarus can't take an edge-sensitive ifnone path, so each is dropped with its path line;
 # the cells' delays are zero either way
 $(BUILD)/sg13g2_stdcell.v: $(CELL_VERILOG)/sg13g2_stdcell.v | $(BUILD)
@@ -76,9 +82,27 @@ $(BUILD)/controller_cosim.vvp: rtl/controller_cosim.sv rtl/controller.sv $(KIT_C
 $(BUILD)/controller_tb.vvp: tests/controller_tb.sv rtl/controller.sv $(KIT_CELLS)
 	$(IVERILOG) -s controller_tb -o $@ $^
 
+# outputs left unknown by reset, on the rtl and on the flow's netlist
+FLOW_NETLIST := $(BUILD)/flow/results/ihp-sg13g2/controller/base/6_final.v
+
+reset-test: $(BUILD)/reset_rtl.vvp $(BUILD)/reset_netlist.vvp
+	@vvp -N $(BUILD)/reset_rtl.vvp > $(BUILD)/reset_rtl.log
+	@vvp -N $(BUILD)/reset_netlist.vvp > $(BUILD)/reset_netlist.log
+	@rtl=$$(sed -n 's/^unknown_outputs //p' $(BUILD)/reset_rtl.log); \
+	netlist=$$(sed -n 's/^unknown_outputs //p' $(BUILD)/reset_netlist.log); \
+	if [ -z "$$rtl" ] || [ -z "$$netlist" ]; then echo "the reset test did not complete"; exit 1; fi; \
+	echo "unknown_outputs $$(( rtl + netlist ))"
+
+$(BUILD)/reset_rtl.vvp: tests/reset_tb.sv rtl/controller.sv $(KIT_CELLS)
+	$(IVERILOG) -s reset_tb -o $@ $^
+
+$(BUILD)/reset_netlist.vvp: tests/reset_tb.sv $(FLOW_NETLIST) $(KIT_CELLS)
+	$(IVERILOG) -s reset_tb -o $@ $^
+
 # build/ also holds the signoff runs, so only this file's outputs are removed
 clean:
 	rm -f $(BUILD)/sg13g2_stdcell.v $(BUILD)/controller_cosim.vvp $(BUILD)/controller_tb.vvp
+	rm -f $(BUILD)/reset_rtl.vvp $(BUILD)/reset_netlist.vvp $(BUILD)/reset_rtl.log $(BUILD)/reset_netlist.log
 	rm -f $(BUILD)/array.sp $(BUILD)/macro.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp $(BUILD)/signoff.log
 
 # block testbenches outside the sign-off run, one folder each under build/blocks
