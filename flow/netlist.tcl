@@ -113,8 +113,8 @@ foreach instance $cells {
 
 # supply domains
 # the access module's cells sit on the periphery rail, as does any gate outside it
-# whose every load is there (port, hold and tree buffers); a flop outside it keeps
-# its state on vdd whatever it drives
+# whose every load is there (port, hold and tree buffers) or that has none (the tree's
+# dummy loads); a flop outside it keeps its state on vdd whatever it drives
 set sequential {^sg13g2_(s?df|dll|dlh)}
 set domain [dict create]
 foreach instance $cells {
@@ -128,21 +128,18 @@ while {$moved} {
     lassign $instance name cell connections
     if {[dict get $domain $name] eq "vddp" || [regexp $sequential $cell]} continue
     set periphery 1
-    set count 0
     dict for {pin value} $connections {
       if {$pin ni [dict get $outputs $cell]} continue
       if {$value in $pins} {
         set periphery [expr {$periphery && $value in $periphery_outputs}]
-        incr count
       }
       if {[dict exists $loads $value]} {
         foreach load [dict get $loads $value] {
           set periphery [expr {$periphery && [dict get $domain $load] eq "vddp"}]
-          incr count
         }
       }
     }
-    if {$periphery && $count > 0} {
+    if {$periphery} {
       dict set domain $name vddp
       set moved 1
     }

@@ -33,13 +33,12 @@ module controller (
   logic       clear_armed;
 
   // clock gate
-  // the gate is an and of clk and a flop that only the gated clock's falling edge
-  // can close, so it closes while clk is low and then holds every node still.
-  // it reopens through the flop's reset, which clk high holds off, so it also opens
-  // only while clk is low. sleep falling in the low phase just before a rising edge
-  // would clip that edge, so sleep must change shortly after a rising edge, as a
-  // synchronous soc drives it. reset_n opens it the same way, and an edge clipped
-  // then reaches only flops that reset_n already holds.
+  // clk and a flop that only the gated clock's falling edge can close, so the gate
+  // closes while clk is low and then holds every node still. the flop's reset reopens
+  // it, and clk high holds that off, so it opens only while clk is low too. sleep
+  // falling late in a low phase would clip the next edge, so sleep must change soon
+  // after a rising edge, as a synchronous soc drives it. an edge clipped by reset_n
+  // reaches only flops that reset_n already holds.
   assign close_request = sleep & header_off & rst_n;
 
   sg13g2_a21o_1 gate_reopen (
