@@ -9,7 +9,7 @@ set_timing_derate -early [expr {1.0 - $derate_pct / 100.0}]
 set_timing_derate -late [expr {1.0 + $derate_pct / 100.0}]
 
 # soc side
-set inputs [get_ports {en we addr[*] din[*] sleep}]
+set inputs [get_ports {reset_n en we addr[*] din[*] sleep}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_input_delay -max [expr {0.2 * $period}] -clock clk $inputs
 set_input_delay -min 0.0 -clock clk $inputs
