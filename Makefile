@@ -10,7 +10,7 @@ KIT_CELLS := $(BUILD)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 PYTHON ?= python3
 GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl flow controller-netlist reset-test signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean
+.PHONY: all cosim generated check-generated test-model test-rtl flow controller-netlist reset-test controller-leakage signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean
 
 all: cosim generated
 
@@ -107,7 +107,7 @@ clean:
 
 # block testbenches outside the sign-off run, one folder each under build/blocks
 BLOCKS := benches/blocks.toml
-BLOCK_BENCHES := cells_smoke decoder_chain header_release bitcell_leakage cosim_smoke
+BLOCK_BENCHES := cells_smoke decoder_chain header_release bitcell_leakage cosim_smoke clock_gate
 CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
 CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 JOBS ?= 2
@@ -116,6 +116,10 @@ blocks: cosim
 	for bench in $(BLOCK_BENCHES); do \
 	    signoff sim $(BLOCKS) $$bench --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/blocks/$$bench || exit 1; \
 	done
+
+# the controller netlist asleep with clk running, beside a lone lgcp_1 and the new gate, at fast_hot
+controller-leakage: controller-netlist
+	signoff sim $(BLOCKS) controller_leakage --corner fast_hot -j 1 --out $(BUILD)/blocks/controller_leakage
 
 # each block's shortest testbench at the crossings of the specification's ranges
 CROSSING_BENCHES := cells_smoke decoder_chain header_release bitcell_leakage
