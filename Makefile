@@ -5,12 +5,13 @@ CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 IVERILOG := iverilog -g2012
 BUILD := build
 
-KIT_CELLS := $(BUILD)/sg13g2_lgcp_1.v $(CELL_VERILOG)/sg13g2_udp.v
+KIT_CELLS := $(BUILD)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 
 PYTHON ?= python3
 GENERATED := levels/array.sp levels/macro.sp levels/macro_cells.sp benches/macro.sp benches/read.sp benches/sleep.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean \
+.PHONY: all cosim generated check-generated test-model test-rtl flow controller-netlist reset-test controller-leakage signoff test \
+        macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean \
         sleep-temperature plots model model-trend model-parameters logic-bench print-controller-sources
 
 all: cosim generated
@@ -53,7 +54,7 @@ fit:
 	$(PYTHON) model/offset_kcl.py fit
 
 # only a last line of SIGNOFF PASS is a sign-off; OPEN means every failure is on signoff/pending
-signoff: cosim
+signoff: cosim flow
 	@echo "pending items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
 	signoff run signoff/dahsen.toml | tee $(BUILD)/signoff.log
@@ -70,9 +71,20 @@ test-rtl: $(BUILD)/controller_tb.vvp
 $(BUILD):
 	mkdir -p $@
 
-# icarus reports every ifnone path of the kit cell file, so only the gating cell is taken out
-$(BUILD)/sg13g2_lgcp_1.v: $(CELL_VERILOG)/sg13g2_stdcell.v | $(BUILD)
-	{ echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $<; } > $@
+# the controller through the stock flow, at 2 threads, into build/flow
+flow:
+	tclsh flow/controller.tcl
+
+# the flow's final netlist as kit cells at transistor level, on vdd and vddp
+controller-netlist: $(BUILD)/flow/controller.sp
+
+$(BUILD)/flow/controller.sp: flow/netlist.tcl $(BUILD)/flow/results/ihp-sg13g2/controller/base/6_final.v
+	tclsh flow/netlist.tcl
+
+# icarus can't take an edge-sensitive ifnone path, so each is dropped with its path line;
+# the cells' delays are zero either way
+$(BUILD)/sg13g2_stdcell.v: $(CELL_VERILOG)/sg13g2_stdcell.v | $(BUILD)
+	{ echo '`timescale 1ns/10ps'; sed '/^[[:space:]]*ifnone/,+1d' $<; } > $@
 
 $(BUILD)/controller_cosim.vvp: rtl/controller_cosim.sv rtl/controller.sv $(KIT_CELLS)
 	$(IVERILOG) -s controller_cosim -o $@ $^
@@ -80,15 +92,33 @@ $(BUILD)/controller_cosim.vvp: rtl/controller_cosim.sv rtl/controller.sv $(KIT_C
 $(BUILD)/controller_tb.vvp: tests/controller_tb.sv rtl/controller.sv $(KIT_CELLS)
 	$(IVERILOG) -s controller_tb -o $@ $^
 
+# outputs left unknown by reset, on the rtl and on the flow's netlist
+FLOW_NETLIST := $(BUILD)/flow/results/ihp-sg13g2/controller/base/6_final.v
+
+reset-test: $(BUILD)/reset_rtl.vvp $(BUILD)/reset_netlist.vvp
+	@vvp -N $(BUILD)/reset_rtl.vvp > $(BUILD)/reset_rtl.log
+	@vvp -N $(BUILD)/reset_netlist.vvp > $(BUILD)/reset_netlist.log
+	@rtl=$$(sed -n 's/^unknown_outputs //p' $(BUILD)/reset_rtl.log); \
+	netlist=$$(sed -n 's/^unknown_outputs //p' $(BUILD)/reset_netlist.log); \
+	if [ -z "$$rtl" ] || [ -z "$$netlist" ]; then echo "the reset test did not complete"; exit 1; fi; \
+	echo "unknown_outputs $$(( rtl + netlist ))"
+
+$(BUILD)/reset_rtl.vvp: tests/reset_tb.sv rtl/controller.sv $(KIT_CELLS)
+	$(IVERILOG) -s reset_tb -o $@ $^
+
+$(BUILD)/reset_netlist.vvp: tests/reset_tb.sv $(FLOW_NETLIST) $(KIT_CELLS)
+	$(IVERILOG) -s reset_tb -o $@ $^
+
 # build/ also holds the signoff runs, so only this file's outputs are removed
 clean:
-	rm -f $(BUILD)/sg13g2_lgcp_1.v $(BUILD)/controller_cosim.vvp $(BUILD)/controller_tb.vvp
+	rm -f $(BUILD)/sg13g2_stdcell.v $(BUILD)/controller_cosim.vvp $(BUILD)/controller_tb.vvp
+	rm -f $(BUILD)/reset_rtl.vvp $(BUILD)/reset_netlist.vvp $(BUILD)/reset_rtl.log $(BUILD)/reset_netlist.log
 	rm -f $(BUILD)/array.sp $(BUILD)/macro.sp $(BUILD)/macro_cells.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp
 	rm -f $(BUILD)/sleep_bench.sp $(BUILD)/signoff.log $(BUILD)/logic_tb.vvp $(BUILD)/logic_bench.log
 
 # block testbenches outside the sign-off run, one folder each under build/blocks
 BLOCKS := benches/blocks.toml
-BLOCK_BENCHES := cells_smoke decoder_chain header_release bitcell_leakage cosim_smoke
+BLOCK_BENCHES := cells_smoke decoder_chain header_release bitcell_leakage cosim_smoke clock_gate
 CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
 CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 JOBS ?= 2
@@ -97,6 +127,10 @@ blocks: cosim
 	for bench in $(BLOCK_BENCHES); do \
 	    signoff sim $(BLOCKS) $$bench --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/blocks/$$bench || exit 1; \
 	done
+
+# the controller netlist asleep with clk running, beside a lone lgcp_1 and the new gate, at fast_hot
+controller-leakage: controller-netlist
+	signoff sim $(BLOCKS) controller_leakage --corner fast_hot -j 1 --out $(BUILD)/blocks/controller_leakage
 
 # each block's shortest testbench at the crossings of the specification's ranges
 CROSSING_BENCHES := cells_smoke decoder_chain header_release bitcell_leakage
