@@ -12,7 +12,7 @@ GENERATED := levels/array.sp levels/macro.sp levels/macro_cells.sp benches/macro
 
 .PHONY: all cosim generated check-generated test-model test-rtl flow controller-netlist reset-test controller-leakage signoff test \
         macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean \
-        sleep-temperature plots model model-trend model-parameters logic-bench print-controller-sources
+        sleep-temperature plots model model-trend model-parameters logic-bench logic print-controller-sources
 
 all: cosim generated
 
@@ -103,6 +103,13 @@ reset-test: $(BUILD)/reset_rtl.vvp $(BUILD)/reset_netlist.vvp
 	if [ -z "$$rtl" ] || [ -z "$$netlist" ]; then echo "the reset test did not complete"; exit 1; fi; \
 	echo "unknown_outputs $$(( rtl + netlist ))"
 
+# the logic bench of the sign-off: the bench around the model and the reset test, as figures
+logic: $(BUILD)/logic_tb.vvp $(BUILD)/reset_rtl.vvp $(BUILD)/reset_netlist.vvp
+	@vvp -N $(BUILD)/logic_tb.vvp > $(BUILD)/logic_bench.log
+	@grep -E '^(checks|failures) = [0-9]+$$' $(BUILD)/logic_bench.log | tail -n 2
+	@grep -q '^failures = ' $(BUILD)/logic_bench.log || { echo "the logic bench did not complete"; exit 1; }
+	@$(MAKE) -s reset-test | sed 's/^unknown_outputs /unknown_outputs = /'
+
 $(BUILD)/reset_rtl.vvp: tests/reset_tb.sv rtl/controller.sv $(KIT_CELLS)
 	$(IVERILOG) -s reset_tb -o $@ $^
 
@@ -192,7 +199,7 @@ plots: $(PLOT_PYTHON)
 # the controller with the kit cells it needs, for the model's own compilations
 CONTROLLER_SOURCES := rtl/controller.sv $(KIT_CELLS)
 
-print-controller-sources: $(BUILD)/sg13g2_lgcp_1.v
+print-controller-sources: $(KIT_CELLS)
 	@echo $(CONTROLLER_SOURCES)
 
 # the model bench at typical, and its comparison at trims 0 and 3 for the trend
