@@ -15,8 +15,6 @@ COSIM_LEVEL = os.path.join(ROOT, "levels", "controller_cosim.sp")
 COSIM_VVP = os.path.join(ROOT, "build", "controller_cosim.vvp")
 MODEL_SOURCES = ["model/dahsen.sv", "model/read_tb.sv"]
 
-# sense_offset row, |mean| + 3 sigma of 30 samples a corner, CI's sign-off run of commit f9eb6b0
-OFFSET_MV = {"typical": 19.07, "slow_cold": 17.84, "fast_hot": 19.55, "sf_cold": 18.28, "fs_hot": 19.58}
 
 # sae_go follows wl_en by these amounts in the column run, so that the split at SAE
 # runs from a few mV to several hundred
@@ -458,6 +456,17 @@ def controller_sources():
     return [os.path.join(ROOT, source) for source in listed]
 
 
+# |mean| + 3 sigma of the path-integrated prediction, which the offset model fits to the kit at
+# each corner; the Monte Carlo of the offset bench is too long for this bench
+def offset_mv(corner):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "offset_kcl.py"), "point",
+                             "--corner", corner], capture_output=True, text=True)
+    found = re.search(r"^path_bound_mv = ([0-9.]+)$", result.stdout, re.M)
+    if result.returncode != 0 or not found:
+        raise SimulationFailed(f"the offset model gave no bound at {corner}: {result.stderr.strip()}")
+    return float(found.group(1))
+
+
 def model_read(svh, trim, workdir):
     binary = os.path.join(workdir, "read_tb.vvp")
     subprocess.run(["iverilog", "-g2012", "-s", "read_tb", "-o", binary, svh] +
@@ -470,7 +479,7 @@ def model_read(svh, trim, workdir):
 
 
 def characterise(workdir, corner, vdd):
-    parameters = {"cosim_delay_ns": cosim_delay_ns(), "offset_mv": OFFSET_MV[corner]}
+    parameters = {"cosim_delay_ns": cosim_delay_ns(), "offset_mv": offset_mv(corner)}
     parameters.update(measure_controller(run("controller", controller_deck(), workdir), vdd))
     parameters.update(measure_paths(run("paths", paths_deck(), workdir), vdd))
     parameters.update(measure_header(run("header", header_deck(), workdir)))
