@@ -12,7 +12,7 @@ GENERATED := levels/array.sp levels/macro.sp levels/macro_cells.sp benches/macro
 
 .PHONY: all cosim generated check-generated test-model test-rtl flow controller-netlist reset-test controller-leakage signoff test \
         macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean \
-        sleep-temperature plots model model-trend model-parameters logic-bench logic print-controller-sources
+        sleep-temperature tolerance-sleep plots model model-trend model-parameters logic-bench logic print-controller-sources
 
 all: cosim generated
 
@@ -54,7 +54,7 @@ fit:
 	$(PYTHON) model/offset_kcl.py fit
 
 # only a last line of SIGNOFF PASS is a sign-off; OPEN means every failure is on signoff/pending
-signoff: cosim flow
+signoff: cosim flow controller-netlist
 	@echo "pending items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
 	signoff run signoff/dahsen.toml | tee $(BUILD)/signoff.log
@@ -181,8 +181,15 @@ tolerance: cosim | $(BUILD)
 	    signoff sim benches/tolerance.toml $$bench --corner typical --out $(BUILD)/tolerance/$$bench || exit 1; \
 	done
 
+# the sleep testbench at its own reltol of 1e-3 and at 1e-4, at typical
+tolerance-sleep: generated controller-netlist | $(BUILD)
+	tclsh benches/macro.tcl sleep -tolerance tight > $(BUILD)/sleep_tight.sp
+	for bench in sleep sleep_tight; do \
+	    signoff sim benches/tolerance.toml $$bench --corner typical --out $(BUILD)/tolerance/$$bench || exit 1; \
+	done
+
 # sleep current against temperature at the fast corner's process and supply
-sleep-temperature: generated
+sleep-temperature: generated controller-netlist
 	signoff sim signoff/dahsen.toml sleep --corner fast_hot --at temp=0,27,55,85 -j $(JOBS) --out $(BUILD)/sleep_temperature
 
 # the datasheet's curves, from the folders of make trims, a sign-off run and make sleep-temperature

@@ -2,15 +2,17 @@
 # tclsh benches/macro.tcl macro|read|sleep > benches/BENCH.sp
 # the tolerance comparison decks go to build/ and are not committed:
 #   tclsh benches/macro.tcl macro -piece wake|power ?-rows 0-7? ?-tolerance first? > build/DECK.sp
+#   tclsh benches/macro.tcl sleep -tolerance tight > build/sleep_tight.sp
 
-set usage "usage: macro.tcl macro|read|sleep ?-piece all|wake|power? ?-rows FIRST-LAST? ?-tolerance bench|first?"
+set usage "usage: macro.tcl macro|read|sleep ?-piece all|wake|power? ?-rows FIRST-LAST? ?-tolerance bench|first|tight?"
 set bench [lindex $argv 0]
 set options [dict merge {-piece all -rows 0-15 -tolerance bench} [lrange $argv 1 end]]
 set piece [dict get $options -piece]
 set tolerance [dict get $options -tolerance]
 lassign [split [dict get $options -rows] -] power_first power_last
 if {$bench ni {macro read sleep} || [dict size $options] != 3 || $piece ni {all wake power}
-    || $tolerance ni {bench first} || ($bench ne "macro" && $piece ne "all")
+    || $tolerance ni {bench first tight} || ($bench ne "macro" && $piece ne "all")
+    || ($tolerance eq "tight" && $bench ne "sleep")
     || ![string is integer -strict $power_first] || ![string is integer -strict $power_last]
     || $power_first < 0 || $power_last >= 16 || $power_first > $power_last} {
     puts stderr $usage
@@ -72,12 +74,10 @@ if {($bench eq "macro" && $piece in {all wake}) || $bench eq "sleep"} {
         read_row 1 $wake_word
         set sleep_edge [write_row 15 [checker 15] {sleep 1}]
     } else {
-        # adjacent rows with opposite words, the second read on the sleep edge
+        # adjacent rows with opposite words, the second written on the sleep edge
         write_row 6 [checker 6]
-        write_row 7 [checker 7]
-        read_row 6 [checker 6]
         set wake_word [checker 7]
-        set sleep_edge [read_row 7 $wake_word {sleep 1}]
+        set sleep_edge [write_row 7 $wake_word {sleep 1}]
     }
 
     # sleep schedule: mid-rail hold, discharge, then at least 100 ns with the discharge off
@@ -311,7 +311,7 @@ proc bit_errors {got want {indent ""}} {
 # breakpoints every 50 ps while latches resolve: after each read's clock edge, and while the
 # rail returns after reset and at release. With steps up to the ceiling across these edges the
 # run stopped on a too small timestep (failures: macro testbench under gear).
-if {$tolerance eq "bench"} {
+if {$tolerance ne "first"} {
     set windows {}
     foreach read $reads { lappend windows [expr {[edge_time [lindex $read 0]] + 1.5}] 3.0 }
     lappend windows [expr {[edge_time $reset_wake_edge] + 1.0}] 8.0
@@ -348,7 +348,7 @@ if {$bench in {macro sleep}} {
 }
 puts ".control"
 puts "set noaskquit"
-if {$tolerance eq "bench"} {
+if {$tolerance eq "bench" && $bench ne "sleep"} {
     puts "* xspice devices cut trtol to 1 unless xtrtol is set"
     puts "set xtrtol=7"
 }
@@ -357,12 +357,18 @@ if {$bench eq "macro" && $tolerance eq "bench"} {
     puts "* bits, release and average power hold against the first cut's 1e-4 (README, run times)"
     puts "option reltol=1e-3"
 }
+if {$bench eq "sleep" && $tolerance eq "bench"} {
+    puts "* bits, release and the sleep currents hold against reltol 1e-4 (README, run times)"
+    puts "option reltol=1e-3"
+}
 puts "save [join $saved { }]"
 if {$bench ne "sleep"} {
     puts "shell ln -sf \"\$ROOT/build/controller_cosim.vvp\" controller_cosim.vvp"
 }
 puts "run"
-if {$tolerance eq "bench"} {
+if {$bench eq "sleep"} {
+    puts "echo \"run with method \$method, reltol \$reltol\""
+} elseif {$tolerance eq "bench"} {
     puts "echo \"run with method \$method, reltol \$reltol, xtrtol \$xtrtol\""
 } else {
     puts "echo \"run with method \$method, reltol \$reltol, no xtrtol\""
