@@ -39,16 +39,16 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - The model took no wake time and no offset, so a read on the release edge passed.
      - high
      - The model takes the release time and the offset from block runs.
-     - not built: ``model``, ``fault_controller`` and ``dahsen:spec:logic_bench`` in
-       ``signoff/pending``. The controller testbench in Icarus refuses a read on the release
-       edge today (``make test-rtl``).
+     - logic bench around the model (``logic_bench``), whose DOUT goes unknown before the wake
+       time or below the offset; the controller fault (a read accepted on the release edge,
+       ``tests/faults/controller.patch``) must fail it. The controller testbench in Icarus
+       refuses a read on the release edge (``make test-rtl``).
    * - R4
      - No reset input, so the controller starts in an unknown state.
      - high
      - RESET_N, asserted asynchronously and released on a rising edge, forces the asleep state.
-     - ``make test-rtl`` checks reset in mid-cycle and that no output is unknown; the macro
-       testbench starts from reset. The Icarus reset test on the flow netlist waits under
-       ``logic_reset`` and ``flow``.
+     - ``make test-rtl`` checks reset in mid-cycle; the Icarus reset test on the RTL and on
+       the flow netlist (``logic_reset``); the macro and sleep testbenches start from reset.
    * - R5
      - A 30-sample sigma scatters by about 13 percent, so a design on a 45 mV budget fails
        about one run in four.
@@ -74,7 +74,8 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - The access budget added decoder and chain in series.
      - medium
      - Access is composed with decoder and chain side by side.
-     - not built: ``model`` and ``dahsen:spec:model_agreement``.
+     - model bench at typical (``model_agreement``); trims 0 and 3 with ``make model-trend``,
+       outside CI.
    * - R9
      - Writing row 6 right after row 5 pulses WL5 while every write driver pulls.
      - medium
@@ -85,16 +86,17 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - A planted fault that moves the chain by one tap misses no row.
      - medium
      - The trim fault inverts the trim decode, so SAE comes before the wordline.
-     - not built: ``fault_trim_decode``.
+     - trim-decode fault (``tests/faults/trim_decode.patch``), which must fail
+       ``bitline_split`` on the read testbench at every corner.
    * - R11
      - The cosimulated controller draws no current, and its clock in sleep alone would exceed
        the sleep current row.
      - high
-     - The controller gates its own clock with the kit's clock-gating cell; the macro
-       testbench is to hold the synthesised controller at transistor level on its own source.
-     - clock gating: ``make test-rtl``. The transistor copy is not built, so
-       ``dahsen:spec:sleep_current`` and ``dahsen:spec:sleep_current_midrail`` stay pending,
-       and the macro testbench prints the current without the controller under its own names.
+     - The controller gates its own clock, and the sleep testbench holds the flow's netlist as
+       kit cells at transistor level on the macro's supply.
+     - sleep testbench at every corner (``sleep_current``, ``sleep_current_midrail``); the
+       clock gate's own testbench (``make blocks``) and ``make test-rtl``, which checks that
+       every gated edge is a clock edge.
    * - R12
      - The CPU budget left out faults and the analog configuration.
      - medium
@@ -122,18 +124,18 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - high
      - The flow must hold the skew among ``wl_en``, addresses, ``sae_go``, ``pre_n`` and the
        write enable under the decoder's replica margin.
-     - not built: ``controller_skew`` in ``signoff/pending`` (the flow and the transistor-level
-       controller netlist).
+     - flow bench (``controller_skew``, the spread of clock-to-output among these outputs at
+       the fast corner, at most 96 ps); the sleep testbench writes adjacent rows with opposite
+       data through the flow's netlist and reads them after wake at every corner
+       (``sleep_errors``).
    * - S3
      - The sleep current was averaged before the periphery rail had collapsed, and never with
        the rail at mid-supply.
      - medium
      - The rail is discharged first and the current is averaged with the discharge device off;
        a second window holds the rail at half supply from a bench source that is not counted.
-     - macro testbench, which prints both currents without the controller's
-       (``sleep_without_controller_ua``, ``sleep_mid_without_controller_ua``). The rows
-       ``sleep_current`` and the project's own ``sleep_current_midrail`` stay unmeasured and
-       pending until the controller's transistor copy is in the macro (R11).
+     - sleep testbench (``sleep_current``, ``sleep_current_midrail``); the macro testbench
+       prints both currents without the controller's under its own names.
    * - L1
      - The wake read came on the second access edge after release, and EN was never high on
        the release edge, so a controller that accepted that edge passed.
@@ -187,7 +189,7 @@ the row of ``signoff/pending`` that waits for it is named instead.
        run would simulate through every access.
      - high
      - A short sleep testbench holds the controller's flow netlist.
-     - not built: ``sleep_bench`` and ``controller_netlist`` in ``signoff/pending``.
+     - sleep testbench at every corner, about 7 CPU minutes a run.
    * - L8
      - Decks named the kit's cell library by an absolute path, and CI named one Python.
      - medium
@@ -219,8 +221,8 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - The cosimulated outputs left after one flop's delay, while four of them also pass the
        clock gate and an output gate.
      - low
-     - The output delay is the clock-gate, flop and output-gate path of the kit's slow Liberty.
-     - read testbench at slow_cold (``read_access``).
+     - The output delay is the flow's slow-corner clock-to-output, 1.46 ns.
+     - read testbench at slow_cold (``read_access``); flow bench.
    * - L14
      - Precharge came back on at the falling clock edge, 1.1 ns before the selected wordline
        fell at slow_cold, and fought the cell.
@@ -238,22 +240,26 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - The always-on flops and the closed clock gate leak about 1.4 uA at fast_hot, which with
        the rest of the macro exceeds the sleep current row.
      - high
-     - Only the sleep handshake and the reset synchroniser stay on VDD.
-     - not built: ``sleep_bench``, ``controller_netlist`` and ``dahsen:spec:sleep_current`` in
-       ``signoff/pending``.
+     - Only the sleep handshake, the reset synchroniser and the clock gate's flop stay on VDD
+       (7 flops). The access registers sit on VDDP and are cleared while clamped, and the clock
+       gate is an AND of CLK and a flop that closes on a falling edge, so no node moves while
+       it is closed.
+     - sleep testbench at fast_hot (``sleep_current``); the controller's leakage testbench
+       (``make controller-leakage``), recorded in the README.
    * - L17
      - With the wake word equal to the held word, a controller that refused the first access
        or never fired SAE after wake passed.
      - high
      - At the wake sample every output latch must hold the wake word, and ``hold_en`` must
        pulse in the first access cycle and not in the release cycle.
-     - macro testbench at every corner (``wake_read``).
+     - macro and sleep testbenches at every corner (``wake_read``, ``sleep_wake``); the
+       controller fault fails the logic bench.
    * - L18
      - Cutting cycles alone gained little, because each cycle cost about 28 s.
      - medium
      - Tolerances and the sequence cut together, and a short sleep testbench.
      - measured minutes of every bench; CI's wall time in the README (29.7 minutes, the macro
-       runs 18 to 19 CPU minutes each). The sleep testbench is not built (``sleep_bench``).
+       runs 18 to 19 CPU minutes each); the sleep testbench about 7 CPU minutes a corner.
    * - L19
      - Taps one stage apart left trim 1 near zero split and alternated in polarity.
      - medium
@@ -263,4 +269,5 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - The sleep testbench's own write and read would be left unjudged.
      - medium
      - Its wrong bits become a row of the project's own.
-     - not built: ``sleep_bench`` in ``signoff/pending``.
+     - ``sleep_errors`` and ``sleep_wake`` at every corner; ``sleep_current_midrail`` reads the
+       sleep testbench.
