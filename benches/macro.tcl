@@ -185,6 +185,11 @@ if {$bench eq "sleep"} {
 }
 puts "* the bench's supply capacitor, as on every bench"
 puts "csupply vdd 0 1n"
+if {$bench eq "sleep"} {
+    puts "* the sleep currents are read past the capacitor, whose c dv/dt would carry the solver's"
+    puts "* voltage error into a nanoampere average"
+    puts "vsense vdd vdd_macro 0"
+}
 puts ""
 puts "* pins through 1 kohm"
 foreach pin {reset_n en we sleep} {
@@ -218,7 +223,7 @@ for {set b 0} {$b < $bits} {incr b} {
 }
 puts "xmacro clk reset_n en we addr0 addr1 addr2 addr3 $dins"
 if {$bench eq "sleep"} {
-    puts "+ sleep trim0 trim1 $douts ready vdd vdd vddp 0 macro_cells"
+    puts "+ sleep trim0 trim1 $douts ready vdd_macro vdd_macro vddp 0 macro_cells"
 } else {
     puts "+ sleep trim0 trim1 $douts ready vdd vddc vddp 0 macro"
 }
@@ -338,7 +343,8 @@ if {$bench in {macro sleep}} {
     # cut's settings keep 2 ns
     set ceiling [expr {$tolerance eq "first" ? " 0 2n" : " 0 0.5n"}]
     puts ".tran 0.2n [format %.1fn $stop]$ceiling"
-    set saved [concat $douts $qs $wordlines {vddp xmacro.header_n xmacro.hold_en xmacro.pre_n_p clk vsupply#branch}]
+    set current [expr {$bench eq "sleep" ? "vsense#branch" : "vsupply#branch"}]
+    set saved [concat $douts $qs $wordlines [list vddp xmacro.header_n xmacro.hold_en xmacro.pre_n_p clk $current]]
 } else {
     # the first cut had no step ceiling, so the print step bounded it
     set ceiling [expr {$tolerance eq "first" ? "" : " 0 1n"}]
@@ -474,12 +480,12 @@ if {$wake_read >= 0} {
     puts "* sleep current"
     puts "let quiet = 1"
     puts "let held = 1"
-    puts "meas tran quiet avg vsupply#branch from=[ns $quiet_from] to=[ns $quiet_to]"
-    puts "meas tran held avg vsupply#branch from=[ns $mid_from] to=[ns $mid_off]"
+    puts "meas tran quiet avg $current from=[ns $quiet_from] to=[ns $quiet_to]"
+    puts "meas tran held avg $current from=[ns $mid_from] to=[ns $mid_off]"
     lappend figures wake_errors forced_bits rail_at_release_v release_ns
     if {$bench eq "sleep"} {
-        puts "let sleep_current_ua = -quiet * 1e6"
-        puts "let sleep_mid_ua = -held * 1e6"
+        puts "let sleep_current_ua = quiet * 1e6"
+        puts "let sleep_mid_ua = held * 1e6"
         lappend figures sleep_current_ua sleep_mid_ua
     } else {
         puts "* the sleep rows count the controller's own current, which the cosimulated controller does"
