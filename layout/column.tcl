@@ -1,0 +1,388 @@
+units microns
+drc off
+snap internal
+
+set pitch 0.55
+set trunk_pitch 0.5
+set device_gap 0.45
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc pad {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# lower metal pads carry the endcap along the lower wire, upper ones along the upper wire
+proc via2 {x y} {
+    pad metal2 $x $y 0.22 0.32
+    pad metal3 $x $y 0.32 0.22
+    pad via2 $x $y 0.2 0.2
+}
+
+proc via3 {x y} {
+    pad metal3 $x $y 0.32 0.22
+    pad metal4 $x $y 0.22 0.32
+    pad via3 $x $y 0.2 0.2
+}
+
+proc label_port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# device cells
+proc device_cell {kind width length} {
+    global devices
+    set name [string map {. p} ${kind}_w${width}_l${length}]
+    if {[info exists devices($name)]} { return $name }
+    load $name
+    box values 0 0 0 0
+    # the gate contact moves up 0.15 um, because the generator's own spacing leaves its via
+    # pads too close to the drain and source vias
+    set parameters [dict merge [sg13g2::sg13_lv_${kind}_defaults] \
+        [list w $width l $length nf 1 topc 1 botc 0 guard 0 full_metal 1 doports 1 gate_to_polycont 0.37]]
+    sg13g2::sg13_lv_${kind}_draw $parameters
+    set terminals {}
+    foreach terminal {D G S} {
+        findlabel $terminal
+        set where [box values]
+        lappend terminals [lindex $where 0] [lindex $where 1]
+    }
+
+    # narrow drains and sources are short of the metal1 area rule
+    foreach {x y} [list [lindex $terminals 0] [lindex $terminals 1] [lindex $terminals 4] [lindex $terminals 5]] {
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] $y
+    }
+    select top cell
+    erase labels
+    # the row paints one well over all of its PMOS
+    erase nwell
+    select top cell
+    set devices($name) [list [box values] $terminals]
+    save $name
+    return $name
+}
+
+proc tap_cell {kind} {
+    global devices
+    set name ${kind}_tie
+    if {[info exists devices($name)]} { return $name }
+    load $name
+    if {$kind eq "ptap"} {
+        pad psd 0 0 0.5 0.6
+        pad psc 0 0 0.16 0.16
+    } else {
+        pad nsd 0 0 0.5 0.6
+        pad nsc 0 0 0.16 0.16
+    }
+    pad metal1 0 0 0.26 0.36
+    pad metal2 0 0 0.22 0.32
+    pad via1 0 0 0.2 0.2
+    set devices($name) [list {-0.25 -0.3 0.25 0.3} {0 0 0 0 0 0}]
+    save $name
+    return $name
+}
+
+# a row is {kind tie_net devices}; a device is {width length left gate right}
+proc row_width {row} {
+    global devices device_gap
+    lassign $row kind tie items
+    set width [expr {0.5 + 0.5 + $device_gap}]
+    foreach item $items {
+        lassign $item w l
+        set bounds [lindex $devices([device_cell ${kind}mos $w $l]) 0]
+        set width [expr {$width + [lindex $bounds 2] - [lindex $bounds 0] + $device_gap}]
+    }
+    return $width
+}
+
+proc unique {values} {
+    set kept {}
+    foreach value $values {
+        if {$value ni $kept} { lappend kept $value }
+    }
+    return $kept
+}
+
+# draws one row and its two channels from bottom; returns the channel top
+proc draw_row {row bottom trunks widths} {
+    global devices device_gap pitch trunk_ends track_ends
+    lassign $row kind tie items
+    set cells [list [tap_cell [expr {$kind eq "n" ? "ptap" : "ntap"}]]]
+    set lefts [list $tie]
+    set gates [list ""]
+    set rights [list ""]
+    foreach item $items {
+        lassign $item w l left gate right
+        lappend cells [device_cell ${kind}mos $w $l]
+        lappend lefts $left
+        lappend gates $gate
+        lappend rights $right
+    }
+
+    set below [unique [concat $lefts $rights]]
+    set below [lsearch -all -inline -not -exact $below ""]
+    set above [lsearch -all -inline -not -exact [unique $gates] ""]
+
+    set low 0
+    set high 0
+    foreach cell $cells {
+        set bounds [lindex $devices($cell) 0]
+        set low [expr {min($low, [lindex $bounds 1])}]
+        set high [expr {max($high, [lindex $bounds 3])}]
+    }
+    set first_track [expr {$bottom + 0.3 + ([llength $below] - 1) * $pitch}]
+    set origin [expr {$first_track + 0.45 - $low}]
+    set top_of_devices [expr {$origin + $high}]
+
+    # place
+    set x 0.5
+    set stubs {}
+    foreach cell $cells left $lefts gate $gates right $rights {
+        lassign [lindex $devices($cell) 0] x1 y1 x2 y2
+        set center [expr {$x - $x1}]
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [um $center] [um $origin]
+        lassign [lindex $devices($cell) 1] dx dy gx gy sx sy
+        lappend stubs [list $left below [expr {$center + $dx}] [expr {$origin + $dy}]]
+        if {$gate ne ""} {
+            lappend stubs [list $gate above [expr {$center + $gx}] [expr {$origin + $gy}]]
+        }
+        if {$right ne ""} {
+            lappend stubs [list $right below [expr {$center + $sx}] [expr {$origin + $sy}]]
+        }
+        set x [expr {$x + $x2 - $x1 + $device_gap}]
+    }
+
+    # channel tracks, the first one next to the devices
+    set track_y {}
+    set index 0
+    foreach net $below {
+        dict set track_y below $net [expr {$first_track - $index * $pitch}]
+        incr index
+    }
+    set index 0
+    foreach net $above {
+        dict set track_y above $net [expr {$top_of_devices + 0.45 + $index * $pitch}]
+        incr index
+    }
+    set spans {}
+    foreach stub $stubs {
+        lassign $stub net side sx sy
+        set ty [dict get $track_y $side $net]
+        if {$side eq "below"} {
+            rect metal2 [expr {$sx - 0.1}] $ty [expr {$sx + 0.1}] $sy
+        } else {
+            rect metal2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $ty
+        }
+        via2 $sx $ty
+        dict lappend spans "$side $net" $sx
+    }
+    dict for {key xs} $spans {
+        lassign $key side net
+        set ty [dict get $track_y $side $net]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $trunks $net]} {
+            set tx [dict get $trunks $net]
+            set x2 [expr {max($x2, $tx)}]
+            via3 $tx $ty
+            dict lappend trunk_ends $net $ty
+        }
+        if {$x2 - $x1 < 1.0} {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            set x1 [expr {$middle - 0.5}]
+            set x2 [expr {$middle + 0.5}]
+        }
+        if {[dict exists $widths $net]} {
+            set x1 0
+            set x2 [dict get $widths $net]
+        }
+        rect metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
+        dict set track_ends $net [list $x1 $ty $x2]
+    }
+
+    if {[llength $above] == 0} {
+        set channel_top [expr {$top_of_devices + 0.45}]
+    } else {
+        set channel_top [expr {$top_of_devices + 0.45 + ([llength $above] - 1) * $pitch + 0.3}]
+    }
+    return [list $channel_top $origin $low $high]
+}
+
+proc draw_trunks {trunks {stretch {}}} {
+    global trunk_ends
+    dict for {net ys} $trunk_ends {
+        set x [dict get $trunks $net]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        if {[dict exists $stretch $net]} {
+            lassign [dict get $stretch $net] low high
+            if {$low ne ""} { set y1 [expr {min($y1, $low)}] }
+            if {$high ne ""} { set y2 [expr {max($y2, $high)}] }
+        }
+        rect metal4 [expr {$x - 0.1}] [expr {$y1 - 0.16}] [expr {$x + 0.1}] [expr {$y2 + 0.16}]
+    }
+}
+
+proc well {x1 y1 x2 y2} {
+    rect nwell $x1 $y1 $x2 $y2
+}
+
+# netlists of the rows
+set bitcell_rows {
+    {n vss {
+        {0.15 0.13 bl wl q}
+        {0.8 0.13 q qb vss}
+        {0.8 0.13 vss q qb}
+        {0.15 0.13 qb wl blb}
+    }}
+    {p vdd {
+        {0.15 0.55 q qb vdd}
+        {0.15 0.55 vdd q qb}
+    }}
+}
+
+# bottom to top; the pairs of the sense amplifier are split in halves and placed as ABBA
+set periphery_rows {
+    {p vddp {
+        {0.3 0.13 fell_out out outb}
+        {0.3 0.13 out outb fell_outb}
+        {0.3 0.13 hold hold_n vddp}
+        {0.3 0.13 vddp hold hold_n}
+        {0.6 0.13 q hold_n vddp}
+    }}
+    {n vss {
+        {0.3 0.13 fell_out out vss}
+        {0.3 0.13 vss outb fell_outb}
+        {0.8 0.13 hold_n fell_outb set_foot}
+        {0.8 0.13 set_foot sae vss}
+        {0.8 0.13 vss sae reset_foot}
+        {0.8 0.13 reset_foot fell_out hold}
+        {0.2 0.13 hold hold_n vss}
+        {0.2 0.13 vss hold hold_n}
+        {0.3 0.13 q hold_n vss}
+    }}
+    {n vss {
+        {1 0.13 bl wr pull_bl}
+        {1 0.13 pull_bl db vss}
+        {1 0.13 vss d pull_blb}
+        {1 0.13 pull_blb wr blb}
+    }}
+    {n vss {
+        {1 0.13 tail sae vss}
+        {1 0.5 out outb tail}
+        {1 0.5 tail out outb}
+        {1 0.5 outb out tail}
+        {1 0.5 tail outb out}
+        {1 0.13 vss sae tail}
+    }}
+    {p vddp {
+        {0.3 0.5 out outb vddp}
+        {0.3 0.5 vddp out outb}
+        {0.3 0.5 outb out vddp}
+        {0.3 0.5 vddp outb out}
+    }}
+    {p vddp {
+        {1 0.13 out sae bl}
+        {0.5 0.13 bl pre_n vddp}
+        {0.3 0.13 bl pre_n blb}
+        {0.5 0.13 vddp pre_n blb}
+        {1 0.13 blb sae outb}
+    }}
+}
+
+# trunks on metal4, the array's first
+set array_trunks {vss bl blb q qb vdd}
+set periphery_trunks {vss bl blb vddp sae out outb fell_out fell_outb hold_n hold q}
+
+tap_cell ptap
+tap_cell ntap
+set device_width 0
+foreach row [concat $bitcell_rows $periphery_rows] {
+    set device_width [expr {max($device_width, [row_width $row])}]
+}
+set trunk_left [expr {$device_width + 0.4}]
+set array_x {}
+set periphery_x {}
+foreach net $array_trunks index [lsearch -all $array_trunks *] {
+    dict set array_x $net [expr {$trunk_left + $index * $trunk_pitch}]
+}
+foreach net $periphery_trunks index [lsearch -all $periphery_trunks *] {
+    dict set periphery_x $net [expr {$trunk_left + $index * $trunk_pitch}]
+}
+set width [expr {$trunk_left + [llength $periphery_trunks] * $trunk_pitch + 0.3}]
+
+# bitcell
+load bitcell
+set trunk_ends {}
+set track_ends {}
+lassign [draw_row [lindex $bitcell_rows 0] 0 $array_x [dict create wl $width]] middle
+lassign [draw_row [lindex $bitcell_rows 1] $middle $array_x {}] height pmos_origin pmos_low
+set wordline_y [lindex [dict get $track_ends wl] 1]
+set full {}
+foreach net {vss bl blb vdd} { dict set full $net [list 0.16 [expr {$height - 0.16}]] }
+draw_trunks $array_x $full
+well 0 [expr {$pmos_origin + $pmos_low - 0.6}] $width $height
+save bitcell
+
+# periphery, bottom to top
+load column
+set trunk_ends {}
+set track_ends {}
+set bottom 0
+set wells {}
+foreach row $periphery_rows {
+    lassign [draw_row $row $bottom $periphery_x {}] top
+    if {[lindex $row 0] eq "p"} { well 0 $bottom $width $top }
+    set bottom $top
+}
+set array_bottom [expr {$bottom + 0.3}]
+set stretch {}
+foreach net {vss bl blb} { dict set stretch $net [list "" [expr {$array_bottom + 0.5}]] }
+draw_trunks $periphery_x $stretch
+set periphery_tracks $track_ends
+
+# sixteen bitcells as mirrored pairs
+for {set word 0} {$word < 16} {incr word} {
+    box values 0 0 0 0
+    if {$word % 2 == 0} {
+        set base [expr {$array_bottom + $word * $height}]
+        getcell bitcell child 0 0 parent 0 [um $base]
+        set y [expr {$base + $wordline_y}]
+    } else {
+        set base [expr {$array_bottom + ($word + 1) * $height}]
+        getcell bitcell v child 0 0 parent 0 [um $base]
+        set y [expr {$base - $wordline_y}]
+    }
+    label_port wl$word metal3 0.1 [expr {$y - 0.1}] 0.6 [expr {$y + 0.1}]
+}
+
+# ports
+set top [expr {$array_bottom + 16 * $height}]
+foreach net {bl blb vss vdd} {
+    set x [dict get $array_x $net]
+    label_port $net metal4 [expr {$x - 0.1}] [expr {$top - 1.0}] [expr {$x + 0.1}] [expr {$top - 0.4}]
+}
+foreach net {vddp sae q} {
+    set x [dict get $periphery_x $net]
+    set y [lindex [dict get $trunk_ends $net] 0]
+    label_port $net metal4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+foreach net {pre_n wr d db} {
+    lassign [dict get $periphery_tracks $net] x1 y x2
+    label_port $net metal3 $x1 [expr {$y - 0.1}] [expr {$x1 + 0.5}] [expr {$y + 0.1}]
+}
+
+save column
+select top cell
+puts "column: [box values]"
+gds write column.gds
+quit -noprompt
