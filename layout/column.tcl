@@ -18,16 +18,16 @@ proc pad {layer x y width height} {
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-# lower metal pads carry the endcap along the lower wire, upper ones along the upper wire
+# each pad is as wide as its wire and carries the endcap along it
 proc via2 {x y} {
-    pad metal2 $x $y 0.22 0.32
-    pad metal3 $x $y 0.32 0.22
+    pad metal2 $x $y 0.2 0.32
+    pad metal3 $x $y 0.32 0.2
     pad via2 $x $y 0.2 0.2
 }
 
 proc via3 {x y} {
-    pad metal3 $x $y 0.32 0.22
-    pad metal4 $x $y 0.22 0.32
+    pad metal3 $x $y 0.32 0.2
+    pad metal4 $x $y 0.2 0.32
     pad via3 $x $y 0.2 0.2
 }
 
@@ -111,6 +111,30 @@ proc unique {values} {
     return $kept
 }
 
+# x of every terminal on a net, as draw_row places them
+proc terminal_x {row net} {
+    global devices device_gap
+    lassign $row kind tie items
+    set found {}
+    set x 0.5
+    set cell [tap_cell [expr {$kind eq "n" ? "ptap" : "ntap"}]]
+    lassign [lindex $devices($cell) 0] x1 y1 x2 y2
+    if {$tie eq $net} { lappend found [expr {$x - $x1}] }
+    set x [expr {$x + $x2 - $x1 + $device_gap}]
+    foreach item $items {
+        lassign $item w l left gate right
+        set cell [device_cell ${kind}mos $w $l]
+        lassign [lindex $devices($cell) 0] x1 y1 x2 y2
+        lassign [lindex $devices($cell) 1] dx dy gx gy sx sy
+        set center [expr {$x - $x1}]
+        if {$left eq $net} { lappend found [expr {$center + $dx}] }
+        if {$gate eq $net} { lappend found [expr {$center + $gx}] }
+        if {$right eq $net} { lappend found [expr {$center + $sx}] }
+        set x [expr {$x + $x2 - $x1 + $device_gap}]
+    }
+    return $found
+}
+
 # draws one row and its two channels from bottom; returns the channel top
 proc draw_row {row bottom trunks widths} {
     global devices device_gap pitch trunk_ends track_ends
@@ -192,6 +216,7 @@ proc draw_row {row bottom trunks widths} {
         set x2 [tcl::mathfunc::max {*}$xs]
         if {[dict exists $trunks $net]} {
             set tx [dict get $trunks $net]
+            set x1 [expr {min($x1, $tx)}]
             set x2 [expr {max($x2, $tx)}]
             via3 $tx $ty
             dict lappend trunk_ends $net $ty
@@ -271,12 +296,6 @@ set periphery_rows {
         {0.3 0.13 q hold_n vss}
     }}
     {n vss {
-        {1 0.13 bl wr pull_bl}
-        {1 0.13 pull_bl db vss}
-        {1 0.13 vss d pull_blb}
-        {1 0.13 pull_blb wr blb}
-    }}
-    {n vss {
         {1 0.13 tail sae vss}
         {1 0.5 out outb tail}
         {1 0.5 tail out outb}
@@ -297,40 +316,69 @@ set periphery_rows {
         {0.5 0.13 vddp pre_n blb}
         {1 0.13 blb sae outb}
     }}
+    {n vss {
+        {1 0.13 bl wr pull_bl}
+        {1 0.13 pull_bl db vss}
+        {1 0.13 vss d pull_blb}
+        {1 0.13 pull_blb wr blb}
+    }}
 }
-
-# trunks on metal4, the array's first
-set array_trunks {vss bl blb q qb vdd}
-set periphery_trunks {vss bl blb vddp sae out outb fell_out fell_outb hold_n hold q}
 
 tap_cell ptap
 tap_cell ntap
-set device_width 0
-foreach row [concat $bitcell_rows $periphery_rows] {
-    set device_width [expr {max($device_width, [row_width $row])}]
-}
-set trunk_left [expr {$device_width + 0.4}]
+
+# trunks on metal4
+# the bitlines and ground rise straight above their access devices and ties, which keeps
+# their tracks short and the bitlines apart; the rest lie right of the devices
+set array_row [lindex $bitcell_rows 0]
 set array_x {}
-set periphery_x {}
-foreach net $array_trunks index [lsearch -all $array_trunks *] {
-    dict set array_x $net [expr {$trunk_left + $index * $trunk_pitch}]
+foreach net {vss bl blb} {
+    dict set array_x $net [lindex [terminal_x $array_row $net] 0]
 }
-foreach net $periphery_trunks index [lsearch -all $periphery_trunks *] {
-    dict set periphery_x $net [expr {$trunk_left + $index * $trunk_pitch}]
+set bitcell_width 0
+foreach row $bitcell_rows {
+    set bitcell_width [expr {max($bitcell_width, [row_width $row])}]
 }
-set width [expr {$trunk_left + [llength $periphery_trunks] * $trunk_pitch + 0.3}]
+foreach net {q qb vdd} index {0 1 2} {
+    dict set array_x $net [expr {$bitcell_width + 0.4 + $index * $trunk_pitch}]
+}
+set bitcell_width [expr {$bitcell_width + 0.4 + 3 * $trunk_pitch}]
+
+# the periphery's trunks go to the free slot nearest the middle of their terminals
+set periphery_width 0
+foreach row $periphery_rows {
+    set periphery_width [expr {max($periphery_width, [row_width $row])}]
+}
+set periphery_trunks {out outb sae fell_out fell_outb hold_n hold q vddp}
+set periphery_x [dict filter $array_x key vss bl blb]
+foreach net $periphery_trunks {
+    set xs {}
+    foreach row $periphery_rows { lappend xs {*}[terminal_x $row $net] }
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set best ""
+    for {set slot 0} {$slot < 60} {incr slot} {
+        set x [expr {0.75 + $slot * $trunk_pitch}]
+        set free 1
+        foreach taken [dict values $periphery_x] {
+            if {abs($taken - $x) < $trunk_pitch - 0.001} { set free 0 }
+        }
+        if {$free && ($best eq "" || abs($x - $middle) < abs($best - $middle))} { set best $x }
+    }
+    dict set periphery_x $net $best
+}
+set width [expr {max($bitcell_width, $periphery_width, [tcl::mathfunc::max {*}[dict values $periphery_x]] + 0.4)}]
 
 # bitcell
 load bitcell
 set trunk_ends {}
 set track_ends {}
-lassign [draw_row [lindex $bitcell_rows 0] 0 $array_x [dict create wl $width]] middle
+lassign [draw_row [lindex $bitcell_rows 0] 0 $array_x [dict create wl $bitcell_width]] middle
 lassign [draw_row [lindex $bitcell_rows 1] $middle $array_x {}] height pmos_origin pmos_low
 set wordline_y [lindex [dict get $track_ends wl] 1]
 set full {}
 foreach net {vss bl blb vdd} { dict set full $net [list 0.16 [expr {$height - 0.16}]] }
 draw_trunks $array_x $full
-well 0 [expr {$pmos_origin + $pmos_low - 0.6}] $width $height
+well 0 [expr {$pmos_origin + $pmos_low - 0.6}] $bitcell_width $height
 save bitcell
 
 # periphery, bottom to top
