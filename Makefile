@@ -8,9 +8,10 @@ BUILD := build
 KIT_CELLS := $(BUILD)/sg13g2_lgcp_1.v $(CELL_VERILOG)/sg13g2_udp.v
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean
+.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean layout layout-picture signoff-column
 
 all: cosim generated
 
@@ -44,13 +45,13 @@ fit:
 	$(PYTHON) model/offset_kcl.py fit
 
 # only a last line of SIGNOFF PASS is a sign-off; OPEN means every failure is on signoff/pending
-signoff: cosim
+signoff: cosim layout
 	@echo "pending items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
 	signoff run signoff/dahsen.toml | tee $(BUILD)/signoff.log
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: check-generated test-model test-rtl signoff
+test: check-generated test-model test-rtl signoff signoff-column
 
 macro-typical: cosim
 	signoff sim signoff/dahsen.toml macro --corner typical
@@ -129,3 +130,21 @@ tolerance: cosim | $(BUILD)
 	for bench in $(TOLERANCE_BENCHES); do \
 	    signoff sim benches/tolerance.toml $$bench --corner typical --out $(BUILD)/tolerance/$$bench || exit 1; \
 	done
+
+# the drawn column; magic is run from its output folder, where it leaves the .mag views
+LAYOUT := $(BUILD)/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT)/column.gds
+
+$(LAYOUT)/column.gds: layout/column.tcl
+	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/column.tcl < /dev/null > magic.log 2>&1
+	@if grep -q '^Error' $(LAYOUT)/magic.log || ! test -s $@; then cat $(LAYOUT)/magic.log; rm -f $@; exit 1; fi
+
+layout-picture: $(LAYOUT)/column.gds
+	$(PYTHON_EXE) doc/column_layout.py $< doc/column_layout.png
+
+signoff-column: layout
+	signoff run signoff/column.toml | tee $(BUILD)/signoff_column.log
+	@tail -n 1 $(BUILD)/signoff_column.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
