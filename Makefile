@@ -146,5 +146,5 @@ layout-picture: $(LAYOUT)/column.gds
 	$(PYTHON_EXE) doc/column_layout.py $< doc/column_layout.png
 
 signoff-column: layout
-	signoff run signoff/column.toml | tee $(BUILD)/signoff_column.log
+	signoff run signoff/column.toml -j $(JOBS) | tee $(BUILD)/signoff_column.log
 	@tail -n 1 $(BUILD)/signoff_column.log | grep -Eq '^SIGNOFF (PASS|OPEN)'

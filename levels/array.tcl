@@ -32,14 +32,8 @@ for {set c 0} {$c < $columns} {incr c} {
     puts "xblclamp$c bl$c blb$c bl_off vss bitline_clamp"
 }
 puts ""
-puts "* estimated wire loads"
-for {set c 0} {$c < $columns} {incr c} {
-    puts "cbl$c bl$c vss 20f"
-    puts "cblb$c blb$c vss 20f"
-}
-foreach line $wordlines {
-    puts "c$line $line vss 10f"
-}
+# the bitlines and wordlines run inside the drawn columns, whose extraction carries them
+puts "* estimated wire loads from the periphery to the columns"
 puts "csae sae vss 40f"
 puts "cpre pre_n vss 40f"
 puts "cwr wr vss 40f"
