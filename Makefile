@@ -11,7 +11,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 GENERATED := levels/array.sp levels/macro.sp benches/macro.sp benches/read.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean layout layout-picture signoff-column
+.PHONY: all cosim generated check-generated test-model test-rtl signoff test macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean layout layout-picture signoff-column rules
 
 all: cosim generated
 
@@ -51,7 +51,7 @@ signoff: cosim layout
 	signoff run signoff/dahsen.toml | tee $(BUILD)/signoff.log
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: check-generated test-model test-rtl signoff signoff-column
+test: check-generated test-model test-rtl rules signoff signoff-column
 
 macro-typical: cosim
 	signoff sim signoff/dahsen.toml macro --corner typical
@@ -148,3 +148,9 @@ layout-picture: $(LAYOUT)/column.gds
 signoff-column: layout
 	signoff run signoff/column.toml -j $(JOBS) | tee $(BUILD)/signoff_column.log
 	@tail -n 1 $(BUILD)/signoff_column.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# the project's own measure of LU.b and the wide-metal spacing rules, on its known-answer cases and on the column
+rules: layout
+	$(PYTHON_EXE) tests/cases/rules_cases.py $(BUILD)/rules_cases
+	$(PYTHON_EXE) layout/rules.py --cases $(BUILD)/rules_cases/cases.txt
+	$(PYTHON_EXE) layout/rules.py $(LAYOUT)/column.gds column
