@@ -134,6 +134,9 @@ proc pwl_pulse {on off} {
 }
 proc ns {t} { format %.3fn $t }
 
+# the drawn column is simulated as its flat extraction, where an inner net x1/n is x1_n
+proc column_net {column path} { return "xmacro.xarray.xcolumn$column.[string map {. _} $path]" }
+
 set stop [edge_time [llength $cycles]]
 set title [dict get {macro "whole macro: checkerboard, sleep, wake and inverse on every row"
                      read "read path: split at sense enable and clock to data out"} $bench]
@@ -202,11 +205,11 @@ puts "* power-up state: without it the operating point leaves every identical la
 puts "* metastable point, and all of them resolve together in the first nanoseconds"
 for {set c 0} {$c < $bits} {incr c} {
     set line ".ic"
-    for {set r 0} {$r < $rows} {incr r} { append line " v(xmacro.xarray.xcolumn$c.xcell$r.q)=0" }
+    for {set r 0} {$r < $rows} {incr r} { append line " v([column_net $c xcell$r.q])=0" }
     puts $line
 }
 set line ".ic"
-for {set b 0} {$b < $bits} {incr b} { append line " v(xmacro.xarray.xcolumn$b.xlatch.hold)=0" }
+for {set b 0} {$b < $bits} {incr b} { append line " v([column_net $b xlatch.hold])=0" }
 puts $line
 set line ".ic"
 for {set b 0} {$b < $bits} {incr b} { append line " v(dout$b)=0" }
@@ -227,7 +230,7 @@ if {$wake_read >= 0} {
     puts "vforce fgate 0 pwl(0 0 [pwl_pulse $force_on $force_off])"
     for {set b 0} {$b < $bits} {incr b} {
         set node [expr {(($wake_word >> $b) & 1) ? "hold" : "hold_n"}]
-        puts "xforce$b xmacro.xarray.xcolumn$b.xlatch.$node fgate 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1"
+        puts "xforce$b [column_net $b xlatch.$node] fgate 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1"
     }
 }
 

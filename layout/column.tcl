@@ -64,7 +64,6 @@ proc device_cell {kind width length} {
     erase labels
     # the row paints one well over all of its PMOS
     erase nwell
-    select top cell
     set devices($name) [list [box values] $terminals]
     save $name
     return $name
