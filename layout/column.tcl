@@ -102,6 +102,27 @@ proc row_width {row} {
     return $width
 }
 
+# the two sides of a bitline or latch take the outermost tracks of a channel, so that they never run side by side
+set pairs {{bl blb} {out outb} {fell_out fell_outb} {hold hold_n}}
+
+proc apart {nets} {
+    global pairs
+    set front {}
+    set back {}
+    foreach pair $pairs {
+        lassign $pair one other
+        if {$one in $nets && $other in $nets} {
+            lappend front $one
+            set back [linsert $back 0 $other]
+        }
+    }
+    set middle {}
+    foreach net $nets {
+        if {$net ni $front && $net ni $back} { lappend middle $net }
+    }
+    return [concat $front $middle $back]
+}
+
 proc unique {values} {
     set kept {}
     foreach value $values {
@@ -153,6 +174,8 @@ proc draw_row {row bottom trunks widths} {
     set below [unique [concat $lefts $rights]]
     set below [lsearch -all -inline -not -exact $below ""]
     set above [lsearch -all -inline -not -exact [unique $gates] ""]
+    set below [apart $below]
+    set above [apart $above]
 
     set low 0
     set high 0
@@ -263,8 +286,8 @@ proc well {x1 y1 x2 y2} {
 # netlists of the rows
 set bitcell_rows {
     {n vss {
-        {0.15 0.13 bl wl q}
-        {0.8 0.13 q qb vss}
+        {0.8 0.13 vss qb q}
+        {0.15 0.13 q wl bl}
         {0.8 0.13 vss q qb}
         {0.15 0.13 qb wl blb}
     }}
@@ -303,17 +326,17 @@ set periphery_rows {
         {1 0.13 vss sae tail}
     }}
     {p vddp {
+        {1 0.13 bl sae out}
         {0.3 0.5 out outb vddp}
         {0.3 0.5 vddp out outb}
         {0.3 0.5 outb out vddp}
         {0.3 0.5 vddp outb out}
+        {1 0.13 outb sae blb}
     }}
     {p vddp {
-        {1 0.13 out sae bl}
         {0.5 0.13 bl pre_n vddp}
         {0.3 0.13 bl pre_n blb}
         {0.5 0.13 vddp pre_n blb}
-        {1 0.13 blb sae outb}
     }}
     {n vss {
         {1 0.13 bl wr pull_bl}
@@ -339,11 +362,12 @@ foreach row $bitcell_rows {
     set bitcell_width [expr {max($bitcell_width, [row_width $row])}]
 }
 foreach net {q qb vdd} index {0 1 2} {
-    dict set array_x $net [expr {$bitcell_width + 0.4 + $index * $trunk_pitch}]
+    dict set array_x $net [expr {$bitcell_width + 1.0 + $index * $trunk_pitch}]
 }
-set bitcell_width [expr {$bitcell_width + 0.4 + 3 * $trunk_pitch}]
+set bitcell_width [expr {$bitcell_width + 1.0 + 3 * $trunk_pitch}]
 
-# the periphery's trunks go to the free slot nearest the middle of their terminals
+# the periphery's trunks go to the free slot nearest the middle of their terminals, every
+# other slot, so that no two of them run at the least space
 set periphery_width 0
 foreach row $periphery_rows {
     set periphery_width [expr {max($periphery_width, [row_width $row])}]
@@ -357,9 +381,13 @@ foreach net $periphery_trunks {
     set best ""
     for {set slot 0} {$slot < 60} {incr slot} {
         set x [expr {0.75 + $slot * $trunk_pitch}]
+        if {$slot % 2} { continue }
         set free 1
-        foreach taken [dict values $periphery_x] {
+        dict for {other taken} $periphery_x {
             if {abs($taken - $x) < $trunk_pitch - 0.001} { set free 0 }
+            if {([list $net $other] in $pairs || [list $other $net] in $pairs) && abs($taken - $x) < 4 * $trunk_pitch} {
+                set free 0
+            }
         }
         if {$free && ($best eq "" || abs($x - $middle) < abs($best - $middle))} { set best $x }
     }
