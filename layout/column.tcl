@@ -2,7 +2,7 @@ units microns
 drc off
 snap internal
 
-set pitch 0.55
+set pitch 0.46
 set trunk_pitch 0.5
 set device_gap 0.45
 
@@ -243,10 +243,10 @@ proc draw_row {row bottom trunks widths} {
             via3 $tx $ty
             dict lappend trunk_ends $net $ty
         }
-        if {$x2 - $x1 < 1.0} {
+        if {$x2 - $x1 < 0.8} {
             set middle [expr {($x1 + $x2) / 2.0}]
-            set x1 [expr {$middle - 0.5}]
-            set x2 [expr {$middle + 0.5}]
+            set x1 [expr {$middle - 0.4}]
+            set x2 [expr {$middle + 0.4}]
         }
         if {[dict exists $widths $net]} {
             set x1 0
@@ -297,41 +297,42 @@ set bitcell_rows {
     }}
 }
 
-# bottom to top; the pairs of the sense amplifier are split in halves and placed as ABBA
+# bottom to top; the pairs of the sense amplifier are split in halves and placed as ABBA, with the
+# output latch's detectors beside them so that the amplifier's outputs stay within two rows
 set periphery_rows {
     {p vddp {
-        {0.3 0.13 fell_out out outb}
-        {0.3 0.13 out outb fell_outb}
-        {0.3 0.13 hold hold_n vddp}
         {0.3 0.13 vddp hold hold_n}
-        {0.6 0.13 q hold_n vddp}
+        {0.3 0.13 hold hold_n vddp}
+        {0.6 0.13 vddp hold_n q}
+    }}
+    {n vss {
+        {0.8 0.13 vss sae set_foot}
+        {0.8 0.13 set_foot fell_outb hold_n}
+        {0.2 0.13 hold_n hold vss}
+        {0.2 0.13 vss hold_n hold}
+        {0.8 0.13 hold fell_out reset_foot}
+        {0.8 0.13 reset_foot sae vss}
+        {0.3 0.13 vss hold_n q}
     }}
     {n vss {
         {0.3 0.13 fell_out out vss}
-        {0.3 0.13 vss outb fell_outb}
-        {0.8 0.13 hold_n fell_outb set_foot}
-        {0.8 0.13 set_foot sae vss}
-        {0.8 0.13 vss sae reset_foot}
-        {0.8 0.13 reset_foot fell_out hold}
-        {0.2 0.13 hold hold_n vss}
-        {0.2 0.13 vss hold hold_n}
-        {0.3 0.13 q hold_n vss}
-    }}
-    {n vss {
-        {1 0.13 tail sae vss}
-        {1 0.5 out outb tail}
-        {1 0.5 tail out outb}
-        {1 0.5 outb out tail}
-        {1 0.5 tail outb out}
         {1 0.13 vss sae tail}
+        {1 0.5 tail outb out}
+        {1 0.5 outb out tail}
+        {1 0.5 tail out outb}
+        {1 0.5 out outb tail}
+        {1 0.13 tail sae vss}
+        {0.3 0.13 vss outb fell_outb}
     }}
     {p vddp {
+        {0.3 0.13 fell_out out outb}
         {1 0.13 bl sae out}
         {0.3 0.5 out outb vddp}
         {0.3 0.5 vddp out outb}
         {0.3 0.5 outb out vddp}
         {0.3 0.5 vddp outb out}
         {1 0.13 outb sae blb}
+        {0.3 0.13 out outb fell_outb}
     }}
     {p vddp {
         {0.5 0.13 bl pre_n vddp}
@@ -393,6 +394,7 @@ foreach net $periphery_trunks {
     }
     dict set periphery_x $net $best
 }
+puts "periphery trunks: $periphery_x"
 set width [expr {max($bitcell_width, $periphery_width, [tcl::mathfunc::max {*}[dict values $periphery_x]] + 0.4)}]
 
 # bitcell
