@@ -86,7 +86,7 @@ cpre_wire pre_n 0 20f
 xwr_load 0 wr 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=30
 cwr_wire wr 0 15f
 
-.save v(vdd) v(vddp) v(bl) v(blb) v(wl5) v(sae) v(q) v(pre_n) v(wr) v(d) v(db) v(sae_go) v(xcolumn.out) v(xcolumn.outb) v(xcolumn.xlatch.fell_out) v(xcolumn.xlatch.hold_n) v(xcolumn.xlatch.hold)
+.save v(vdd) v(vddp) v(bl) v(blb) v(wl5) v(sae) v(q) v(pre_n) v(wr) v(d) v(db) v(sae_go)
 .tran 10p 90n 0 50p
 
 .control
@@ -120,23 +120,10 @@ if split0 < split_mv
   let split_mv = split0
 end
 echo "split_mv = $&split_mv"
-meas tran qfall when v(q)=$&half fall=1 from=70n
-meas tran outfall when v(xcolumn.outb)=$&half fall=1 from=30n
-meas tran out0fall when v(xcolumn.out)=$&half fall=1 from=70n
-let q_ns = 1e9 * (qfall - sae0)
-let amp1_ns = 1e9 * (outfall - sae1)
-let amp0_ns = 1e9 * (out0fall - sae0)
-echo "q_ns = $&q_ns"
-echo "amp1_ns = $&amp1_ns"
-echo "amp0_ns = $&amp0_ns"
-meas tran tf when v(xcolumn.xlatch.fell_out)=$&half rise=1 from=70n
-meas tran th when v(xcolumn.xlatch.hold)=$&half fall=1 from=70n
-meas tran thn when v(xcolumn.xlatch.hold_n)=$&half rise=1 from=70n
-let fell_ns = 1e9 * (tf - sae0)
-let hold_ns = 1e9 * (th - sae0)
-let holdn_ns = 1e9 * (thn - sae0)
-echo "fell_ns = $&fell_ns"
-echo "hold_ns = $&hold_ns"
-echo "holdn_ns = $&holdn_ns"
+
+* sense enable to q on the second read, where q falls
+meas tran q_fall when v(q)=$&half fall=1 from=70n
+let q_delay_ns = 1e9 * (q_fall - sae0)
+echo "q_delay_ns = $&q_delay_ns"
 .endc
 .end

@@ -105,12 +105,13 @@ proc row_width {row} {
 # the two sides of a bitline or latch take the outermost tracks of a channel, so that they never run side by side
 set pairs {{bl blb} {out outb} {fell_out fell_outb} {hold hold_n}}
 
-proc apart {nets} {
+proc apart {nets {swap 0}} {
     global pairs
     set front {}
     set back {}
     foreach pair $pairs {
         lassign $pair one other
+        if {$swap} { lassign $pair other one }
         if {$one in $nets && $other in $nets} {
             lappend front $one
             set back [linsert $back 0 $other]
@@ -175,7 +176,8 @@ proc draw_row {row bottom trunks widths} {
     set below [lsearch -all -inline -not -exact $below ""]
     set above [lsearch -all -inline -not -exact [unique $gates] ""]
     set below [apart $below]
-    set above [apart $above]
+    # the sides swap between the channels, so that each side has as many near tracks as far ones
+    set above [apart $above 1]
 
     set low 0
     set high 0
@@ -379,6 +381,10 @@ foreach net $periphery_trunks {
     set xs {}
     foreach row $periphery_rows { lappend xs {*}[terminal_x $row $net] }
     set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    foreach pair $pairs {
+        if {$net eq [lindex $pair 0]} { set middle [expr {$middle - 1.0}] }
+        if {$net eq [lindex $pair 1]} { set middle [expr {$middle + 1.0}] }
+    }
     set best ""
     for {set slot 0} {$slot < 60} {incr slot} {
         set x [expr {0.75 + $slot * $trunk_pitch}]
