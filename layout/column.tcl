@@ -89,17 +89,60 @@ proc tap_cell {kind} {
     return $name
 }
 
-# a row is {kind tie_net devices}; a device is {width length left gate right}
-proc row_width {row} {
+# a row is {kind tie_net items ?center?}; an item is a device {width length left gate right}, or
+# the word tie where the row's substrate or well tie goes (else it goes first); the row is shifted
+# so that its tie, or the item numbered center, lies on the column's axis
+proc place_raw {row} {
     global devices device_gap
-    lassign $row kind tie items
-    set width [expr {0.5 + 0.5 + $device_gap}]
-    foreach item $items {
-        lassign $item w l
-        set bounds [lindex $devices([device_cell ${kind}mos $w $l]) 0]
-        set width [expr {$width + [lindex $bounds 2] - [lindex $bounds 0] + $device_gap}]
+    lassign $row kind tie items center
+    set inside [expr {[lsearch -exact $items tie] >= 0}]
+    if {!$inside} {
+        set items [linsert $items 0 tie]
+        if {$center ne ""} { incr center }
     }
-    return $width
+    set placed {}
+    set middle ""
+    set x 0.5
+    set index 0
+    foreach item $items {
+        if {$item eq "tie"} {
+            set cell [tap_cell [expr {$kind eq "n" ? "ptap" : "ntap"}]]
+            set nets [list $tie "" ""]
+        } else {
+            lassign $item w l left gate right
+            set cell [device_cell ${kind}mos $w $l]
+            set nets [list $left $gate $right]
+        }
+        lassign [lindex $devices($cell) 0] x1 y1 x2 y2
+        set position [expr {$x - $x1}]
+        lappend placed [list $cell $position {*}$nets]
+        if {($inside && $item eq "tie") || ($center ne "" && $index == $center)} { set middle $position }
+        set x [expr {$x + $x2 - $x1 + $device_gap}]
+        incr index
+    }
+    return [list $placed $middle]
+}
+
+proc place {row} {
+    global axis
+    lassign [place_raw $row] placed middle
+    if {$middle eq ""} { return $placed }
+    set shift [expr {$axis - $middle}]
+    set moved {}
+    foreach item $placed {
+        lappend moved [lreplace $item 1 1 [expr {[lindex $item 1] + $shift}]]
+    }
+    return $moved
+}
+
+proc row_width {row} {
+    global devices
+    set right 0
+    foreach item [place $row] {
+        lassign $item cell center
+        set right [expr {max($right, $center + [lindex $devices($cell) 0 2])}]
+    }
+    return [expr {$right + 0.5}]
 }
 
 # the two sides of a bitline or latch take the outermost tracks of a channel, so that they never run side by side
@@ -134,39 +177,46 @@ proc unique {values} {
 
 # x of every terminal on a net, as draw_row places them
 proc terminal_x {row net} {
-    global devices device_gap
-    lassign $row kind tie items
+    global devices
     set found {}
-    set x 0.5
-    set cell [tap_cell [expr {$kind eq "n" ? "ptap" : "ntap"}]]
-    lassign [lindex $devices($cell) 0] x1 y1 x2 y2
-    if {$tie eq $net} { lappend found [expr {$x - $x1}] }
-    set x [expr {$x + $x2 - $x1 + $device_gap}]
-    foreach item $items {
-        lassign $item w l left gate right
-        set cell [device_cell ${kind}mos $w $l]
-        lassign [lindex $devices($cell) 0] x1 y1 x2 y2
+    foreach item [place $row] {
+        lassign $item cell center left gate right
         lassign [lindex $devices($cell) 1] dx dy gx gy sx sy
-        set center [expr {$x - $x1}]
         if {$left eq $net} { lappend found [expr {$center + $dx}] }
         if {$gate eq $net} { lappend found [expr {$center + $gx}] }
         if {$right eq $net} { lappend found [expr {$center + $sx}] }
-        set x [expr {$x + $x2 - $x1 + $device_gap}]
     }
     return $found
 }
 
+# x extent of a net's track in a channel
+proc span {net side stubs trunks} {
+    set xs {}
+    foreach stub $stubs {
+        lassign $stub name where x
+        if {$name eq $net && $where eq $side} { lappend xs $x }
+    }
+    if {[dict exists $trunks $net]} { lappend xs [dict get $trunks $net] }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {$x2 - $x1 < 0.8} {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        return [list [expr {$middle - 0.4}] [expr {$middle + 0.4}]]
+    }
+    return [list $x1 $x2]
+}
+
 # draws one row and its two channels from bottom; returns the channel top
 proc draw_row {row bottom trunks widths} {
-    global devices device_gap pitch trunk_ends track_ends
-    lassign $row kind tie items
-    set cells [list [tap_cell [expr {$kind eq "n" ? "ptap" : "ntap"}]]]
-    set lefts [list $tie]
-    set gates [list ""]
-    set rights [list ""]
-    foreach item $items {
-        lassign $item w l left gate right
-        lappend cells [device_cell ${kind}mos $w $l]
+    global devices device_gap pitch trunk_ends track_ends pairs
+    set placed [place $row]
+    set cells {}
+    set lefts {}
+    set gates {}
+    set rights {}
+    foreach item $placed {
+        lassign $item cell center left gate right
+        lappend cells $cell
         lappend lefts $left
         lappend gates $gate
         lappend rights $right
@@ -191,11 +241,9 @@ proc draw_row {row bottom trunks widths} {
     set top_of_devices [expr {$origin + $high}]
 
     # place
-    set x 0.5
     set stubs {}
-    foreach cell $cells left $lefts gate $gates right $rights {
-        lassign [lindex $devices($cell) 0] x1 y1 x2 y2
-        set center [expr {$x - $x1}]
+    foreach item $placed {
+        lassign $item cell center left gate right
         box values 0 0 0 0
         getcell $cell child 0 0 parent [um $center] [um $origin]
         lassign [lindex $devices($cell) 1] dx dy gx gy sx sy
@@ -206,15 +254,29 @@ proc draw_row {row bottom trunks widths} {
         if {$right ne ""} {
             lappend stubs [list $right below [expr {$center + $sx}] [expr {$origin + $sy}]]
         }
-        set x [expr {$x + $x2 - $x1 + $device_gap}]
     }
 
-    # channel tracks, the first one next to the devices
+    # channel tracks, the first one next to the devices; the two sides of a pair share a track
+    # where their spans lie apart, so that both are equally far from the devices
+    set shared {}
+    foreach pair $pairs {
+        lassign $pair one other
+        if {$one ni $below || $other ni $below} { continue }
+        lassign [span $one below $stubs $trunks] a1 a2
+        lassign [span $other below $stubs $trunks] b1 b2
+        if {$a2 + 0.6 < $b1 || $b2 + 0.6 < $a1} {
+            dict set shared $other $one
+            set below [lsearch -all -inline -not -exact $below $other]
+        }
+    }
     set track_y {}
     set index 0
     foreach net $below {
         dict set track_y below $net [expr {$first_track - $index * $pitch}]
         incr index
+    }
+    dict for {other one} $shared {
+        dict set track_y below $other [dict get $track_y below $one]
     }
     set index 0
     foreach net $above {
@@ -286,15 +348,19 @@ proc well {x1 y1 x2 y2} {
 }
 
 # netlists of the rows
+# the bitcell and the amplifier's rows are mirror images about the axis, so that the two
+# sides of the bitlines and of the amplifier carry the same wire
 set bitcell_rows {
     {n vss {
-        {0.8 0.13 vss qb q}
-        {0.15 0.13 q wl bl}
+        {0.15 0.13 bl wl q}
+        {0.8 0.13 q qb vss}
+        tie
         {0.8 0.13 vss q qb}
         {0.15 0.13 qb wl blb}
     }}
     {p vdd {
         {0.15 0.55 q qb vdd}
+        tie
         {0.15 0.55 vdd q qb}
     }}
 }
@@ -321,6 +387,7 @@ set periphery_rows {
         {1 0.13 vss sae tail}
         {1 0.5 tail outb out}
         {1 0.5 outb out tail}
+        tie
         {1 0.5 tail out outb}
         {1 0.5 out outb tail}
         {1 0.13 tail sae vss}
@@ -331,19 +398,21 @@ set periphery_rows {
         {1 0.13 bl sae out}
         {0.3 0.5 out outb vddp}
         {0.3 0.5 vddp out outb}
+        tie
         {0.3 0.5 outb out vddp}
         {0.3 0.5 vddp outb out}
         {1 0.13 outb sae blb}
         {0.3 0.13 out outb fell_outb}
     }}
     {p vddp {
-        {0.5 0.13 bl pre_n vddp}
+        {0.5 0.13 vddp pre_n bl}
         {0.3 0.13 bl pre_n blb}
-        {0.5 0.13 vddp pre_n blb}
-    }}
+        {0.5 0.13 blb pre_n vddp}
+    } 1}
     {n vss {
         {1 0.13 bl wr pull_bl}
         {1 0.13 pull_bl db vss}
+        tie
         {1 0.13 vss d pull_blb}
         {1 0.13 pull_blb wr blb}
     }}
@@ -352,43 +421,51 @@ set periphery_rows {
 tap_cell ptap
 tap_cell ntap
 
+# the axis of the column, on which every symmetric row is centred
+set axis 0
+foreach row [concat $bitcell_rows $periphery_rows] {
+    set middle [lindex [place_raw $row] 1]
+    if {$middle ne ""} { set axis [expr {max($axis, $middle)}] }
+}
+
 # trunks on metal4
 # the bitlines and ground rise straight above their access devices and ties, which keeps
 # their tracks short and the bitlines apart; the rest lie right of the devices
 set array_row [lindex $bitcell_rows 0]
-set array_x {}
-foreach net {vss bl blb} {
+set array_x [dict create vss $axis]
+foreach net {bl blb} {
     dict set array_x $net [lindex [terminal_x $array_row $net] 0]
 }
+# each storage node's trunk lies between its access device and its pull-down
+set xs [lsort -real [terminal_x $array_row q]]
+dict set array_x q [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
+set xs [lsort -real -decreasing [terminal_x $array_row qb]]
+dict set array_x qb [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
+dict set array_x vdd [expr {$axis - $trunk_pitch}]
 set bitcell_width 0
 foreach row $bitcell_rows {
     set bitcell_width [expr {max($bitcell_width, [row_width $row])}]
 }
-foreach net {q qb vdd} index {0 1 2} {
-    dict set array_x $net [expr {$bitcell_width + 1.0 + $index * $trunk_pitch}]
-}
-set bitcell_width [expr {$bitcell_width + 1.0 + 3 * $trunk_pitch}]
 
 # the periphery's trunks go to the free slot nearest the middle of their terminals, every
-# other slot, so that no two of them run at the least space
+# other slot, so that no two of them run at the least space; the amplifier's nets and sense
+# enable sit at fixed places about the axis
 set periphery_width 0
 foreach row $periphery_rows {
     set periphery_width [expr {max($periphery_width, [row_width $row])}]
 }
-set periphery_trunks {out outb sae fell_out fell_outb hold_n hold q vddp}
+set periphery_trunks {out outb fell_out fell_outb sae hold_n hold q vddp}
+set about_axis {out -1 outb 1 fell_out -3 fell_outb 3 sae -5}
 set periphery_x [dict filter $array_x key vss bl blb]
 foreach net $periphery_trunks {
     set xs {}
     foreach row $periphery_rows { lappend xs {*}[terminal_x $row $net] }
     set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    foreach pair $pairs {
-        if {$net eq [lindex $pair 0]} { set middle [expr {$middle - 1.0}] }
-        if {$net eq [lindex $pair 1]} { set middle [expr {$middle + 1.0}] }
-    }
+    if {[dict exists $about_axis $net]} { set middle [expr {$axis + [dict get $about_axis $net]}] }
     set best ""
     for {set slot 0} {$slot < 60} {incr slot} {
-        set x [expr {0.75 + $slot * $trunk_pitch}]
-        if {$slot % 2} { continue }
+        set x [expr {$axis + ($slot - 30) * $trunk_pitch}]
+        if {$slot % 2 || $x < 0.5} { continue }
         set free 1
         dict for {other taken} $periphery_x {
             if {abs($taken - $x) < $trunk_pitch - 0.001} { set free 0 }
