@@ -429,8 +429,8 @@ foreach row [concat $bitcell_rows $periphery_rows] {
 }
 
 # trunks on metal4
-# the bitlines and ground rise straight above their access devices and ties, which keeps
-# their tracks short and the bitlines apart; the rest lie right of the devices
+# the bitlines and ground rise straight above their access devices and the tie on the axis,
+# which keeps their tracks short
 set array_row [lindex $bitcell_rows 0]
 set array_x [dict create vss $axis]
 foreach net {bl blb} {
@@ -498,7 +498,6 @@ load column
 set trunk_ends {}
 set track_ends {}
 set bottom 0
-set wells {}
 foreach row $periphery_rows {
     lassign [draw_row $row $bottom $periphery_x {}] top
     if {[lindex $row 0] eq "p"} { well 0 $bottom $width $top }
