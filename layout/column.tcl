@@ -164,6 +164,10 @@ proc apart {nets {swap 0}} {
     foreach net $nets {
         if {$net ni $front && $net ni $back} { lappend middle $net }
     }
+    # an empty track keeps sense enable and the rest off the amplifier's outputs
+    if {"out" in $front && [llength $middle] > 0} {
+        set middle [concat - $middle -]
+    }
     return [concat $front $middle $back]
 }
 
