@@ -56,7 +56,7 @@ xcolumn bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 
 .subckt wordline_load wl vdd
 xlow 0 wl 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=15
 xhigh vdd wl vdd 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=15
-cwire wl 0 26f
+cwire wl 0 30f
 .ends
 xload0 wl0 vdd wordline_load
 xload1 wl1 vdd wordline_load
@@ -78,13 +78,13 @@ xload15 wl15 vdd wordline_load
 xsae_foot 0 sae 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=30
 xsae_iso vddp sae vddp vddp sg13_lv_pmos w=1u l=0.13u ng=1 m=30
 xsae_latch 0 sae 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=30
-csae_wire sae 0 90f
+csae_wire sae 0 170f
 * precharge, equalizer and write driver gates
 xpre_load vddp pre_n vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 m=30
 xequalize_load vddp pre_n vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 m=15
-cpre_wire pre_n 0 20f
+cpre_wire pre_n 0 15f
 xwr_load 0 wr 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=30
-cwr_wire wr 0 15f
+cwr_wire wr 0 17f
 
 .save v(vdd) v(vddp) v(bl) v(blb) v(wl5) v(sae) v(q) v(pre_n) v(wr) v(d) v(db) v(sae_go)
 .tran 10p 90n 0 50p
