@@ -8,10 +8,11 @@ BUILD := build
 KIT_CELLS := $(BUILD)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 GENERATED := levels/array.sp levels/macro.sp levels/macro_cells.sp benches/macro.sp benches/read.sp benches/sleep.sp
 
 .PHONY: all cosim generated check-generated test-model test-rtl flow controller-netlist reset-test controller-leakage signoff test \
-        macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean \
+        macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean layout layout-picture signoff-column rules \
         sleep-temperature tolerance-sleep plots model model-trend model-parameters logic-bench logic print-controller-sources
 
 all: cosim generated
@@ -54,13 +55,13 @@ fit:
 	$(PYTHON) model/offset_kcl.py fit
 
 # only a last line of SIGNOFF PASS is a sign-off; OPEN means every failure is on signoff/pending
-signoff: cosim flow controller-netlist
+signoff: cosim flow controller-netlist layout
 	@echo "pending items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$' | sed 's/^/  /'
 	signoff run signoff/dahsen.toml | tee $(BUILD)/signoff.log
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: check-generated test-model test-rtl signoff
+test: check-generated test-model test-rtl rules signoff signoff-column
 
 macro-typical: cosim
 	signoff sim signoff/dahsen.toml macro --corner typical
@@ -233,3 +234,27 @@ logic-bench: $(BUILD)/logic_tb.vvp
 
 $(BUILD)/logic_tb.vvp: model/typical.svh model/dahsen.sv tests/logic_tb.sv $(CONTROLLER_SOURCES)
 	$(IVERILOG) -s logic_tb -o $@ $^
+
+# the drawn column; magic is run from its output folder, where it leaves the .mag views
+LAYOUT := $(BUILD)/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT)/column.gds
+
+$(LAYOUT)/column.gds: layout/column.tcl
+	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/column.tcl < /dev/null > magic.log 2>&1
+	@if grep -q '^Error' $(LAYOUT)/magic.log || ! test -s $@; then cat $(LAYOUT)/magic.log; rm -f $@; exit 1; fi
+
+layout-picture: $(LAYOUT)/column.gds
+	$(PYTHON_EXE) doc/column_layout.py $< doc/column_layout.png
+
+signoff-column: layout
+	signoff run signoff/column.toml -j $(JOBS) | tee $(BUILD)/signoff_column.log
+	@tail -n 1 $(BUILD)/signoff_column.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# the project's own measure of LU.b and the wide-metal spacing rules, on its known-answer cases and on the column
+rules: layout
+	$(PYTHON_EXE) tests/cases/rules_cases.py $(BUILD)/rules_cases
+	$(PYTHON_EXE) layout/rules.py --cases $(BUILD)/rules_cases/cases.txt
+	$(PYTHON_EXE) layout/rules.py $(LAYOUT)/column.gds column

@@ -1,0 +1,551 @@
+units microns
+drc off
+snap internal
+
+set pitch 0.46
+set trunk_pitch 0.5
+set device_gap 0.45
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc pad {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# each pad is as wide as its wire and carries the endcap along it
+proc via2 {x y} {
+    pad metal2 $x $y 0.2 0.32
+    pad metal3 $x $y 0.32 0.2
+    pad via2 $x $y 0.2 0.2
+}
+
+proc via3 {x y} {
+    pad metal3 $x $y 0.32 0.2
+    pad metal4 $x $y 0.2 0.32
+    pad via3 $x $y 0.2 0.2
+}
+
+proc label_port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# device cells
+proc device_cell {kind width length} {
+    global devices
+    set name [string map {. p} ${kind}_w${width}_l${length}]
+    if {[info exists devices($name)]} { return $name }
+    load $name
+    box values 0 0 0 0
+    # the gate contact moves up 0.15 um, because the generator's own spacing leaves its via
+    # pads too close to the drain and source vias
+    set parameters [dict merge [sg13g2::sg13_lv_${kind}_defaults] \
+        [list w $width l $length nf 1 topc 1 botc 0 guard 0 full_metal 1 doports 1 gate_to_polycont 0.37]]
+    sg13g2::sg13_lv_${kind}_draw $parameters
+    set terminals {}
+    foreach terminal {D G S} {
+        findlabel $terminal
+        set where [box values]
+        lappend terminals [lindex $where 0] [lindex $where 1]
+    }
+
+    # narrow drains and sources are short of the metal1 area rule
+    foreach {x y} [list [lindex $terminals 0] [lindex $terminals 1] [lindex $terminals 4] [lindex $terminals 5]] {
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] $y
+    }
+    select top cell
+    erase labels
+    # the row paints one well over all of its PMOS
+    erase nwell
+    set devices($name) [list [box values] $terminals]
+    save $name
+    return $name
+}
+
+proc tap_cell {kind} {
+    global devices
+    set name ${kind}_tie
+    if {[info exists devices($name)]} { return $name }
+    load $name
+    if {$kind eq "ptap"} {
+        pad psd 0 0 0.5 0.6
+        pad psc 0 0 0.16 0.16
+    } else {
+        pad nsd 0 0 0.5 0.6
+        pad nsc 0 0 0.16 0.16
+    }
+    pad metal1 0 0 0.26 0.36
+    pad metal2 0 0 0.22 0.32
+    pad via1 0 0 0.2 0.2
+    set devices($name) [list {-0.25 -0.3 0.25 0.3} {0 0 0 0 0 0}]
+    save $name
+    return $name
+}
+
+# a row is {kind tie_net items ?center?}; an item is a device {width length left gate right}, or
+# the word tie where the row's substrate or well tie goes (else it goes first); the row is shifted
+# so that its tie, or the item numbered center, lies on the column's axis
+proc place_raw {row} {
+    global devices device_gap
+    lassign $row kind tie items center
+    set inside [expr {[lsearch -exact $items tie] >= 0}]
+    if {!$inside} {
+        set items [linsert $items 0 tie]
+        if {$center ne ""} { incr center }
+    }
+    set placed {}
+    set middle ""
+    set x 0.5
+    set index 0
+    foreach item $items {
+        if {$item eq "tie"} {
+            set cell [tap_cell [expr {$kind eq "n" ? "ptap" : "ntap"}]]
+            set nets [list $tie "" ""]
+        } else {
+            lassign $item w l left gate right
+            set cell [device_cell ${kind}mos $w $l]
+            set nets [list $left $gate $right]
+        }
+        lassign [lindex $devices($cell) 0] x1 y1 x2 y2
+        set position [expr {$x - $x1}]
+        lappend placed [list $cell $position {*}$nets]
+        if {($inside && $item eq "tie") || ($center ne "" && $index == $center)} { set middle $position }
+        set x [expr {$x + $x2 - $x1 + $device_gap}]
+        incr index
+    }
+    return [list $placed $middle]
+}
+
+proc place {row} {
+    global axis
+    lassign [place_raw $row] placed middle
+    if {$middle eq ""} { return $placed }
+    set shift [expr {$axis - $middle}]
+    set moved {}
+    foreach item $placed {
+        lappend moved [lreplace $item 1 1 [expr {[lindex $item 1] + $shift}]]
+    }
+    return $moved
+}
+
+proc row_width {row} {
+    global devices
+    set right 0
+    foreach item [place $row] {
+        lassign $item cell center
+        set right [expr {max($right, $center + [lindex $devices($cell) 0 2])}]
+    }
+    return [expr {$right + 0.5}]
+}
+
+# the two sides of a bitline or latch take the outermost tracks of a channel, so that they never run side by side
+set pairs {{bl blb} {out outb} {fell_out fell_outb} {hold hold_n}}
+
+proc apart {nets {swap 0}} {
+    global pairs
+    set front {}
+    set back {}
+    foreach pair $pairs {
+        lassign $pair one other
+        if {$swap} { lassign $pair other one }
+        if {$one in $nets && $other in $nets} {
+            lappend front $one
+            set back [linsert $back 0 $other]
+        }
+    }
+    set middle {}
+    foreach net $nets {
+        if {$net ni $front && $net ni $back} { lappend middle $net }
+    }
+    # an empty track keeps sense enable and the rest off the amplifier's outputs
+    if {"out" in $front && [llength $middle] > 0} {
+        set middle [concat - $middle -]
+    }
+    return [concat $front $middle $back]
+}
+
+proc unique {values} {
+    set kept {}
+    foreach value $values {
+        if {$value ni $kept} { lappend kept $value }
+    }
+    return $kept
+}
+
+# x of every terminal on a net, as draw_row places them
+proc terminal_x {row net} {
+    global devices
+    set found {}
+    foreach item [place $row] {
+        lassign $item cell center left gate right
+        lassign [lindex $devices($cell) 1] dx dy gx gy sx sy
+        if {$left eq $net} { lappend found [expr {$center + $dx}] }
+        if {$gate eq $net} { lappend found [expr {$center + $gx}] }
+        if {$right eq $net} { lappend found [expr {$center + $sx}] }
+    }
+    return $found
+}
+
+# x extent of a net's track in a channel
+proc span {net side stubs trunks} {
+    set xs {}
+    foreach stub $stubs {
+        lassign $stub name where x
+        if {$name eq $net && $where eq $side} { lappend xs $x }
+    }
+    if {[dict exists $trunks $net]} { lappend xs [dict get $trunks $net] }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {$x2 - $x1 < 0.8} {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        return [list [expr {$middle - 0.4}] [expr {$middle + 0.4}]]
+    }
+    return [list $x1 $x2]
+}
+
+# draws one row and its two channels from bottom; returns the channel top
+proc draw_row {row bottom trunks widths} {
+    global devices device_gap pitch trunk_ends track_ends pairs
+    set placed [place $row]
+    set cells {}
+    set lefts {}
+    set gates {}
+    set rights {}
+    foreach item $placed {
+        lassign $item cell center left gate right
+        lappend cells $cell
+        lappend lefts $left
+        lappend gates $gate
+        lappend rights $right
+    }
+
+    set below [unique [concat $lefts $rights]]
+    set below [lsearch -all -inline -not -exact $below ""]
+    set above [lsearch -all -inline -not -exact [unique $gates] ""]
+    set below [apart $below]
+    # the sides swap between the channels, so that each side has as many near tracks as far ones
+    set above [apart $above 1]
+
+    set low 0
+    set high 0
+    foreach cell $cells {
+        set bounds [lindex $devices($cell) 0]
+        set low [expr {min($low, [lindex $bounds 1])}]
+        set high [expr {max($high, [lindex $bounds 3])}]
+    }
+    set first_track [expr {$bottom + 0.3 + ([llength $below] - 1) * $pitch}]
+    set origin [expr {$first_track + 0.45 - $low}]
+    set top_of_devices [expr {$origin + $high}]
+
+    # place
+    set stubs {}
+    foreach item $placed {
+        lassign $item cell center left gate right
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent [um $center] [um $origin]
+        lassign [lindex $devices($cell) 1] dx dy gx gy sx sy
+        lappend stubs [list $left below [expr {$center + $dx}] [expr {$origin + $dy}]]
+        if {$gate ne ""} {
+            lappend stubs [list $gate above [expr {$center + $gx}] [expr {$origin + $gy}]]
+        }
+        if {$right ne ""} {
+            lappend stubs [list $right below [expr {$center + $sx}] [expr {$origin + $sy}]]
+        }
+    }
+
+    # channel tracks, the first one next to the devices; the two sides of a pair share a track
+    # where their spans lie apart, so that both are equally far from the devices
+    set shared {}
+    foreach pair $pairs {
+        lassign $pair one other
+        if {$one ni $below || $other ni $below} { continue }
+        lassign [span $one below $stubs $trunks] a1 a2
+        lassign [span $other below $stubs $trunks] b1 b2
+        if {$a2 + 0.6 < $b1 || $b2 + 0.6 < $a1} {
+            dict set shared $other $one
+            set below [lsearch -all -inline -not -exact $below $other]
+        }
+    }
+    set track_y {}
+    set index 0
+    foreach net $below {
+        dict set track_y below $net [expr {$first_track - $index * $pitch}]
+        incr index
+    }
+    dict for {other one} $shared {
+        dict set track_y below $other [dict get $track_y below $one]
+    }
+    set index 0
+    foreach net $above {
+        dict set track_y above $net [expr {$top_of_devices + 0.45 + $index * $pitch}]
+        incr index
+    }
+    set spans {}
+    foreach stub $stubs {
+        lassign $stub net side sx sy
+        set ty [dict get $track_y $side $net]
+        if {$side eq "below"} {
+            rect metal2 [expr {$sx - 0.1}] $ty [expr {$sx + 0.1}] $sy
+        } else {
+            rect metal2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] $ty
+        }
+        via2 $sx $ty
+        dict lappend spans "$side $net" $sx
+    }
+    dict for {key xs} $spans {
+        lassign $key side net
+        set ty [dict get $track_y $side $net]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $trunks $net]} {
+            set tx [dict get $trunks $net]
+            set x1 [expr {min($x1, $tx)}]
+            set x2 [expr {max($x2, $tx)}]
+            via3 $tx $ty
+            dict lappend trunk_ends $net $ty
+        }
+        if {$x2 - $x1 < 0.8} {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            set x1 [expr {$middle - 0.4}]
+            set x2 [expr {$middle + 0.4}]
+        }
+        if {[dict exists $widths $net]} {
+            set x1 0
+            set x2 [dict get $widths $net]
+        }
+        rect metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
+        dict set track_ends $net [list $x1 $ty $x2]
+    }
+
+    if {[llength $above] == 0} {
+        set channel_top [expr {$top_of_devices + 0.45}]
+    } else {
+        set channel_top [expr {$top_of_devices + 0.45 + ([llength $above] - 1) * $pitch + 0.3}]
+    }
+    return [list $channel_top $origin $low $high]
+}
+
+proc draw_trunks {trunks {stretch {}}} {
+    global trunk_ends
+    dict for {net ys} $trunk_ends {
+        set x [dict get $trunks $net]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        if {[dict exists $stretch $net]} {
+            lassign [dict get $stretch $net] low high
+            if {$low ne ""} { set y1 [expr {min($y1, $low)}] }
+            if {$high ne ""} { set y2 [expr {max($y2, $high)}] }
+        }
+        rect metal4 [expr {$x - 0.1}] [expr {$y1 - 0.16}] [expr {$x + 0.1}] [expr {$y2 + 0.16}]
+    }
+}
+
+proc well {x1 y1 x2 y2} {
+    rect nwell $x1 $y1 $x2 $y2
+}
+
+# netlists of the rows
+# the bitcell and the amplifier's rows are mirror images about the axis, so that the two
+# sides of the bitlines and of the amplifier carry the same wire
+set bitcell_rows {
+    {n vss {
+        {0.15 0.13 bl wl q}
+        {0.8 0.13 q qb vss}
+        tie
+        {0.8 0.13 vss q qb}
+        {0.15 0.13 qb wl blb}
+    }}
+    {p vdd {
+        {0.15 0.55 q qb vdd}
+        tie
+        {0.15 0.55 vdd q qb}
+    }}
+}
+
+# bottom to top; the pairs of the sense amplifier are split in halves and placed as ABBA, with the
+# output latch's detectors beside them so that the amplifier's outputs stay within two rows
+set periphery_rows {
+    {p vddp {
+        {0.3 0.13 vddp hold hold_n}
+        {0.3 0.13 hold hold_n vddp}
+        {0.6 0.13 vddp hold_n q}
+    }}
+    {n vss {
+        {0.8 0.13 vss sae set_foot}
+        {0.8 0.13 set_foot fell_outb hold_n}
+        {0.2 0.13 hold_n hold vss}
+        {0.2 0.13 vss hold_n hold}
+        {0.8 0.13 hold fell_out reset_foot}
+        {0.8 0.13 reset_foot sae vss}
+        {0.3 0.13 vss hold_n q}
+    }}
+    {n vss {
+        {0.3 0.13 fell_out out vss}
+        {1 0.13 vss sae tail}
+        {1 0.5 tail outb out}
+        {1 0.5 outb out tail}
+        tie
+        {1 0.5 tail out outb}
+        {1 0.5 out outb tail}
+        {1 0.13 tail sae vss}
+        {0.3 0.13 vss outb fell_outb}
+    }}
+    {p vddp {
+        {0.3 0.13 fell_out out outb}
+        {1 0.13 bl sae out}
+        {0.3 0.5 out outb vddp}
+        {0.3 0.5 vddp out outb}
+        tie
+        {0.3 0.5 outb out vddp}
+        {0.3 0.5 vddp outb out}
+        {1 0.13 outb sae blb}
+        {0.3 0.13 out outb fell_outb}
+    }}
+    {p vddp {
+        {0.5 0.13 vddp pre_n bl}
+        {0.3 0.13 bl pre_n blb}
+        {0.5 0.13 blb pre_n vddp}
+    } 1}
+    {n vss {
+        {1 0.13 bl wr pull_bl}
+        {1 0.13 pull_bl db vss}
+        tie
+        {1 0.13 vss d pull_blb}
+        {1 0.13 pull_blb wr blb}
+    }}
+}
+
+tap_cell ptap
+tap_cell ntap
+
+# the axis of the column, on which every symmetric row is centred
+set axis 0
+foreach row [concat $bitcell_rows $periphery_rows] {
+    set middle [lindex [place_raw $row] 1]
+    if {$middle ne ""} { set axis [expr {max($axis, $middle)}] }
+}
+
+# trunks on metal4
+# the bitlines and ground rise straight above their access devices and the tie on the axis,
+# which keeps their tracks short
+set array_row [lindex $bitcell_rows 0]
+set array_x [dict create vss $axis]
+foreach net {bl blb} {
+    dict set array_x $net [lindex [terminal_x $array_row $net] 0]
+}
+# each storage node's trunk lies between its access device and its pull-down
+set xs [lsort -real [terminal_x $array_row q]]
+dict set array_x q [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
+set xs [lsort -real -decreasing [terminal_x $array_row qb]]
+dict set array_x qb [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
+dict set array_x vdd [expr {$axis - $trunk_pitch}]
+set bitcell_width 0
+foreach row $bitcell_rows {
+    set bitcell_width [expr {max($bitcell_width, [row_width $row])}]
+}
+
+# the periphery's trunks go to the free slot nearest the middle of their terminals, every
+# other slot, so that no two of them run at the least space; the amplifier's nets and sense
+# enable sit at fixed places about the axis
+set periphery_width 0
+foreach row $periphery_rows {
+    set periphery_width [expr {max($periphery_width, [row_width $row])}]
+}
+set periphery_trunks {out outb fell_out fell_outb sae hold_n hold q vddp}
+set about_axis {out -1 outb 1 fell_out -3 fell_outb 3 sae -5}
+set periphery_x [dict filter $array_x key vss bl blb]
+foreach net $periphery_trunks {
+    set xs {}
+    foreach row $periphery_rows { lappend xs {*}[terminal_x $row $net] }
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    if {[dict exists $about_axis $net]} { set middle [expr {$axis + [dict get $about_axis $net]}] }
+    set best ""
+    for {set slot 0} {$slot < 60} {incr slot} {
+        set x [expr {$axis + ($slot - 30) * $trunk_pitch}]
+        if {$slot % 2 || $x < 0.5} { continue }
+        set free 1
+        dict for {other taken} $periphery_x {
+            if {abs($taken - $x) < $trunk_pitch - 0.001} { set free 0 }
+            if {([list $net $other] in $pairs || [list $other $net] in $pairs) && abs($taken - $x) < 4 * $trunk_pitch} {
+                set free 0
+            }
+        }
+        if {$free && ($best eq "" || abs($x - $middle) < abs($best - $middle))} { set best $x }
+    }
+    dict set periphery_x $net $best
+}
+puts "periphery trunks: $periphery_x"
+set width [expr {max($bitcell_width, $periphery_width, [tcl::mathfunc::max {*}[dict values $periphery_x]] + 0.4)}]
+
+# bitcell
+load bitcell
+set trunk_ends {}
+set track_ends {}
+lassign [draw_row [lindex $bitcell_rows 0] 0 $array_x [dict create wl $bitcell_width]] middle
+lassign [draw_row [lindex $bitcell_rows 1] $middle $array_x {}] height pmos_origin pmos_low
+set wordline_y [lindex [dict get $track_ends wl] 1]
+set full {}
+foreach net {vss bl blb vdd} { dict set full $net [list 0.16 [expr {$height - 0.16}]] }
+draw_trunks $array_x $full
+well 0 [expr {$pmos_origin + $pmos_low - 0.6}] $bitcell_width $height
+save bitcell
+
+# periphery, bottom to top
+load column
+set trunk_ends {}
+set track_ends {}
+set bottom 0
+foreach row $periphery_rows {
+    lassign [draw_row $row $bottom $periphery_x {}] top
+    if {[lindex $row 0] eq "p"} { well 0 $bottom $width $top }
+    set bottom $top
+}
+set array_bottom [expr {$bottom + 0.3}]
+set stretch {}
+foreach net {vss bl blb} { dict set stretch $net [list "" [expr {$array_bottom + 0.5}]] }
+draw_trunks $periphery_x $stretch
+set periphery_tracks $track_ends
+
+# sixteen bitcells as mirrored pairs
+for {set word 0} {$word < 16} {incr word} {
+    box values 0 0 0 0
+    if {$word % 2 == 0} {
+        set base [expr {$array_bottom + $word * $height}]
+        getcell bitcell child 0 0 parent 0 [um $base]
+        set y [expr {$base + $wordline_y}]
+    } else {
+        set base [expr {$array_bottom + ($word + 1) * $height}]
+        getcell bitcell v child 0 0 parent 0 [um $base]
+        set y [expr {$base - $wordline_y}]
+    }
+    label_port wl$word metal3 0.1 [expr {$y - 0.1}] 0.6 [expr {$y + 0.1}]
+}
+
+# ports
+set top [expr {$array_bottom + 16 * $height}]
+foreach net {bl blb vss vdd} {
+    set x [dict get $array_x $net]
+    label_port $net metal4 [expr {$x - 0.1}] [expr {$top - 1.0}] [expr {$x + 0.1}] [expr {$top - 0.4}]
+}
+foreach net {vddp sae q} {
+    set x [dict get $periphery_x $net]
+    set y [lindex [dict get $trunk_ends $net] 0]
+    label_port $net metal4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+foreach net {pre_n wr d db} {
+    lassign [dict get $periphery_tracks $net] x1 y x2
+    label_port $net metal3 $x1 [expr {$y - 0.1}] [expr {$x1 + 0.5}] [expr {$y + 0.1}]
+}
+
+save column
+select top cell
+puts "column: [box values]"
+gds write column.gds
+quit -noprompt
