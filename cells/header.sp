@@ -12,4 +12,8 @@ xdecap4 vddp vss cap_cmim w=18u l=18u
 xdecap5 vddp vss cap_cmim w=18u l=18u
 xdecap6 vddp vss cap_cmim w=18u l=18u
 xdecap7 vddp vss cap_cmim w=18u l=18u
+xdecap8 vddp vss cap_cmim w=18u l=18u
+xdecap9 vddp vss cap_cmim w=18u l=18u
+xdecap10 vddp vss cap_cmim w=18u l=18u
+xdecap11 vddp vss cap_cmim w=18u l=18u
 .ends header
