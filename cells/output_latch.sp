@@ -1,9 +1,11 @@
 .subckt output_latch out outb sae q vddp vss
-* each detector pull-up is sourced from the opposite output, so it fires on the difference:
-* a half-resolved amplifier with both outputs near mid-rail sets nothing
-xfell_out_p fell_out out outb vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
+* detectors
+* each pull-up is on the rail, not on the opposite output: the winning output dips to about
+* 0.65 V while the pair regenerates and recovers slowly through the long pull-ups, and a detector
+* sourced from it held the set stack below threshold for over a nanosecond at slow_cold
+xfell_out_p fell_out out vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
 xfell_out_n fell_out out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xfell_outb_p fell_outb outb out vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
+xfell_outb_p fell_outb outb vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
 xfell_outb_n fell_outb outb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * set and reset only while sae is high

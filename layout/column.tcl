@@ -398,7 +398,7 @@ set periphery_rows {
         {0.3 0.13 vss outb fell_outb}
     }}
     {p vddp {
-        {0.3 0.13 fell_out out outb}
+        {0.3 0.13 fell_out out vddp}
         {1 0.13 bl sae out}
         {0.3 0.5 out outb vddp}
         {0.3 0.5 vddp out outb}
@@ -406,7 +406,7 @@ set periphery_rows {
         {0.3 0.5 outb out vddp}
         {0.3 0.5 vddp outb out}
         {1 0.13 outb sae blb}
-        {0.3 0.13 out outb fell_outb}
+        {0.3 0.13 vddp outb fell_outb}
     }}
     {p vddp {
         {0.5 0.13 vddp pre_n bl}
