@@ -1,6 +1,6 @@
 .subckt header header_n vdd vddp vss
 * a length above minimum leaks about 2.5 times less for the same release
-xp vddp header_n vdd vdd sg13_lv_pmos w=18u l=0.18u ng=18
+xp vddp header_n vdd vdd sg13_lv_pmos w=24u l=0.18u ng=24
 
 * periphery decoupling
 * mim capacitors above the periphery hold the rail through the sae edge
