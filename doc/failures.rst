@@ -217,3 +217,71 @@ Macro testbench past its budget, and stopped on a too small timestep at every se
    still at ground; at sf_cold and 85 C at trim 1 the run gave no access time and 8 wrong bits
    (its log was not kept, so where it ended was not read). The read testbench now takes the same
    breakpoints.
+
+Column layout with an uneven amplifier
+   The first drawn column placed the amplifier's halves and the output latch's detectors on one
+   side of the column's axis, so out and outb, and bl and blb, carried different wire. The
+   offset testbench without mismatch (``signoff sim signoff/dahsen.toml offset --samples 0``)
+   gave 49.5 mV at typical on that layout. The bitcell and amplifier rows are now mirror images
+   about one axis and the two sides share their tracks (out 13.9 fF, outb 14.0 fF, bl 25.7 fF,
+   blb 26.2 fF), and the same run gave 8.5 mV at typical and 2.5 mV at slow_cold.
+
+Initial conditions lost on the extracted column
+   The read testbench's ``.ic`` lines named the schematic's hierarchical nodes
+   (``xcolumn0.xcell0.q``), which the flat extraction calls ``xcolumn0.xcell0_q``. ngspice
+   ignored every one, the operating point left the latches metastable, and the read testbench
+   stopped on a too small timestep at typical. The typed-out decks now use the flat names.
+
+Controller's clock gate drawing current while closed
+   The kit's lgcp_1, closed with CLK running at 50 MHz, drew 0.703 uA at fast_hot in the
+   controller's leakage testbench (``make controller-leakage``), because its latch still
+   toggles. The gate is now an AND of CLK and a flop that closes on a falling edge of the gated
+   clock and reopens through its reset only while CLK is low; alone it drew 0.040 uA. The
+   controller asleep drew 0.480 uA while the flow's gates without a load stayed on VDD, and
+   0.344 uA once they moved to VDDP.
+
+Address outputs behind wl_en in the routed controller
+   The first routed controller gave 148 ps of spread among the clock-to-output times of
+   ``wl_en``, the addresses, ``sae_go``, ``pre_n`` and ``wr`` at the fast corner, over the row
+   decoder's 96 ps replica margin. The addresses now pass a gate on the clear like the pulse
+   outputs, which brings their delay close to the pulses', and the flow bench gave 69.1 ps.
+
+Sleep testbench past its budget
+   The first sleep testbench (reset, two writes and two reads before sleep, three accesses
+   after it) at gear and reltol 1e-4 reached its 12-minute time-out at fast_hot
+   (``signoff sim signoff/dahsen.toml sleep --corner fast_hot``). Cut copies of the deck took
+   193 CPU seconds to 90 ns and 443 to 170 ns, about 0.2 s a time point, because the
+   controller's 223 kit cells roughly double the devices of the macro. The testbench now writes
+   one row before sleep and the other on the sleep edge, reads both only after wake, and runs at
+   reltol 1e-3, in about 7 minutes a corner. The comparison against reltol 1e-4 is in the
+   README's run-time section.
+
+Sleep current read through the bench's supply capacitor
+   The sleep testbench first averaged the current of the supply source, which sits behind
+   1 ohm and the bench's 1 nF supply capacitor. At typical the average moved from 24.1 nA
+   (reltol 1e-3) to 32.8 nA (reltol 1e-4), because the capacitor's current carries the
+   solver's voltage error, which is large against a nanoampere average over 40 ns. The currents
+   are now read through a zero-volt source between the capacitor and the macro.
+
+Periphery rail sag with the extracted column
+   With the extracted column the read testbench's rail sagged 104.3 mV at slow_cold (107.2 mV at
+   85 C), against 78.6 and 81.7 mV on the schematic, because the column's wire on sense enable
+   and on the amplifier outputs adds to the charge drawn at the SAE edge. Four more MIM
+   capacitors (twelve in all) brought it to 85.3 and 86.6 mV. Once the output latch's
+   detectors moved to the rail (below) it rose to 99.2 and 105.6 mV, and the header was widened
+   from 18 to 24 um, which gave 85.8 and 91.6 mV. The header's testbench at slow_cold then
+   released in 5.82 ns with 2.10 mA of inrush, and at fast_hot in 3.07 ns with 4.85 mA and
+   30.7 nA of off current (``signoff sim benches/blocks.toml header_release``).
+
+Read access lost in the output latch with the extracted column
+   With the extracted column and the flow's 1.46 ns controller delay, the read testbench at
+   slow_cold gave 5.12 ns of access at 85 C, over the 5 ns row. Waveforms of that run showed
+   the amplifier's losing output at ground 0.5 ns after SAE, while the winning output had dipped
+   to 0.67 V and took another 1.5 ns to recover through the long pull-ups and 14 fF of wire. The
+   detectors of the output latch took their pull-up from that output, so the set stack saw a
+   gate below 0.8 V and the latch flipped only 2.0 ns after SAE. The detectors now take their
+   pull-up from the rail, which reverses the fix of the entry on the detector tripping near
+   mid-rail. Set and reset stay active for as long as SAE is high, so a detector that trips on a
+   half-resolved amplifier is overridden once the pair resolves. Access at slow_cold came to
+   4.14 ns at 0 C and 4.15 ns at 85 C with no wrong bit, and to 4.09 and 4.10 ns with the
+   24 um header.
