@@ -152,9 +152,9 @@ crossings: cosim
 offset-300:
 	signoff sim signoff/dahsen.toml offset --samples 300 --corner typical,slow_cold -j $(JOBS) --out $(BUILD)/offset_300
 
-# split and access at every trim code and corner
-trims: cosim
-	signoff sim signoff/dahsen.toml read --at trim=0,1,2,3 --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/trims
+# split and access at every trim code and corner, at each corner's own temperature
+trims: cosim layout
+	signoff sim benches/trims.toml read --at trim=0,1,2,3 --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/trims
 
 # the macro testbench with a quarter-width header on a patched copy of the project, at slow_cold
 QUARTER := $(BUILD)/header_quarter

@@ -32,21 +32,20 @@ def where_value(where, key):
 def access_plot(folder):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     table = {}
-    for line in rows(folder, "read_access"):
+    for line in rows(folder, "trim_access"):
         corner = line["where"].split()[0]
-        temp = where_value(line["where"], "temp")
         trim = where_value(line["where"], "trim")
-        if corner in CORNERS and temp == 85:
+        if corner in CORNERS and trim is not None:
             table.setdefault(corner, {})[int(trim)] = float(line["value"])
     if set(table) != set(CORNERS) or any(len(codes) != 4 for codes in table.values()):
-        sys.exit("read_access at 85 C is missing a corner or a trim code")
+        sys.exit("trim_access is missing a corner or a trim code")
     for corner in CORNERS:
         codes = sorted(table[corner])
         axes.plot(codes, [table[corner][code] for code in codes], marker="o", label=corner)
     axes.axhline(5, color="black", linestyle="--", linewidth=1, label="limit")
     axes.set_xticks([0, 1, 2, 3])
     axes.set_xlabel("trim code")
-    axes.set_ylabel("CLK to DOUT (ns), 85 C")
+    axes.set_ylabel("CLK to DOUT (ns)")
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(os.path.join(DOC, "access_trim.png"))

@@ -191,21 +191,26 @@ rail, and VDDC, the controller's supply, so that the controller's current can be
 | folder | contents |
 |---|---|
 | `cells/` | hand-written SPICE leaf cells and the column |
+| `layout/` | the column's Magic script and the rule script for LU.b and the wide-metal spacing rules |
 | `levels/` | the array and macro netlists, typed out by the Tcl scripts beside them, and the controller's d_cosim wrapper |
 | `rtl/` | the controller in synthesisable SystemVerilog |
-| `benches/` | ngspice testbenches, `macro.sp` and `read.sp` typed out by `macro.tcl`, and the configurations of the block testbenches and of the tolerance comparison |
-| `model/` | the sense amplifier's offset model, its fit deck and the fitted table |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | the offset model's tests, the controller's Icarus testbench, the planted faults (`tests/faults/`) and the project's own test cases (`tests/cases/`) |
-| `doc/` | the sense amplifier, the design review table and the design failures |
+| `flow/` | the controller's stock OpenROAD flow, its timing bench and the converter of its netlist to kit cells at transistor level |
+| `model/` | the real-number SystemVerilog model and its parameter bench, and the sense amplifier's offset model with its fit deck and table |
+| `benches/` | ngspice testbenches, with `macro.sp`, `read.sp` and `sleep.sp` typed out by `macro.tcl`, the column testbench, and the configurations of the block testbenches and of the tolerance comparison |
+| `signoff/` | the sign-off configurations (`dahsen.toml` of kind models, `column.toml` of kind analog), the locked limits and the pending list |
+| `tests/` | the offset model's tests, the controller's Icarus testbench, reset test and logic bench, the planted faults (`tests/faults/`) and the project's own test cases (`tests/cases/`) |
+| `doc/` | the datasheet, the sense amplifier, the design review table, the design failures, and the pictures with their generators |
 
 ## Tools
 
 The project needs ngspice 45 with its Icarus co-simulation library, Icarus Verilog, Tcl,
-Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command. `signoff run signoff/dahsen.toml` judges every row of the specification; only
-a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on
-the pending list, and is not a sign-off.
+Python 3 with numpy, scipy and pytest, Magic, KLayout's Python module (`$PYTHON_EXE`), Yosys and
+OpenROAD with the OpenROAD flow scripts (`$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff`, the sign-off command. `signoff run signoff/dahsen.toml` judges every row of the
+specification and `signoff run signoff/column.toml` the drawn column; only a last line of
+SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending
+list, and is not a sign-off. The datasheet's pictures need matplotlib, which `make plots`
+installs in a virtual environment of its own.
 
 ## Commands
 
@@ -215,7 +220,8 @@ inverse pattern on every row, in one run of about 19 CPU minutes on one core):
     make macro-typical
 
 The tests: the offset model's tests, the controller's Icarus testbench, a check that the typed-out
-netlists match their scripts, and the whole sign-off run:
+netlists match their scripts, the rule script on its cases and on the column, and both sign-off
+runs (the build runs the controller's flow and draws the column first):
 
     make test
 
@@ -225,9 +231,15 @@ Runs outside the sign-off, each into its own folder under `build/`:
 
 | command | what it runs |
 |---|---|
-| `make blocks` | the block testbenches (`cells_smoke`, `decoder_chain`, `header_release`, `bitcell_leakage`, `cosim_smoke`) at the five corners, with `benches/blocks.toml` |
+| `make blocks` | the block testbenches (`cells_smoke`, `decoder_chain`, `header_release`, `bitcell_leakage`, `cosim_smoke`, `clock_gate`) at the five corners, with `benches/blocks.toml` |
 | `make crossings` | the first four of these at the crossings of the specification's ranges |
 | `make trims` | the read testbench at every trim code and corner |
 | `make offset-300` | the offset testbench with 300 samples at typical and slow_cold |
 | `make header-quarter` | the macro testbench at slow_cold on a copy of the project with a quarter-width header (`tests/cases/header_quarter.patch`) |
 | `make tolerance` | the read testbench and the macro sequence in pieces at the first cut's tolerances and at the benches' own, at typical (`benches/tolerance.toml`) |
+| `make tolerance-sleep` | the sleep testbench at its own reltol of 1e-3 and at 1e-4, at typical |
+| `make sleep-temperature` | the sleep testbench at the fast corner's process and supply at 0, 27, 55 and 85 C |
+| `make model-trend` | the model bench at trims 0 and 3, at typical |
+| `make model-parameters` | the model's parameters at typical for the logic bench (`model/typical.svh`) |
+| `make controller-leakage` | the controller's netlist asleep at fast_hot, beside a lone lgcp_1 and the clock gate alone |
+| `make layout-picture`, `make plots` | the column's picture and the datasheet's curves in `doc/` |
