@@ -89,9 +89,10 @@ proc tap_cell {kind} {
     return $name
 }
 
-# a row is {kind tie_net items ?center?}; an item is a device {width length left gate right}, or
+# a row is {kind tie_net items ?center? ?flip?}; an item is a device {width length left gate right}, or
 # the word tie where the row's substrate or well tie goes (else it goes first); the row is shifted
-# so that its tie, or the item numbered center, lies on the column's axis
+# so that its tie, or the item numbered center, lies on the column's axis; flip swaps the sides of
+# each pair in the row's channels
 proc place_raw {row} {
     global devices device_gap
     lassign $row kind tie items center
@@ -164,11 +165,21 @@ proc apart {nets {swap 0}} {
     foreach net $nets {
         if {$net ni $front && $net ni $back} { lappend middle $net }
     }
-    # an empty track keeps sense enable and the rest off the amplifier's outputs
-    if {"out" in $front && [llength $middle] > 0} {
-        set middle [concat - $middle -]
-    }
     return [concat $front $middle $back]
+}
+
+# an empty track on each side of the amplifier's outputs keeps them off every other net,
+# sense enable and the detectors above all
+proc clear_outputs {tracks} {
+    set cleared {}
+    foreach net $tracks {
+        set last [lindex $cleared end]
+        if {[llength $cleared] > 0 && $last ne "-" && ($net in {out outb} || $last in {out outb})} {
+            lappend cleared -
+        }
+        lappend cleared $net
+    }
+    return $cleared
 }
 
 proc unique {values} {
@@ -229,9 +240,10 @@ proc draw_row {row bottom trunks widths} {
     set below [unique [concat $lefts $rights]]
     set below [lsearch -all -inline -not -exact $below ""]
     set above [lsearch -all -inline -not -exact [unique $gates] ""]
-    set below [apart $below]
+    set flip [expr {[lindex $row 4] eq "flip"}]
+    set below [apart $below $flip]
     # the sides swap between the channels, so that each side has as many near tracks as far ones
-    set above [apart $above 1]
+    set above [apart $above [expr {!$flip}]]
 
     set low 0
     set high 0
@@ -240,7 +252,8 @@ proc draw_row {row bottom trunks widths} {
         set low [expr {min($low, [lindex $bounds 1])}]
         set high [expr {max($high, [lindex $bounds 3])}]
     }
-    set first_track [expr {$bottom + 0.3 + ([llength $below] - 1) * $pitch}]
+    # room for every track before the pairs share theirs
+    set first_track [expr {$bottom + 0.3 + ([llength [clear_outputs $below]] - 1) * $pitch}]
     set origin [expr {$first_track + 0.45 - $low}]
     set top_of_devices [expr {$origin + $high}]
 
@@ -273,6 +286,8 @@ proc draw_row {row bottom trunks widths} {
             set below [lsearch -all -inline -not -exact $below $other]
         }
     }
+    set below [clear_outputs $below]
+    set above [clear_outputs $above]
     set track_y {}
     set index 0
     foreach net $below {
@@ -370,20 +385,21 @@ set bitcell_rows {
 }
 
 # bottom to top; the pairs of the sense amplifier are split in halves and placed as ABBA, with the
-# output latch's detectors beside them so that the amplifier's outputs stay within two rows
+# output latch's detectors beside them so that the amplifier's outputs stay within two rows; the
+# latch's reset stack lies under the detector of out and its set stack under that of outb
 set periphery_rows {
     {p vddp {
-        {0.3 0.13 vddp hold hold_n}
-        {0.3 0.13 hold hold_n vddp}
+        {0.3 0.13 vddp hold_n hold}
+        {0.3 0.13 hold_n hold vddp}
         {0.6 0.13 vddp hold_n q}
     }}
     {n vss {
-        {0.8 0.13 vss sae set_foot}
-        {0.8 0.13 set_foot fell_outb hold_n}
-        {0.2 0.13 hold_n hold vss}
-        {0.2 0.13 vss hold_n hold}
-        {0.8 0.13 hold fell_out reset_foot}
-        {0.8 0.13 reset_foot sae vss}
+        {0.8 0.13 vss sae reset_foot}
+        {0.8 0.13 reset_foot fell_out hold}
+        {0.2 0.13 hold hold_n vss}
+        {0.2 0.13 vss hold hold_n}
+        {0.8 0.13 hold_n fell_outb set_foot}
+        {0.8 0.13 set_foot sae vss}
         {0.3 0.13 vss hold_n q}
     }}
     {n vss {
@@ -396,7 +412,7 @@ set periphery_rows {
         {1 0.5 out outb tail}
         {1 0.13 tail sae vss}
         {0.3 0.13 vss outb fell_outb}
-    }}
+    } {} flip}
     {p vddp {
         {0.3 0.13 fell_out out outb}
         {1 0.13 bl sae out}
