@@ -475,7 +475,7 @@ foreach row $periphery_rows {
     set periphery_width [expr {max($periphery_width, [row_width $row])}]
 }
 set periphery_trunks {out outb fell_out fell_outb sae hold_n hold q vddp}
-set about_axis {out -1 outb 1 fell_out -3 fell_outb 3 sae -5}
+set about_axis {out -1 outb 1 fell_out -7 fell_outb 7 sae -5}
 set periphery_x [dict filter $array_x key vss bl blb]
 foreach net $periphery_trunks {
     set xs {}
