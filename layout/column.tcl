@@ -89,10 +89,9 @@ proc tap_cell {kind} {
     return $name
 }
 
-# a row is {kind tie_net items ?center? ?flip?}; an item is a device {width length left gate right}, or
+# a row is {kind tie_net items ?center?}; an item is a device {width length left gate right}, or
 # the word tie where the row's substrate or well tie goes (else it goes first); the row is shifted
-# so that its tie, or the item numbered center, lies on the column's axis; flip swaps the sides of
-# each pair in the row's channels
+# so that its tie, or the item numbered center, lies on the column's axis
 proc place_raw {row} {
     global devices device_gap
     lassign $row kind tie items center
@@ -240,10 +239,9 @@ proc draw_row {row bottom trunks widths} {
     set below [unique [concat $lefts $rights]]
     set below [lsearch -all -inline -not -exact $below ""]
     set above [lsearch -all -inline -not -exact [unique $gates] ""]
-    set flip [expr {[lindex $row 4] eq "flip"}]
-    set below [apart $below $flip]
+    set below [apart $below]
     # the sides swap between the channels, so that each side has as many near tracks as far ones
-    set above [apart $above [expr {!$flip}]]
+    set above [apart $above 1]
 
     set low 0
     set high 0
@@ -412,7 +410,7 @@ set periphery_rows {
         {1 0.5 out outb tail}
         {1 0.13 tail sae vss}
         {0.3 0.13 vss outb fell_outb}
-    } {} flip}
+    }}
     {p vddp {
         {0.3 0.13 fell_out out outb}
         {1 0.13 bl sae out}
