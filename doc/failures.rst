@@ -217,3 +217,19 @@ Macro testbench past its budget, and stopped on a too small timestep at every se
    still at ground; at sf_cold and 85 C at trim 1 the run gave no access time and 8 wrong bits
    (its log was not kept, so where it ended was not read). The read testbench now takes the same
    breakpoints.
+
+Read access lost to the amplifier's wire
+   With the drawn column extracted, the read testbench at slow_cold gave a clock-to-DOUT access
+   of 5.12 ns at 85 C and 4.93 ns at 0 C, against the specification's 5 ns and 3.88 ns on the
+   schematic. The amplifier's outputs carried 13.9 fF (out) and 14.0 fF (outb) of wire and sense
+   enable 11.4 fF, much of it as coupling to sense enable and the detector outputs on channel
+   tracks at the least spacing. The detector outputs also crossed the column to set and reset
+   stacks on the far side. Each amplifier output now has an empty track on either side of it in
+   every channel, the reset stack lies under the detector of out and the set stack under that of
+   outb, and the detector outputs' trunks run beside their detectors. This leaves 11.0 fF on out,
+   12.5 fF on outb and 7.7 fF on sense enable. The access became 4.93 ns at 85 C and 4.79 ns at
+   0 C, and the rail sag 99.5 and 95.7 mV (``signoff sim signoff/dahsen.toml read --corner
+   slow_cold``, commit 16c44db). Swapping the near and far sides of the channels in one of the
+   amplifier's two rows made the two outputs' wire equal, but the nominal offset of the column
+   rose from 8.5 to 30.5 mV, so both rows keep one order. The nominal offset is now 3.5 mV
+   (``signoff sim signoff/dahsen.toml offset --corner typical --samples 0``).
