@@ -285,3 +285,19 @@ Read access lost in the output latch with the extracted column
    half-resolved amplifier is overridden once the pair resolves. Access at slow_cold came to
    4.14 ns at 0 C and 4.15 ns at 85 C with no wrong bit, and to 4.09 and 4.10 ns with the
    24 um header.
+
+Read access lost to the amplifier's wire
+   With the drawn column extracted, the read testbench at slow_cold gave a clock-to-DOUT access
+   of 5.12 ns at 85 C and 4.93 ns at 0 C, against the specification's 5 ns and 3.88 ns on the
+   schematic. The amplifier's outputs carried 13.9 fF (out) and 14.0 fF (outb) of wire and sense
+   enable 11.4 fF, much of it as coupling to sense enable and the detector outputs on channel
+   tracks at the least spacing. The detector outputs also crossed the column to set and reset
+   stacks on the far side. Each amplifier output now has an empty track on either side of it in
+   every channel, the reset stack lies under the detector of out and the set stack under that of
+   outb, and the detector outputs' trunks run beside their detectors. This leaves 11.0 fF on out,
+   12.5 fF on outb and 7.7 fF on sense enable. The access became 4.93 ns at 85 C and 4.79 ns at
+   0 C, and the rail sag 99.5 and 95.7 mV (``signoff sim signoff/dahsen.toml read --corner
+   slow_cold``, commit 16c44db). Swapping the near and far sides of the channels in one of the
+   amplifier's two rows made the two outputs' wire equal, but the nominal offset of the column
+   rose from 8.5 to 30.5 mV, so both rows keep one order. The nominal offset is now 3.5 mV
+   (``signoff sim signoff/dahsen.toml offset --corner typical --samples 0``).

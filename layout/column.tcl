@@ -164,11 +164,21 @@ proc apart {nets {swap 0}} {
     foreach net $nets {
         if {$net ni $front && $net ni $back} { lappend middle $net }
     }
-    # an empty track keeps sense enable and the rest off the amplifier's outputs
-    if {"out" in $front && [llength $middle] > 0} {
-        set middle [concat - $middle -]
-    }
     return [concat $front $middle $back]
+}
+
+# an empty track on each side of the amplifier's outputs keeps them off every other net,
+# sense enable and the detectors above all
+proc clear_outputs {tracks} {
+    set cleared {}
+    foreach net $tracks {
+        set last [lindex $cleared end]
+        if {[llength $cleared] > 0 && $last ne "-" && ($net in {out outb} || $last in {out outb})} {
+            lappend cleared -
+        }
+        lappend cleared $net
+    }
+    return $cleared
 }
 
 proc unique {values} {
@@ -240,7 +250,8 @@ proc draw_row {row bottom trunks widths} {
         set low [expr {min($low, [lindex $bounds 1])}]
         set high [expr {max($high, [lindex $bounds 3])}]
     }
-    set first_track [expr {$bottom + 0.3 + ([llength $below] - 1) * $pitch}]
+    # room for every track before the pairs share theirs
+    set first_track [expr {$bottom + 0.3 + ([llength [clear_outputs $below]] - 1) * $pitch}]
     set origin [expr {$first_track + 0.45 - $low}]
     set top_of_devices [expr {$origin + $high}]
 
@@ -273,6 +284,8 @@ proc draw_row {row bottom trunks widths} {
             set below [lsearch -all -inline -not -exact $below $other]
         }
     }
+    set below [clear_outputs $below]
+    set above [clear_outputs $above]
     set track_y {}
     set index 0
     foreach net $below {
@@ -370,20 +383,21 @@ set bitcell_rows {
 }
 
 # bottom to top; the pairs of the sense amplifier are split in halves and placed as ABBA, with the
-# output latch's detectors beside them so that the amplifier's outputs stay within two rows
+# output latch's detectors beside them so that the amplifier's outputs stay within two rows; the
+# latch's reset stack lies under the detector of out and its set stack under that of outb
 set periphery_rows {
     {p vddp {
-        {0.3 0.13 vddp hold hold_n}
-        {0.3 0.13 hold hold_n vddp}
+        {0.3 0.13 vddp hold_n hold}
+        {0.3 0.13 hold_n hold vddp}
         {0.6 0.13 vddp hold_n q}
     }}
     {n vss {
-        {0.8 0.13 vss sae set_foot}
-        {0.8 0.13 set_foot fell_outb hold_n}
-        {0.2 0.13 hold_n hold vss}
-        {0.2 0.13 vss hold_n hold}
-        {0.8 0.13 hold fell_out reset_foot}
-        {0.8 0.13 reset_foot sae vss}
+        {0.8 0.13 vss sae reset_foot}
+        {0.8 0.13 reset_foot fell_out hold}
+        {0.2 0.13 hold hold_n vss}
+        {0.2 0.13 vss hold hold_n}
+        {0.8 0.13 hold_n fell_outb set_foot}
+        {0.8 0.13 set_foot sae vss}
         {0.3 0.13 vss hold_n q}
     }}
     {n vss {
@@ -459,7 +473,7 @@ foreach row $periphery_rows {
     set periphery_width [expr {max($periphery_width, [row_width $row])}]
 }
 set periphery_trunks {out outb fell_out fell_outb sae hold_n hold q vddp}
-set about_axis {out -1 outb 1 fell_out -3 fell_outb 3 sae -5}
+set about_axis {out -1 outb 1 fell_out -7 fell_outb 7 sae -5}
 set periphery_x [dict filter $array_x key vss bl blb]
 foreach net $periphery_trunks {
     set xs {}
