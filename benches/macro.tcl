@@ -344,7 +344,7 @@ for {set b 0} {$b < $bits} {incr b} { lappend qs xmacro.q$b }
 if {$bench in {macro sleep}} {
     # the bench's own settings add breakpoints where latches resolve (vpace); only the first
     # cut's settings keep 2 ns
-    set ceiling [expr {$tolerance eq "first" ? " 0 2n" : " 0 0.5n"}]
+    set ceiling [expr {$tolerance eq "first" ? " 0 2n" : ($bench eq "macro" ? " 0 1n" : " 0 0.5n")}]
     puts ".tran 0.2n [format %.1fn $stop]$ceiling"
     set current [expr {$bench eq "sleep" ? "vsense#branch" : "vsupply#branch"}]
     set saved [concat $douts $qs $wordlines [list vddp xmacro.header_n xmacro.hold_en xmacro.pre_n_p clk $current]]

@@ -97,4 +97,44 @@ Reset
   whatever the rail is doing. It is released on a rising edge, after which the macro wakes like
   any other.
 
+Timing
+------
+
+Every access starts on a rising edge of CLK and ends on its falling edge, so a read or a write
+takes one 20 ns cycle. The controller's inputs are timed in its flow with the SoC's outputs
+arriving up to 4 ns after the rising edge that launches them and held until the next rising
+edge (an input delay of 0 to 4 ns at 50 MHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - parameter
+     - value
+     - condition and source
+   * - CLK frequency
+     - 50 MHz
+     - duty cycle 50 percent
+   * - input valid after the launching edge of CLK
+     - 0 to 4 ns
+     - controller flow, slow and fast Liberty, 5 percent derate
+   * - CLK to DOUT on a read (read access)
+     - @@access@@
+     - see the table of figures
+   * - SLEEP sampled high to ``clamp`` and ``iso``, READY low
+     - next falling edge
+     - controller
+   * - SLEEP sampled high to header off
+     - second rising edge
+     - controller
+   * - release edge to periphery rail within 60 mV of VDD
+     - @@release@@
+     - see the table of figures
+   * - release edge to READY high
+     - next falling edge, 10 ns
+     - controller
+   * - first access after wake
+     - first rising edge after the release edge
+     - an access requested on the release edge is refused
+
 @@figures@@
