@@ -119,7 +119,7 @@ edge (an input delay of 0 to 4 ns at 50 MHz).
      - 0 to 4 ns
      - controller flow, slow and fast Liberty, 5 percent derate
    * - CLK to DOUT on a read (read access)
-     - @@access@@
+     - 4.03 ns at most
      - see the table of figures
    * - SLEEP sampled high to ``clamp`` and ``iso``, READY low
      - next falling edge
@@ -128,7 +128,7 @@ edge (an input delay of 0 to 4 ns at 50 MHz).
      - second rising edge
      - controller
    * - release edge to periphery rail within 60 mV of VDD
-     - @@release@@
+     - 5.94 ns at most
      - see the table of figures
    * - release edge to READY high
      - next falling edge, 10 ns
@@ -137,4 +137,188 @@ edge (an input delay of 0 to 4 ns at 50 MHz).
      - first rising edge after the release edge
      - an access requested on the release edge is refused
 
-@@figures@@
+Figures
+-------
+
+Every figure below comes from CI's sign-off run (``.ci/run``, which runs ``make test`` and with
+it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit 126daaa unless its row
+names another run. The column (16 bitcells, precharge, write driver, sense amplifier and output
+latch) is simulated as extracted from its layout, with capacitance only. Every other block is
+its schematic with estimated wire loads, the controller is its RTL in co-simulation with the
+flow's slow-corner delay, except in the sleep testbench, which holds the flow's netlist as kit
+cells at transistor level. "Worst" is over the five corners of the row: typical (tt, 1.2 V,
+27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and
+fs_hot (fs, 1.32 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 28 16
+
+   * - figure
+     - limit
+     - worst
+     - where
+     - source
+   * - sense amplifier offset, \|mean\| + 3 sigma, 30 samples
+     - 45 mV
+     - 25.3 mV
+     - slow_cold; 23.3 typical, 21.0 fast_hot, 24.7 sf_cold, 21.3 fs_hot
+     - extracted column
+   * - bitline split at SAE, trim 2
+     - at least 70 mV
+     - 144.1 mV
+     - fast_hot; 174.3 typical, 180.7 slow_cold, 163.1 sf_cold, 167.5 fs_hot
+     - extracted column
+   * - CLK to DOUT on a read, trim 2
+     - 5 ns
+     - 4.03 ns
+     - slow_cold at 85 C; 4.01 ns at 0 C
+     - extracted column
+   * - read static noise margin at 1.08 V, mean - 3 sigma, 30 samples
+     - at least 120 mV
+     - 142.0 mV
+     - fast_hot; 155.1 fs_hot, 203.4 typical
+     - schematic bitcell
+   * - write trip at 1.08 V, mean - 3 sigma, 30 samples
+     - at least 100 mV
+     - 265.6 mV
+     - slow_cold; 277.6 sf_cold, 333.7 typical
+     - schematic bitcell
+   * - header release to the rail within 60 mV of VDD
+     - 10 ns
+     - 5.94 ns
+     - slow_cold (typical 4.160, fast_hot 3.158, sf_cold 4.310, fs_hot 4.197)
+     - macro testbench
+   * - wrong bits, whole macro, 1008 bits a corner
+     - 0
+     - 0
+     - every corner
+     - macro testbench
+   * - wrong bits on the first read after wake
+     - 0
+     - 0
+     - every corner
+     - macro and sleep testbenches
+   * - power-down supply current, CLK running
+     - 2.0 uA
+     - 1.063 uA
+     - fast_hot; 0.318 fs_hot, 0.021 typical
+     - sleep testbench, controller as kit cells
+   * - the same, periphery rail held at half supply
+     - 2.0 uA
+     - 1.007 uA
+     - fast_hot
+     - sleep testbench
+   * - analog supply power, checkerboard write and read at 50 MHz
+     - 0.3 mW
+     - 0.158 mW
+     - typical
+     - macro testbench
+   * - periphery rail sag during a read
+     - 100 mV
+     - 92.2 mV
+     - slow_cold at 85 C; 87.9 at 0 C
+     - read testbench
+   * - model read access against the transistors
+     - within 15 percent
+     - -0.08 percent
+     - typical
+     - model bench
+   * - controller setup slack, slow and fast Liberty, 5 percent derate
+     - at least 0
+     - 0.444 ns
+     - slow (1.291 ns fast)
+     - flow
+   * - controller hold slack
+     - at least 0
+     - 0.087 ns
+     - fast (0.347 ns slow)
+     - flow
+   * - spread of clock to wl_en, addresses, sae_go, pre_n and wr
+     - 96 ps
+     - 69.1 ps
+     - fast Liberty
+     - flow
+
+The stretch row for the offset (30 mV) is met with the same 25.3 mV. The stretch row for the
+power-down current (0.5 uA) is not met with CLK running. The figure grows with temperature, as
+leakage does (``make sleep-temperature``, commit 44d3036, fast_hot process and supply):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 17
+
+   * - temperature
+     - 0 C
+     - 27 C
+     - 55 C
+     - 85 C
+   * - sleep current
+     - 0.084 uA
+     - 0.165 uA
+     - 0.394 uA
+     - 1.062 uA
+
+.. figure:: sleep_temperature.png
+
+   Sleep current against temperature at the fast corner's process and 1.32 V, from the same
+   runs, drawn by ``doc/plots.py``.
+
+.. figure:: offset_histogram.png
+
+   Offset of the 150 samples of CI's run, stacked by corner, drawn by ``doc/plots.py``.
+
+Trim
+----
+
+TRIM[1:0] selects the delay chain's tap, and so the time from the wordline to SAE. The table
+gives the split at SAE in mV and the read access in ns at each code and corner, from
+``make trims`` on commit 126daaa (the read testbench on the extracted column through
+``benches/trims.toml``, at each corner's own temperature). Three runs at slow_cold reached
+their 5-minute time-out while eight simulations shared the machine and gave no figure. Codes 0
+and 1 leave less than the 70 mV of the split row at some corners, so trim 2, the default, and
+trim 3 are the usable settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - trim 0
+     - trim 1
+     - trim 2 (default)
+     - trim 3
+   * - typical
+     - 1.3 / 3.408
+     - 66.0 / 3.080
+     - 174.3 / 3.044
+     - 262.4 / 3.067
+   * - slow_cold
+     - stopped at its time-out
+     - stopped at its time-out
+     - 180.7 / 4.011
+     - stopped at its time-out
+   * - sf_cold
+     - 8.3 / 3.739
+     - 81.0 / 3.479
+     - 163.1 / 3.458
+     - 233.0 / 3.495
+   * - fast_hot
+     - 4.9 / 3.096
+     - 42.7 / 2.629
+     - 144.1 / 2.594
+     - 236.6 / 2.610
+   * - fs_hot
+     - 4.3 / 3.429
+     - 51.4 / 2.863
+     - 167.5 / 2.841
+     - 274.4 / 2.859
+
+.. figure:: access_trim.png
+
+   Read access against trim code at each corner, from the same runs, drawn by
+   ``doc/plots.py``.
+
+The model's read access agrees with the extracted column within 0.1 percent at typical and
+trim 2 (model bench in CI's run). At trims 0 and 3 it was compared only on the schematic column
+(commit 15970f7): -1.83 and -1.36 percent.

@@ -165,7 +165,10 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - The delay chain is re-spaced so that trim 2 gives 220 to 300 mV at slow_cold and
        sf_cold.
      - read testbench (``bitline_split``, ``read_access``); every trim code at every corner
-       with ``make trims``, outside CI.
+       with ``make trims``, outside CI. On the schematic trim 2 gave 270.0 and 238.2 mV at
+       slow_cold and sf_cold; on the extracted column, whose bitlines carry more wire than the
+       schematic's estimate, CI's run gave 180.7 and 163.1 mV, below the plan's 220 to 300 mV and
+       far above the 70 mV row. The chain was not re-spaced for the extracted column.
    * - L5
      - The offset grid came from a linearisation along the common-mode path, not from the
        metastable KCL solution, and the isolating pair's edge term had no channel charge.
@@ -234,8 +237,10 @@ the row of ``signoff/pending`` that waits for it is named instead.
    * - L15
      - The periphery rail sagged 0.26 V at slow_cold during a read.
      - medium
-     - A wider header and the kit's MIM capacitors on VDDP.
-     - ``rail_sag``, the project's own row on the read testbench; ``header_release``.
+     - A wider header and the kit's MIM capacitors on VDDP (24 um and twelve capacitors once
+       the column was extracted).
+     - ``rail_sag``, the project's own row on the read testbench (92.2 mV at slow_cold and
+       85 C on the extracted column); ``header_release``.
    * - L16
      - The always-on flops and the closed clock gate leak about 1.4 uA at fast_hot, which with
        the rest of the macro exceeds the sleep current row.
@@ -258,8 +263,11 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - Cutting cycles alone gained little, because each cycle cost about 28 s.
      - medium
      - Tolerances and the sequence cut together, and a short sleep testbench.
-     - measured minutes of every bench; CI's wall time in the README (29.7 minutes, the macro
-       runs 18 to 19 CPU minutes each); the sleep testbench about 7 CPU minutes a corner.
+     - measured minutes of every bench; CI's wall time in the README (38.8 minutes with the
+       drawn column, the sleep testbench and the flow). The macro runs grew to 22.6 to 25.9
+       minutes each with the extracted column, and their CPU time was not measured
+       (``macro_run_time`` in ``signoff/pending``); the sleep testbench takes about 7 minutes a
+       corner.
    * - L19
      - Taps one stage apart left trim 1 near zero split and alternated in polarity.
      - medium

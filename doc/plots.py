@@ -30,18 +30,22 @@ def where_value(where, key):
 
 
 def access_plot(folder):
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     table = {}
-    for line in rows(folder, "trim_access"):
-        corner = line["where"].split()[0]
-        trim = where_value(line["where"], "trim")
-        if corner in CORNERS and trim is not None:
-            table.setdefault(corner, {})[int(trim)] = float(line["value"])
-    if set(table) != set(CORNERS) or any(len(codes) != 4 for codes in table.values()):
-        sys.exit("trim_access is missing a corner or a trim code")
+    for log in glob.glob(os.path.join(folder, "spec", "read", "*_trim_*", "run.log")):
+        corner, trim = os.path.basename(os.path.dirname(log)).rsplit("_trim_", 1)
+        with open(log) as handle:
+            values = re.findall(r"^access_ns = ([-0-9.eE+]+)$", handle.read(), re.M)
+        if len(values) > 1:
+            sys.exit(f"more than one access_ns in {log}")
+        if values and corner in CORNERS:
+            table.setdefault(corner, {})[int(float(trim))] = float(values[0])
+    if not table:
+        sys.exit(f"no read testbench runs with an access_ns under {folder}")
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
-        codes = sorted(table[corner])
-        axes.plot(codes, [table[corner][code] for code in codes], marker="o", label=corner)
+        codes = sorted(table.get(corner, {}))
+        if codes:
+            axes.plot(codes, [table[corner][code] for code in codes], marker="o", label=corner)
     axes.axhline(5, color="black", linestyle="--", linewidth=1, label="limit")
     axes.set_xticks([0, 1, 2, 3])
     axes.set_xlabel("trim code")

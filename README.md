@@ -32,52 +32,80 @@ offset model, reads the bitlines.
 
 ## Results
 
-Every figure below is on the schematic with the kit's models; the column is not drawn yet, so
-no figure is extracted. The runs are named by the command that made them; figures from CI's run
-are in `build/signoff/dahsen/report.json` after `make test`.
+The column is drawn (`layout/column.tcl`) and every testbench that holds it simulates its
+extraction, with capacitance only; the other blocks are their schematics with estimated wire
+loads. signoff labels such figures "on the schematic", because the testbench also holds
+schematic blocks. The runs are named by the command that made them; figures from CI's run are in
+`build/signoff/dahsen/report.json` after `make test`.
 
 All figures in this table come from one run: CI's sign-off run (`.ci/run`, which runs
-`make test` and with it `signoff run signoff/dahsen.toml`) in a fresh clone of commit f9eb6b0,
-on 2026-12-25. Later commits change only documents, the pending list's reasons and the read
-testbench's `minutes`. Its last line was SIGNOFF OPEN: 12 of 23 rows met, and every other row
-is on the pending list. CI's run of commit 469f502 (the same typed decks, with the read
-testbench's `minutes` at 5) printed the same figures and the same last line, in 1663 s.
+`make test`, and with it `signoff run signoff/dahsen.toml` and `signoff run signoff/column.toml`)
+in a fresh clone of commit 126daaa, on 2026-12-25. Its last lines were SIGNOFF PASS for `signoff/dahsen.toml` (every row
+of the specification and of the project met, and the amplifier, trim-decode and controller
+faults each failing its row) and SIGNOFF PASS for `signoff/column.toml` (zero DRC errors, an LVS
+match, the column's rows met and the layout fault caught). The pending list then held only the
+datasheet. Later commits change only documents, the pictures and their generator, the
+quarter-width header's test patch, and the pending list, which now holds two open items (`macro_run_time`,
+`model_trend_run`).
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| sense amplifier offset, \|mean\| + 3 sigma, 30 samples a corner | within 45 mV | 19.58 mV | fs_hot (typical 19.07, slow_cold 17.84, fast_hot 19.55, sf_cold 18.28) | met on the schematic; not extracted |
-| bitline differential at SAE | at least 70 mV | 218.4 mV | fast_hot (typical 256.8, slow_cold 270.0, sf_cold 238.2, fs_hot 254.4) | met on the schematic |
-| read static noise margin at 1.08 V, mean - 3 sigma, 30 samples a corner | at least 120 mV | 142.0 mV | fast_hot (fs_hot 155.1, typical 203.4) | met |
-| clock to DOUT on a read | at most 5 ns | 3.88 ns | slow_cold at 85 C (3.79 ns at 0 C; typical 2.95 ns) | met on the schematic |
-| header release to rail within 60 mV | at most 10 ns | 5.46 ns | slow_cold (fast_hot 2.92) | met on the schematic |
-| wrong bits on the first read after wake | 0 | 0 | all five corners | met on the schematic |
-| whole macro function, 1008 bits checked a corner | 0 wrong bits | 0 | typical, and at all five corners | met on the schematic |
-| active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.120 mW | typical | met on the schematic |
-| write trip at 1.08 V, mean - 3 sigma, 30 samples a corner (the project's own row) | at least 100 mV | 265.6 mV | slow_cold (sf_cold 277.6, typical 333.7) | met on the schematic |
-| wrong DOUT bits of the read testbench (the project's own row) | 0 | 0 | all five corners | met on the schematic |
-| periphery rail sag during a read at slow_cold (the project's own row) | at most 100 mV | 81.7 mV | slow_cold at 85 C (78.6 at 0 C) | met on the schematic |
-| sleep supply current | at most 2.0 uA | not measured | fast_hot | open: the controller's current is not counted yet; the rest of the macro draws 0.71 uA at fast_hot |
-| sleep current with the rail at half supply (the project's own row) | at most 2.0 uA | not measured | fast_hot | open: as above; the rest of the macro draws 0.64 uA |
-| model agreement, logic bench, reset test, flow rows | | not measured | | open: not built |
+| sense amplifier offset, \|mean\| + 3 sigma, 30 samples a corner | within 45 mV | 25.29 mV | slow_cold (typical 23.26, fast_hot 20.95, sf_cold 24.69, fs_hot 21.32) | met, extracted column |
+| bitline differential at SAE | at least 70 mV | 144.1 mV | fast_hot (typical 174.3, slow_cold 180.7, sf_cold 163.1, fs_hot 167.5) | met, extracted column |
+| read static noise margin at 1.08 V, mean - 3 sigma, 30 samples a corner | at least 120 mV | 142.0 mV | fast_hot (fs_hot 155.1, typical 203.4) | met, schematic bitcell |
+| clock to DOUT on a read | at most 5 ns | 4.030 ns | slow_cold at 85 C (4.012 ns at 0 C) | met, extracted column |
+| header release to rail within 60 mV | at most 10 ns | 5.943 ns | slow_cold (typical 4.160, fast_hot 3.158, sf_cold 4.310, fs_hot 4.197) | met |
+| wrong bits on the first read after wake | 0 | 0 | all five corners | met |
+| whole macro function, 1008 bits checked a corner | 0 wrong bits | 0 | typical, and at all five corners | met |
+| sleep supply current, controller as kit cells, CLK running | at most 2.0 uA | 1.063 uA | fast_hot (fs_hot 0.318, typical 0.021) | met |
+| active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.158 mW | typical | met |
+| model read access against the extracted column | within 15 % | -0.082 % | typical | met |
+| failures of the logic bench around the model | 0 | 0 | | met |
+| outputs unknown after reset, RTL and flow netlist | 0 | 0 | | met |
+| flow: routing and antenna violations | 0 | 0 | | met |
+| flow: derate | at least 5 % | 5 % | | met |
+| flow: setup slack, slow and fast | at least 0 | 0.444 ns slow, 1.291 ns fast | | met |
+| flow: hold slack, slow and fast | at least 0 | 0.347 ns slow, 0.087 ns fast | | met |
+| sleep current with the rail at half supply (the project's own row) | at most 2.0 uA | 1.007 uA | fast_hot | met |
+| write trip at 1.08 V, mean - 3 sigma, 30 samples a corner (the project's own row) | at least 100 mV | 265.6 mV | slow_cold (sf_cold 277.6, typical 333.7) | met, schematic bitcell |
+| wrong DOUT bits of the read testbench (the project's own row) | 0 | 0 | all five corners | met |
+| periphery rail sag during a read at slow_cold (the project's own row) | at most 100 mV | 92.2 mV | slow_cold at 85 C (87.9 at 0 C) | met |
+| wrong bits of the sleep testbench, and at its wake read (the project's own rows) | 0 | 0 | all five corners | met |
+| spread of the controller's outputs to the decoder (the project's own row) | at most 96 ps | 69.1 ps | fast Liberty | met |
+| column alone: wrong bits and split (`signoff/column.toml`) | 0, at least 70 mV | 0 wrong bits; split 169.6 mV at fast_hot (typical 202.2, slow_cold 212.8, sf_cold 187.6, fs_hot 199.5); area 3515.2 um2 | | met, with zero DRC errors and an LVS match |
 
-The stretch row for the offset (within 30 mV) was met with the same 19.58 mV; the stretch row
-for the sleep current is not measured. The macro testbench also printed, at every corner, 16 of
-16 output latches forced to the complement of the wake read's word, no stray change on DOUT,
-and the rail within 2.2 mV of ground at release. The read testbench's rail sag at the corners
-that its row does not hold was 104.0 mV at typical, 134.8 mV at fast_hot, 121.1 mV at fs_hot
-and 88.5 mV at sf_cold. The sign-off also noted that the read testbench's operating point
-converged only through ngspice's transient fallback; the testbench gives every bitcell and
-latch a power-up state with `.ic`, and why the operating point needed the fallback was not
-looked into. The planted amplifier fault (a crossed isolating pair,
-`tests/faults/amplifier.patch`) failed `read_errors`, as it must.
+The stretch row for the offset (within 30 mV) was met with the same 25.29 mV; the stretch row
+for the sleep current (0.5 uA) was missed with 1.063 uA, which the plan expects with CLK
+running. The planted faults each failed their row: the amplifier (`read_errors`), the trim
+decode (`bitline_split`), the controller (`logic_bench`) and the layout (LVS of the column).
 
 ### Runs outside CI
 
 Each was made with the make target or command named, and is not part of CI's run.
 
-**Every trim code** (`make trims`, commit f9eb6b0, 60 runs in 154 CPU minutes): the read
-testbench at each trim code and corner, at 0 and 85 C at every corner. Split at SAE in mV and
-clock-to-DOUT access in ns; no run had a wrong bit or a precharge overlap, and none stopped.
+**Every trim code on the extracted column** (`make trims`, commit 126daaa, through
+`benches/trims.toml` at each corner's own temperature, seven runs at once): split at SAE in mV
+and clock-to-DOUT access in ns. No run that finished had a wrong bit or a precharge overlap.
+Three runs at slow_cold reached their 5-minute time-out on the loaded machine and gave no
+figure; trim 2 at slow_cold finished with CI's figures.
+
+| corner | trim 0 | trim 1 | trim 2 (default) | trim 3 |
+|---|---|---|---|---|
+| typical | 1.3 / 3.408 | 66.0 / 3.080 | 174.3 / 3.044 | 262.4 / 3.067 |
+| slow_cold | stopped at its time-out | stopped at its time-out | 180.7 / 4.011 | stopped at its time-out |
+| sf_cold | 8.3 / 3.739 | 81.0 / 3.479 | 163.1 / 3.458 | 233.0 / 3.495 |
+| fast_hot | 4.9 / 3.096 | 42.7 / 2.629 | 144.1 / 2.594 | 236.6 / 2.610 |
+| fs_hot | 4.3 / 3.429 | 51.4 / 2.863 | 167.5 / 2.841 | 274.4 / 2.859 |
+
+Codes 0 and 1 leave less than 70 mV of split at some corners on the extracted column (1.3 to
+81.0 mV), so trims 2 and 3 are the usable settings.
+
+**Every trim code on the schematic** (`make trims` on commit f9eb6b0, before the column was
+drawn, while the cosimulated controller's outputs left 1.3 ns after the clock and the output
+latch's detectors took their pull-up from the opposite output; 60 runs in 154 CPU minutes): the
+read testbench at each trim code and corner, at 0 and 85 C at every corner. Split at SAE in mV
+and clock-to-DOUT access in ns; no run had a wrong bit or a precharge overlap, and none
+stopped.
 
 | corner | temperature | trim 0 | trim 1 | trim 2 (default) | trim 3 |
 |---|---|---|---|---|---|
@@ -101,7 +129,7 @@ and typical at every trim, as in CI's run. The make target judges the rows at ev
 runs, so it reports the split row as missed at trim 0 and the rail sag row at the corners that
 the row does not hold, and exits non-zero.
 
-**Crossings** (`make crossings`, commit 7642213; the blocks it runs did not change after it): ss
+**Crossings** (`make crossings`, commit 7642213; the header, now 24 um wide with twelve MIM capacitors, and the output latch's detectors changed after it, and the crossings were not run again): ss
 at 0 C and 1.32 V, ff at 85 C and 1.08 V, and the passives at the extreme opposite the
 transistors, each block's shortest testbench. Every block worked at every crossing: the
 array-side cells wrote and read with a split of 294 to 730 mV, the decoder's address margin was
@@ -109,34 +137,66 @@ array-side cells wrote and read with a split of 294 to 730 mV, the decoder's add
 with at most 3.67 mA of inrush, and the array leaked at most 0.60 uA (ff transistors with slow
 passives).
 
-**300-sample offset** (`make offset-300`, commit bc071cc, before the bench supply capacitor
-was added; the amplifier and column have not changed since): -0.18 mV mean, 6.76 mV sigma and
+**300-sample offset** (`make offset-300`, commit bc071cc, on the schematic column before the
+column was drawn and before the bench supply capacitor was added; not run on the extracted
+column): -0.18 mV mean, 6.76 mV sigma and
 20.45 mV at typical; -0.17, 6.69 and 20.23 mV at slow_cold. Ten disjoint 30-sample sets gave
 18.1 to 26.3 and 17.8 to 27.2 mV (the sense amplifier document, section on the scatter).
 
-**Quarter-width header** (`make header-quarter`, commit 1be599f): with the header at a quarter
+**Quarter-width header** (`make header-quarter`, commit 1be599f, when the header was 18 um
+wide with eight MIM capacitors; not run again on the 24 um header): with the header at a quarter
 of its width, the macro testbench at slow_cold missed `header_release` with 27.4 ns (5.5 ns with
 the full header), with no wrong bit over 1008. The header's own block testbench on the same
 copy (`signoff sim benches/blocks.toml header_release`) gave 22.8 ns at slow_cold and 16.2 ns
 at typical.
 
+**Controller leakage** (`make controller-leakage`, commit e51ac46): the flow's netlist asleep
+at fast_hot with CLK running at 50 MHz, averaged over two clock periods, drew 0.344 uA
+(0.318 uA with CLK held low). A lone kit lgcp_1, closed, drew 0.703 uA with CLK running
+(0.017 uA held), and the controller's own clock gate alone 0.040 uA (0.035 uA). Seven flops sit
+on VDD and 26 on VDDP, in 29 and 194 cells.
+
+**Sleep current against temperature** (`make sleep-temperature`, commit 44d3036): 0.084, 0.165,
+0.394 and 1.062 uA at 0, 27, 55 and 85 C, at the fast corner's process and 1.32 V, with no
+wrong bit.
+
+**Model against the transistors at trims 0 and 3** (`make model-trend`): on commit 15970f7,
+with the schematic column and a controller delay of 1.3 ns, the model read 3.1553 ns against
+3.2142 ns at trim 0 (-1.83 percent; its DOUT was unknown, because the split of 16.2 mV lay below
+the offset) and 2.8430 against 2.8820 ns at trim 3 (-1.36 percent), beside -1.13 percent at
+trim 2. On commit 126daaa, with the extracted column, both runs stopped on a too small
+timestep at 40.6 ns in the bench's transistor reference read, while the rail returned after
+reset, and gave no figure; the reference deck has none of the breakpoints that the macro and
+read testbenches use there. This is listed in `signoff/pending` (`model_trend_run`).
+
 ### Run times
 
-CI's wall time was 1781 s (29.7 minutes) on 8 cores, against the aim of 30 minutes; the whole
-`.ci/run` used 157 CPU minutes. CPU minutes per bench in that run, from each run folder's times
-(each ngspice run is one thread, and no more than eight ran at once):
+CI's wall time was 2327 s (38.8 minutes) on 8 cores, against the aim of 30 minutes: 1638 s for
+the rows, 568 s for the three faults of the macro's configuration, and the rest for the build
+(the controller's flow, the column's layout), the tests and the column's configuration. One
+more macro testbench run (the ceiling comparison below) ran beside it for its first 25
+minutes, so nine simulations shared the eight cores for most of the rows. Minutes per bench in
+that run, from each run folder's times; each ngspice run is one thread, and these are wall
+minutes, which equal CPU minutes only while no more than eight run at once:
 
-| bench | runs | CPU minutes | each |
+| bench | runs | minutes | each |
 |---|---|---|---|
-| macro | 5 | 94.0 | 18.3 to 19.2 |
-| read | 7 | 23.4 | 2.8 to 4.5 |
-| offset | 150 | 22.0 | 8.8 s on average |
-| write | 150 | 2.3 | 0.9 s on average |
-| snm | 150 | 0.8 | 0.3 s on average |
-| amplifier fault, read testbench on a patched copy | 5 | 15.1 | 2.5 to 4.8 |
+| macro | 5 | 136.2 | 25.0 to 28.2 |
+| read | 7 | 55.9 | 7.5 to 9.1 |
+| sleep | 5 | 36.8 | 6.8 to 7.9 |
+| offset | 150 | 23.6 | 9.4 s on average |
+| model | 1 | 2.0 | |
+| write | 150 | 2.0 | 0.8 s on average |
+| snm | 150 | 1.0 | 0.4 s on average |
+| logic, flow | 1 each | under 0.1 | |
+| faults: amplifier, trim decode, controller | 13 | 9.5 wall | |
 
-No run exceeded 25 CPU minutes. The first cut's run took 85 minutes of wall time, almost all
-in five macro runs of 70 to 77 minutes each.
+The macro testbench's runs took 25.0 to 28.2 minutes each, and in CI's run of commit f76d209,
+with the 0.5 ns step ceiling and eight simulations at once, 22.6 to 25.9 minutes. Their CPU time
+was not measured, so the limit of 25 CPU minutes a run is not shown to hold for them; the
+drawn column's extraction and the wider header and latch made each macro run about a third
+longer than the 18.3 to 19.2 minutes of the schematic. This is listed in `signoff/pending`
+(`macro_run_time`).
 
 Each tolerance change was compared at typical with the first cut's settings (gear, reltol
 1e-4, no `xtrtol`, a 2 ns step ceiling for the macro and none for the read testbench), in
@@ -164,6 +224,20 @@ split keep the tight tolerance. The looser macro settings were needed to bring a
 under 25 CPU minutes: at reltol 1e-4 with `xtrtol` 7 it ran past 28 minutes, and the
 breakpoints were needed to keep both testbenches from stopping (the design failures, macro
 testbench entries).
+
+The step ceiling of the macro testbench went from 0.5 to 1 ns after CI's run of f76d209. Its
+typical run in that CI run and a run at 1 ns on the same netlist (`signoff sim
+signoff/dahsen.toml macro --corner typical`, content of commit 126daaa) gave 0 of 1008 wrong bits
+and no wake error in both, release 4.1598 and 4.1600 ns, power 0.160367 and 0.157998 mW
+(1.5 percent), sleep current without the controller 0.0201203 and 0.020049 uA, and at mid-rail
+0.0162919 and 0.016183 uA.
+
+The sleep testbench runs at reltol 1e-3. At typical (`make tolerance-sleep`'s decks through
+`signoff sim benches/tolerance.toml`, commit 04a170a, extracted column) reltol 1e-3 and 1e-4
+gave 0 of 64 wrong bits, no wake error and 16 of 16 forced latches in both, release 5.2705 and
+5.2979 ns, rail at release 8.714 and 8.712 mV, sleep current 0.02064 and 0.020764 uA (0.6
+percent) and the mid-rail current 0.031218 and 0.034255 uA (3.0 nA, 0.15 percent of the row's
+limit). The run at 1e-4 took about twice as long.
 
 Rows still open, with their reasons, are listed in `signoff/pending`, which CI prints.
 
