@@ -264,9 +264,9 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - medium
      - Tolerances and the sequence cut together, and a short sleep testbench.
      - measured minutes of every bench; CI's wall time in the README (38.8 minutes with the
-       drawn column, the sleep testbench and the flow). The macro runs grew to 22.6 to 25.9
-       minutes each with the extracted column, and their CPU time was not measured
-       (``macro_run_time`` in ``signoff/pending``); the sleep testbench takes about 7 minutes a
+       drawn column, the sleep testbench and the flow). The macro runs took 25.0 to 28.2
+       minutes of wall time each on a loaded machine; the slowest, run again under
+       ``/usr/bin/time``, took 19.7 CPU minutes. The sleep testbench takes about 7 minutes a
        corner.
    * - L19
      - Taps one stage apart left trim 1 near zero split and alternated in polarity.

@@ -45,8 +45,7 @@ of the specification and of the project met, and the amplifier, trim-decode and 
 faults each failing its row) and SIGNOFF PASS for `signoff/column.toml` (zero DRC errors, an LVS
 match, the column's rows met and the layout fault caught). The pending list then held only the
 datasheet. Later commits change only documents, the pictures and their generator, the
-quarter-width header's test patch, and the pending list, which now holds two open items (`macro_run_time`,
-`model_trend_run`).
+quarter-width header's test patch, and the pending list, which now holds one open item (`model_trend_run`).
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -192,11 +191,11 @@ minutes, which equal CPU minutes only while no more than eight run at once:
 | faults: amplifier, trim decode, controller | 13 | 9.5 wall | |
 
 The macro testbench's runs took 25.0 to 28.2 minutes each, and in CI's run of commit f76d209,
-with the 0.5 ns step ceiling and eight simulations at once, 22.6 to 25.9 minutes. Their CPU time
-was not measured, so the limit of 25 CPU minutes a run is not shown to hold for them; the
-drawn column's extraction and the wider header and latch made each macro run about a third
-longer than the 18.3 to 19.2 minutes of the schematic. This is listed in `signoff/pending`
-(`macro_run_time`).
+with the 0.5 ns step ceiling and eight simulations at once, 22.6 to 25.9 minutes. The slowest of
+them, fs_hot, was run again from its CI deck under `/usr/bin/time` with seven to eight other
+simulations on the machine for most of its run: 1183.8 s of user CPU time (19.7 CPU minutes)
+in 1205 s, with the same figures. So the wall minutes of the table overstate the CPU minutes of
+a loaded machine, and the macro's runs stay under 25 CPU minutes with about 5 to spare.
 
 Each tolerance change was compared at typical with the first cut's settings (gear, reltol
 1e-4, no `xtrtol`, a 2 ns step ceiling for the macro and none for the read testbench), in
