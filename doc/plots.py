@@ -29,16 +29,26 @@ def where_value(where, key):
     return float(match.group(1)) if match else None
 
 
+def logged(log, name):
+    with open(log) as handle:
+        return [float(value) for value in re.findall(rf"^{name} = ([-0-9.eE+]+)$", handle.read(), re.M)]
+
+
+def save(figure, axes, name):
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(DOC, name))
+
+
 def access_plot(folder):
     table = {}
     for log in glob.glob(os.path.join(folder, "spec", "read", "*_trim_*", "run.log")):
         corner, trim = os.path.basename(os.path.dirname(log)).rsplit("_trim_", 1)
-        with open(log) as handle:
-            values = re.findall(r"^access_ns = ([-0-9.eE+]+)$", handle.read(), re.M)
+        values = logged(log, "access_ns")
         if len(values) > 1:
             sys.exit(f"more than one access_ns in {log}")
         if values and corner in CORNERS:
-            table.setdefault(corner, {})[int(float(trim))] = float(values[0])
+            table.setdefault(corner, {})[int(float(trim))] = values[0]
     if not table:
         sys.exit(f"no read testbench runs with an access_ns under {folder}")
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -50,20 +60,17 @@ def access_plot(folder):
     axes.set_xticks([0, 1, 2, 3])
     axes.set_xlabel("trim code")
     axes.set_ylabel("CLK to DOUT (ns)")
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(os.path.join(DOC, "access_trim.png"))
+    save(figure, axes, "access_trim.png")
 
 
 def offset_plot(folder):
     samples = {}
     for log in glob.glob(os.path.join(folder, "spec", "offset", "*_sample_*", "run.log")):
         corner = os.path.basename(os.path.dirname(log)).rsplit("_sample_", 1)[0]
-        with open(log) as handle:
-            values = re.findall(r"^offset_mv = ([-0-9.eE+]+)$", handle.read(), re.M)
+        values = logged(log, "offset_mv")
         if len(values) != 1:
             sys.exit(f"no single offset_mv in {log}")
-        samples.setdefault(corner, []).append(float(values[0]))
+        samples.setdefault(corner, []).append(values[0])
     if set(samples) != set(CORNERS):
         sys.exit(f"offset samples found for {sorted(samples)}")
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -72,9 +79,7 @@ def offset_plot(folder):
     axes.axvline(45, color="black", linestyle="--", linewidth=1)
     axes.set_xlabel("input offset (mV)")
     axes.set_ylabel("samples")
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(os.path.join(DOC, "offset_histogram.png"))
+    save(figure, axes, "offset_histogram.png")
 
 
 def sleep_plot(folder):
@@ -89,9 +94,7 @@ def sleep_plot(folder):
     axes.axhline(0.5, color="grey", linestyle=":", linewidth=1, label="stretch")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("sleep current (uA)")
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(os.path.join(DOC, "sleep_temperature.png"))
+    save(figure, axes, "sleep_temperature.png")
 
 
 if len(sys.argv) != 4:
