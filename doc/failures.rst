@@ -301,3 +301,14 @@ Read access lost to the amplifier's wire
    amplifier's two rows made the two outputs' wire equal, but the nominal offset of the column
    rose from 8.5 to 30.5 mV, so both rows keep one order. The nominal offset is now 3.5 mV
    (``signoff sim signoff/dahsen.toml offset --corner typical --samples 0``).
+
+Model reference read stopped with the extracted column
+   The model bench's transistor read of one column slice, run at trims 0 and 3 with the
+   extracted column (``make model-trend``, commit 126daaa), stopped on a too small timestep at
+   40.6 ns, on the node vdd, just after the clock's falling edge that follows the end of reset.
+   Trim 2 ran through. The reference deck allowed steps of up to 1 ns across that edge, the
+   rail's return and the reads' latches, and had none of the 50 ps breakpoints that the macro
+   and read testbenches place there. The deck now has them (a zero source whose corners the
+   step must land on). At typical and trim 2 the read came to 2.8495 ns against 2.8493 ns
+   without them, the split to 135.8 against 137.9 mV, the model's error to -0.088 against
+   -0.082 percent, and the block runs and so the model's parameters are unchanged.
