@@ -320,5 +320,7 @@ trim 3 are the usable settings.
    ``doc/plots.py``.
 
 The model's read access agrees with the extracted column within 0.1 percent at typical and
-trim 2 (model bench in CI's run). At trims 0 and 3 it was compared only on the schematic column
-(commit 15970f7): -1.83 and -1.36 percent.
+trim 2 (model bench in CI's run). At trims 0 and 3, with the extracted column at typical
+(``make model-trend``, commit fd7b596), it is +7.47 and -0.92 percent (3.1708 against 2.9503 ns,
+and 2.8480 against 2.8746 ns); at trim 0 the model's DOUT is unknown, as its split of 8.4 mV
+lies below the offset.

@@ -45,7 +45,8 @@ of the specification and of the project met, and the amplifier, trim-decode and 
 faults each failing its row) and SIGNOFF PASS for `signoff/column.toml` (zero DRC errors, an LVS
 match, the column's rows met and the layout fault caught). The pending list then held only the
 datasheet. Later commits change only documents, the pictures and their generator, the
-quarter-width header's test patch, and the pending list, which now holds one open item (`model_trend_run`).
+quarter-width header's test patch, and the pending list; commit fd7b596 adds breakpoints to the
+model bench's transistor reference read (figures of the model bench at typical below).
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -159,14 +160,15 @@ on VDD and 26 on VDDP, in 29 and 194 cells.
 0.394 and 1.062 uA at 0, 27, 55 and 85 C, at the fast corner's process and 1.32 V, with no
 wrong bit.
 
-**Model against the transistors at trims 0 and 3** (`make model-trend`): on commit 15970f7,
-with the schematic column and a controller delay of 1.3 ns, the model read 3.1553 ns against
-3.2142 ns at trim 0 (-1.83 percent; its DOUT was unknown, because the split of 16.2 mV lay below
-the offset) and 2.8430 against 2.8820 ns at trim 3 (-1.36 percent), beside -1.13 percent at
-trim 2. On commit 126daaa, with the extracted column, both runs stopped on a too small
-timestep at 40.6 ns in the bench's transistor reference read, while the rail returned after
-reset, and gave no figure; the reference deck has none of the breakpoints that the macro and
-read testbenches use there. This is listed in `signoff/pending` (`model_trend_run`).
+**Model against the transistors at trims 0 and 3** (`make model-trend`, commit fd7b596, with the
+extracted column and the flow's controller delay of 1.46 ns): the model read 3.1708 ns against
+2.9503 ns at trim 0 (+7.47 percent; the model's DOUT was unknown, because its split of 8.4 mV,
+8.7 mV on the transistors, lay below the offset of 17.6 mV) and 2.8480 against 2.8746 ns at
+trim 3 (-0.92 percent), beside -0.088 percent at trim 2 (`make model-parameters`, same commit).
+Each run took about 123 CPU seconds. On commit 126daaa both runs had stopped on a too small
+timestep in the transistor reference read; the failures note on the model reference read says
+why, and compares trim 2 with and without the breakpoints that fixed it. The earlier trend on
+the schematic column (commit 15970f7) was -1.83 and -1.36 percent.
 
 ### Run times
 
