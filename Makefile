@@ -162,7 +162,7 @@ QUARTER := $(BUILD)/header_quarter
 header-quarter:
 	rm -rf $(QUARTER) && mkdir -p $(QUARTER)
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(QUARTER)
-	cd $(QUARTER) && patch -p1 < tests/cases/header_quarter.patch && $(MAKE) cosim generated
+	cd $(QUARTER) && patch -p1 < tests/cases/header_quarter.patch && $(MAKE) cosim generated layout
 	cd $(QUARTER) && signoff sim signoff/dahsen.toml macro --corner slow_cold -j 1 --out build/macro_slow_cold
 
 # the macro and read benches against the first cut's tolerances at typical; the macro

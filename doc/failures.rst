@@ -312,3 +312,17 @@ Model reference read stopped with the extracted column
    step must land on). At typical and trim 2 the read came to 2.8495 ns against 2.8493 ns
    without them, the split to 135.8 against 137.9 mV, the model's error to -0.088 against
    -0.082 percent, and the block runs and so the model's parameters are unchanged.
+
+Output latch moved by a mid-rail rest (open)
+   The block testbench of the array-side cells rests both amplifier outputs at 0.5 V for 0.4 ns
+   while SAE is high, and checks that the output latch does not move. Since the latch's
+   detectors take their pull-up from the rail (the entry on read access lost in the output
+   latch), a detector's trip point at 1.2 and 1.32 V lies above 0.5 V, both detectors trip, set
+   and reset pull together, and the latch output rose to the rail at typical, fast_hot and
+   fs_hot and at both 1.32 V crossings (``make blocks`` and ``make crossings``, commit 07e88b1).
+   The macro, read and sleep testbenches judge DOUT only at their samples, as the plan's
+   verification section allows, and showed no wrong bit, because set and reset stay on while
+   SAE is high and the resolved pair overrides a detector that tripped early. The check stays
+   in as a listed miss. Not fixed: a detector with its trip point below 0.5 V at 1.32 V needs a
+   much weaker pull-up, which slows the set stack at slow_cold where the access row has about
+   1 ns of margin, and a change of the latch redraws the column.

@@ -129,13 +129,22 @@ and typical at every trim, as in CI's run. The make target judges the rows at ev
 runs, so it reports the split row as missed at trim 0 and the rail sag row at the corners that
 the row does not hold, and exits non-zero.
 
-**Crossings** (`make crossings`, commit 7642213; the header, now 24 um wide with twelve MIM capacitors, and the output latch's detectors changed after it, and the crossings were not run again): ss
-at 0 C and 1.32 V, ff at 85 C and 1.08 V, and the passives at the extreme opposite the
-transistors, each block's shortest testbench. Every block worked at every crossing: the
+**Crossings** (`make crossings`, commit 07e88b1): ss at 0 C and 1.32 V, ff at 85 C and 1.08 V,
+and the passives at the extreme opposite the transistors, each block's shortest testbench. The
 array-side cells wrote and read with a split of 294 to 730 mV, the decoder's address margin was
-95.9 ps at its lowest (ff transistors with slow passives), the header released in 3.5 to 5.1 ns
-with at most 3.67 mA of inrush, and the array leaked at most 0.60 uA (ff transistors with slow
-passives).
+95.9 ps at its lowest (ff transistors with slow passives), the header released in 3.6 to 5.0 ns
+with at most 4.86 mA of inrush, and the array leaked at most 0.60 uA (ff transistors with slow
+passives). The output latch's check that a rest of both amplifier outputs at 0.5 V with SAE high
+does not move it (`latch_quiet_ok` in `cells_smoke`) failed at both 1.32 V crossings: the latch
+output rose to the rail during the rest. On commit 7642213, before the latch's detectors took
+their pull-up from the rail, every block passed at every crossing.
+
+**Block testbenches at the five corners** (`make blocks`, commit 07e88b1): the same output latch
+check failed at typical, fast_hot and fs_hot (the latch output rose to 1.19, 1.32 and 1.32 V
+during the rest) and passed at slow_cold and sf_cold; every other block check passed, with an
+address margin of 95.9 ps at its lowest (fast_hot) and a header release of 3.1 to 5.8 ns. The
+failures note on the output latch's mid-rail rest gives the cause; the miss is listed in
+`signoff/pending` (`output_latch_rest`) and is not part of CI.
 
 **300-sample offset** (`make offset-300`, commit bc071cc, on the schematic column before the
 column was drawn and before the bench supply capacitor was added; not run on the extracted
