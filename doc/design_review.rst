@@ -26,8 +26,8 @@ the row of ``signoff/pending`` that waits for it is named instead.
        again once the discharge lets go.
      - macro testbench, every corner (``header_release``, ``function_corners``). With a
        quarter-width header (``make header-quarter``, ``tests/cases/header_quarter.patch``) the
-       macro testbench at slow_cold misses ``header_release`` with 27.4 ns, against 5.5 ns with
-       the full header.
+       macro testbench at slow_cold misses ``header_release`` with 28.39 ns, against 5.943 ns
+       with the full header (commit 98ddc67 and CI's run).
    * - R2
      - During a write the isolating pair is on, the amplifier nodes follow the bitlines and a
        free-running output latch would show write data.

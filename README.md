@@ -152,12 +152,13 @@ column): -0.18 mV mean, 6.76 mV sigma and
 20.45 mV at typical; -0.17, 6.69 and 20.23 mV at slow_cold. Ten disjoint 30-sample sets gave
 18.1 to 26.3 and 17.8 to 27.2 mV (the sense amplifier document, section on the scatter).
 
-**Quarter-width header** (`make header-quarter`, commit 1be599f, when the header was 18 um
-wide with eight MIM capacitors; not run again on the 24 um header): with the header at a quarter
-of its width, the macro testbench at slow_cold missed `header_release` with 27.4 ns (5.5 ns with
-the full header), with no wrong bit over 1008. The header's own block testbench on the same
-copy (`signoff sim benches/blocks.toml header_release`) gave 22.8 ns at slow_cold and 16.2 ns
-at typical.
+**Quarter-width header** (`make header-quarter`, commit 98ddc67, 19.6 CPU minutes): with the
+header at a quarter of its 24 um width (6 um, `tests/cases/header_quarter.patch`), the macro
+testbench at slow_cold with the extracted column missed `header_release` with 28.39 ns (5.943 ns
+with the full header in CI's run), with no wrong bit over 1008 and no wake error. On commit
+1be599f, with the 18 um header, the quarter width gave 27.4 ns, and the header's own block
+testbench on that copy (`signoff sim benches/blocks.toml header_release`) 22.8 ns at slow_cold
+and 16.2 ns at typical.
 
 **Controller leakage** (`make controller-leakage`, commit e51ac46): the flow's netlist asleep
 at fast_hot with CLK running at 50 MHz, averaged over two clock periods, drew 0.344 uA
