@@ -55,7 +55,10 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - medium
      - The offset is designed to sigma at most 9 mV and \|mean\| at most 8 mV.
      - offset testbench, every corner (``sense_offset``); the 300-sample run at typical and
-       slow_cold (``make offset-300``), recorded in the sense amplifier document.
+       slow_cold (``make offset-300``), recorded in the sense amplifier document. With the
+       extracted column the sigma is 5.8 to 6.2 mV, but the mean at slow_cold is -8.17 mV in
+       CI's run and -8.54 mV over 300 samples, beyond the 8 mV budget; listed as open
+       (``offset_mean_budget``).
    * - R6
      - A read sampled on the SLEEP edge is lost when iso forces the outputs low.
      - high

@@ -313,11 +313,10 @@ Scatter of the 30-sample figure
 -------------------------------
 
 A 30-sample sigma scatters by about 13 percent, so the offset was also run with 300 samples at
-typical and slow_cold (``make offset-300``, seeds 1 to 300, on the present amplifier and column
-before the bench supply capacitor was added, 600 runs of about 9.6 CPU seconds each, into
-``build/offset_300``).
+typical and slow_cold (``make offset-300``, seeds 1 to 300, commit 98ddc67, with the extracted
+column, 600 runs of about 8.9 CPU seconds each, into ``build/offset_300``).
 
-.. list-table:: 300 samples
+.. list-table:: 300 samples, extracted column
    :header-rows: 1
 
    * - corner
@@ -326,18 +325,26 @@ before the bench supply capacitor was added, 600 runs of about 9.6 CPU seconds e
      - \|mean\| + 3 sigma (mV)
      - ten 30-sample sets (mV)
    * - typical
-     - -0.18
-     - 6.76
-     - 20.45
-     - 18.1 to 26.3
+     - -5.75
+     - 6.07
+     - 23.98
+     - 18.6 to 27.8
    * - slow_cold
-     - -0.17
-     - 6.69
-     - 20.23
-     - 17.8 to 27.2
+     - -8.54
+     - 5.83
+     - 26.03
+     - 21.0 to 29.6
 
-The ten disjoint 30-sample sets give a standard deviation of 2.5 and 2.6 mV in the 30-sample
-figure, and their worst is 18 mV inside the 45 mV limit and 2.8 mV inside the 30 mV stretch.
+The worst of the ten disjoint 30-sample sets is 15.4 mV inside the 45 mV limit and 0.4 mV
+inside the 30 mV stretch. The mean is the extracted column's systematic offset (the wiring of
+the amplifier's two outputs is not equal; see the failures note on read access lost to the
+amplifier's wire), and at slow_cold it lies 0.54 mV beyond the review's budget of 8 mV for
+\|mean\| (CI's 30 samples of commit 126daaa: -8.17 mV); the sigma stays within its budget of
+9 mV. This is listed in ``signoff/pending`` (``offset_mean_budget``).
+
+On commit bc071cc, with the schematic column before it was drawn and before the bench supply
+capacitor was added, the same run gave -0.18 mV, 6.76 mV and 20.45 mV at typical and -0.17 mV,
+6.69 mV and 20.23 mV at slow_cold, with ten-set figures of 18.1 to 26.3 and 17.8 to 27.2 mV.
 
 Runs with one pair's mismatch
 -----------------------------

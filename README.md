@@ -146,11 +146,15 @@ address margin of 95.9 ps at its lowest (fast_hot) and a header release of 3.1 t
 failures note on the output latch's mid-rail rest gives the cause; the miss is listed in
 `signoff/pending` (`output_latch_rest`) and is not part of CI.
 
-**300-sample offset** (`make offset-300`, commit bc071cc, on the schematic column before the
-column was drawn and before the bench supply capacitor was added; not run on the extracted
-column): -0.18 mV mean, 6.76 mV sigma and
-20.45 mV at typical; -0.17, 6.69 and 20.23 mV at slow_cold. Ten disjoint 30-sample sets gave
-18.1 to 26.3 and 17.8 to 27.2 mV (the sense amplifier document, section on the scatter).
+**300-sample offset** (`make offset-300`, commit 98ddc67, with the extracted column, 89 CPU
+minutes, 11.4 minutes on 8 cores): -5.75 mV mean, 6.07 mV sigma and 23.98 mV of |mean| + 3 sigma
+at typical; -8.54, 5.83 and 26.03 mV at slow_cold, against 25.29 mV from CI's 30 samples there.
+Ten disjoint 30-sample sets gave 18.6 to 27.8 mV at typical and 21.0 to 29.6 mV at slow_cold (the
+sense amplifier document, section on the scatter). The bench finds each offset to 1 mV. The
+slow_cold mean lies beyond the review's budget of 8 mV for \|mean\| (CI's 30 samples: -8.17 mV),
+listed in `signoff/pending` (`offset_mean_budget`). On
+commit bc071cc, on the schematic column before it was drawn, the figures were 20.45 and
+20.23 mV.
 
 **Quarter-width header** (`make header-quarter`, commit 98ddc67, 19.6 CPU minutes): with the
 header at a quarter of its 24 um width (6 um, `tests/cases/header_quarter.patch`), the macro
