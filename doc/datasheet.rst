@@ -141,8 +141,9 @@ Figures
 -------
 
 Every figure below comes from CI's sign-off run (``.ci/run``, which runs ``make test`` and with
-it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit 126daaa unless its row
-names another run. The column (16 bitcells, precharge, write driver, sense amplifier and output
+it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit db99bae unless its row
+names another run; that run gave the same figures as CI's run of commit 126daaa, except the
+model's, -0.088 against -0.082 percent. The column (16 bitcells, precharge, write driver, sense amplifier and output
 latch) is simulated as extracted from its layout, with capacitance only. Every other block is
 its schematic with estimated wire loads, the controller is its RTL in co-simulation with the
 flow's slow-corner delay, except in the sleep testbench, which holds the flow's netlist as kit
@@ -221,7 +222,7 @@ fs_hot (fs, 1.32 V, 85 C).
      - read testbench
    * - model read access against the transistors
      - within 15 percent
-     - -0.08 percent
+     - -0.09 percent
      - typical
      - model bench
    * - controller setup slack, slow and fast Liberty, 5 percent derate

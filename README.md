@@ -40,13 +40,15 @@ schematic blocks. The runs are named by the command that made them; figures from
 
 All figures in this table come from one run: CI's sign-off run (`.ci/run`, which runs
 `make test`, and with it `signoff run signoff/dahsen.toml` and `signoff run signoff/column.toml`)
-in a fresh clone of commit 126daaa, on 2026-12-25. Its last lines were SIGNOFF PASS for `signoff/dahsen.toml` (every row
-of the specification and of the project met, and the amplifier, trim-decode and controller
-faults each failing its row) and SIGNOFF PASS for `signoff/column.toml` (zero DRC errors, an LVS
-match, the column's rows met and the layout fault caught). The pending list then held only the
-datasheet. Later commits change only documents, the pictures and their generator, the
-quarter-width header's test patch, and the pending list; commit fd7b596 adds breakpoints to the
-model bench's transistor reference read (figures of the model bench at typical below).
+in a fresh clone of commit db99bae, on 2026-12-26. Its last lines were SIGNOFF PASS for
+`signoff/dahsen.toml` (every row of the specification and of the project met, and the amplifier,
+trim-decode and controller faults each failing its row) and SIGNOFF PASS for
+`signoff/column.toml` (zero DRC errors, an LVS match, the column's rows met and the layout fault
+caught). The pending list printed two open items, both outside the table's rows: the output
+latch's move during a mid-rail rest in its block testbench (`output_latch_rest`) and the offset
+mean at slow_cold beyond the review's 8 mV budget (`offset_mean_budget`). Every figure is the
+same as in CI's run of commit 126daaa, except the model's, -0.088 against -0.082 percent, after
+the breakpoints added to the model bench's transistor read.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -59,7 +61,7 @@ model bench's transistor reference read (figures of the model bench at typical b
 | whole macro function, 1008 bits checked a corner | 0 wrong bits | 0 | typical, and at all five corners | met |
 | sleep supply current, controller as kit cells, CLK running | at most 2.0 uA | 1.063 uA | fast_hot (fs_hot 0.318, typical 0.021) | met |
 | active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.158 mW | typical | met |
-| model read access against the extracted column | within 15 % | -0.082 % | typical | met |
+| model read access against the extracted column | within 15 % | -0.088 % | typical | met |
 | failures of the logic bench around the model | 0 | 0 | | met |
 | outputs unknown after reset, RTL and flow netlist | 0 | 0 | | met |
 | flow: routing and antenna violations | 0 | 0 | | met |
@@ -186,32 +188,33 @@ the schematic column (commit 15970f7) was -1.83 and -1.36 percent.
 
 ### Run times
 
-CI's wall time was 2327 s (38.8 minutes) on 8 cores, against the aim of 30 minutes: 1638 s for
-the rows, 568 s for the three faults of the macro's configuration, and the rest for the build
-(the controller's flow, the column's layout), the tests and the column's configuration. One
-more macro testbench run (the ceiling comparison below) ran beside it for its first 25
-minutes, so nine simulations shared the eight cores for most of the rows. Minutes per bench in
-that run, from each run folder's times; each ngspice run is one thread, and these are wall
-minutes, which equal CPU minutes only while no more than eight run at once:
+CI's wall time was 2376 s (39.6 minutes) on 8 cores, against the aim of 30 minutes: 1637 s for
+the rows, 604 s for the three faults of the macro's configuration, and the rest for the build
+(the controller's flow, the column's layout), the tests and the column's configuration. Nothing
+else ran on the machine. Minutes per bench in that run, from each run folder's times; each
+ngspice run is one thread, and these are wall minutes, which equal CPU minutes only while no
+more than eight run at once:
 
 | bench | runs | minutes | each |
 |---|---|---|---|
-| macro | 5 | 136.2 | 25.0 to 28.2 |
-| read | 7 | 55.9 | 7.5 to 9.1 |
-| sleep | 5 | 36.8 | 6.8 to 7.9 |
-| offset | 150 | 23.6 | 9.4 s on average |
+| macro | 5 | 101.1 | 19.7 to 20.8 |
+| read | 7 | 29.9 | 3.8 to 5.0 |
+| sleep | 5 | 35.2 | 6.8 to 7.4 |
+| offset | 150 | 22.3 | 8.9 s on average |
 | model | 1 | 2.0 | |
-| write | 150 | 2.0 | 0.8 s on average |
-| snm | 150 | 1.0 | 0.4 s on average |
+| write | 150 | 2.2 | 0.9 s on average |
+| snm | 150 | 0.8 | 0.3 s on average |
 | logic, flow | 1 each | under 0.1 | |
-| faults: amplifier, trim decode, controller | 13 | 9.5 wall | |
+| faults: amplifier, trim decode, controller | 13 | 10.1 wall | |
 
-The macro testbench's runs took 25.0 to 28.2 minutes each, and in CI's run of commit f76d209,
-with the 0.5 ns step ceiling and eight simulations at once, 22.6 to 25.9 minutes. The slowest of
-them, fs_hot, was run again from its CI deck under `/usr/bin/time` with seven to eight other
+In CI's run of commit 126daaa, with one more macro run beside it so that nine simulations
+shared the eight cores, the wall time was 2327 s and the macro's runs took 25.0 to 28.2
+minutes each; in CI's run of commit f76d209, with the 0.5 ns step ceiling and eight
+simulations at once, they took 22.6 to 25.9 minutes. The slowest of the runs of 126daaa, fs_hot, was run again from its CI deck under `/usr/bin/time` with seven to eight other
 simulations on the machine for most of its run: 1183.8 s of user CPU time (19.7 CPU minutes)
-in 1205 s, with the same figures. So the wall minutes of the table overstate the CPU minutes of
-a loaded machine, and the macro's runs stay under 25 CPU minutes with about 5 to spare.
+in 1205 s, with the same figures. So wall minutes overstate the CPU minutes of a loaded machine. In the
+run of db99bae the macro's runs took at most 20.8 wall minutes, and every run stayed under
+25 CPU minutes.
 
 Each tolerance change was compared at typical with the first cut's settings (gear, reltol
 1e-4, no `xtrtol`, a 2 ns step ceiling for the macro and none for the read testbench), in
