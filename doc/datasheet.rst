@@ -318,7 +318,8 @@ trim 3 are the usable settings.
 .. figure:: access_trim.png
 
    Read access against trim code at each corner, from the same runs, drawn by
-   ``doc/plots.py``.
+   ``doc/plots.py``. slow_cold shows only its trim 2 point, since its other three runs stopped
+   at their time-out; the script draws the runs it finds and leaves the others out.
 
 The model's read access agrees with the extracted column within 0.1 percent at typical and
 trim 2 (model bench in CI's run). At trims 0 and 3, with the extracted column at typical
