@@ -472,15 +472,57 @@ def controller_sources():
     return [os.path.join(ROOT, source) for source in listed]
 
 
-# |mean| + 3 sigma of the path-integrated prediction, which the offset model fits to the kit at
-# each corner; the Monte Carlo of the offset bench is too long for this bench
-def offset_mv(corner):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "offset_kcl.py"), "point",
-                             "--corner", corner], capture_output=True, text=True)
-    found = re.search(r"^path_bound_mv = ([0-9.]+)$", result.stdout, re.M)
-    if result.returncode != 0 or not found:
-        raise SimulationFailed(f"the offset model gave no bound at {corner}: {result.stderr.strip()}")
-    return float(found.group(1))
+OFFSET_DECK = os.path.join(ROOT, "benches", "offset.sp")
+OFFSET_SAMPLES = 10
+
+
+def mismatch_header(seed):
+    # the corner's own header with the kit's mismatch sections of its mos libraries
+    lines = []
+    for line in open(os.environ["SIGNOFF_HEADER"]).read().splitlines():
+        found = re.match(r"(\.lib\s+\S*cornerMOS(lv|hv)\.lib\s+mos_(tt|ss|ff|sf|fs))\s*$", line, re.I)
+        lines.append(found.group(1) + "_mismatch" if found else line)
+    if sum(line.endswith("_mismatch") for line in lines) != 2:
+        raise SimulationFailed("the corner's header names no mos library to give mismatch")
+    # ngspice keeps the first seed it reads, so the header's own seed is replaced
+    seeded = [re.sub(r"\bseed=\d+", f"seed={seed}", line) if line.lower().startswith(".option") else line
+              for line in lines]
+    if seeded == lines:
+        seeded.append(f".option seed={seed}")
+    return "\n".join(seeded) + "\n"
+
+
+def offset_deck(seed):
+    # the offset testbench itself: its bisection on the column at this corner, with the cells
+    # from the bench's netlist in place of its own includes
+    body = [line for line in open(OFFSET_DECK).read().splitlines()[1:]
+            if not line.lower().startswith(".include")]
+    header = mismatch_header(seed) if seed else f".include {os.environ['SIGNOFF_HEADER']}\n"
+    return ("sense amplifier offset for the model\n" + header +
+            f".include {os.environ['SIGNOFF_NETLIST']}\n" + "\n".join(body) + "\n")
+
+
+def offset_run(name, deck, workdir):
+    folder = os.path.join(workdir, name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder)
+    log = open(os.path.join(folder, f"{name}.log"), errors="replace").read()
+    found = re.findall(r"^offset_mv = (\S+)$", log, re.M)
+    if result.returncode != 0 or len(found) != 1 or re.search(r"^Error|aborted", log, re.M | re.I):
+        raise SimulationFailed(f"{name}: the offset bisection failed, see {os.path.join(folder, name + '.log')}")
+    return float(found[0])
+
+
+# the signed mean from the bisection with mismatch off, sigma from a fixed-seed Monte Carlo
+def measure_offset(workdir):
+    mean = offset_run("offset_nominal", offset_deck(0), workdir)
+    samples = [offset_run(f"offset_sample_{seed}", offset_deck(seed), workdir)
+               for seed in range(1, OFFSET_SAMPLES + 1)]
+    sigma = float(np.std(samples, ddof=1))
+    return {"offset_mean_mv": mean, "offset_sigma_mv": sigma, "offset_samples": len(samples),
+            "offset_mv": abs(mean) + 3 * sigma}
 
 
 def model_read(svh, trim, workdir):
@@ -495,7 +537,8 @@ def model_read(svh, trim, workdir):
 
 
 def characterise(workdir, corner, vdd):
-    parameters = {"cosim_delay_ns": cosim_delay_ns(), "offset_mv": offset_mv(corner)}
+    parameters = {"cosim_delay_ns": cosim_delay_ns()}
+    parameters.update(measure_offset(workdir))
     parameters.update(measure_controller(run("controller", controller_deck(), workdir), vdd))
     parameters.update(measure_paths(run("paths", paths_deck(), workdir), vdd))
     parameters.update(measure_header(run("header", header_deck(), workdir)))
@@ -537,7 +580,7 @@ def main():
     for name in ["cosim_delay_ns", "controller_ns", "controller_wl_en_ns", "decoder_ns", "onset_ns", "wordline_ns"] + \
                 [f"chain_ns_{t}" for t in range(4)] + [f"chain_fall_ns_{t}" for t in range(4)] + \
                 ["slew_mv_per_ns", "amplifier_base_ns", "amplifier_tau_ns", "output_latch_ns", "hold_latch_ns",
-                 "offset_mv", "release_ns"]:
+                 "offset_mean_mv", "offset_sigma_mv", "offset_samples", "offset_mv", "release_ns"]:
         print(f"{name} = {parameters[name]:.6g}")
     for point in parameters["column_points"]:
         print(f"column point: SAE {point['sae_after_wordline_ns']:.4f} ns after the wordline, "
