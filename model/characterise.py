@@ -25,6 +25,36 @@ class SimulationFailed(Exception):
     pass
 
 
+MACRO_LEVEL = os.path.join(ROOT, "levels", "macro.sp")
+SHARED_NETS = {"vdd", "vddp", "pre_n_p", "header_n"}
+
+
+def sense_timing(suffix=""):
+    # the macro level's own sense timing and replica column instances, so that the model's
+    # block runs hold exactly what the macro holds; each net but the supplies, precharge and
+    # the header gate takes the suffix
+    lines, inside = [], False
+    for line in open(MACRO_LEVEL).read().splitlines():
+        if line.startswith("* sense timing"):
+            inside = True
+            continue
+        if inside and not line.strip():
+            break
+        if inside:
+            if line.startswith("+"):
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line)
+    if not any(line.split()[-1] == "sense_timing" for line in lines):
+        raise SimulationFailed("levels/macro.sp holds no sense timing instance")
+    renamed = []
+    for line in lines:
+        name, *nets, cell = line.split()
+        nets = ["0" if net == "vss" else net if net in SHARED_NETS else net + suffix for net in nets]
+        renamed.append(" ".join([name + suffix] + nets + [cell]))
+    return "\n".join(renamed) + "\n"
+
+
 def stdcells():
     return os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
                         "sg13g2_stdcell.spice")
@@ -100,8 +130,7 @@ xbuffer_wr wr wr_p vddp 0 ctrl_buffer
 xdata0 d0 d_p0 db_p0 vddp 0 data_buffer
 
 * sense timing and row select
-xchain sae_go trim0 trim1 sae vddp 0 delay_chain
-xdecoder a0 a1 a2 a3 wl_en {rows} vddp 0 row_decoder
+{sense_timing()}xdecoder a0 a1 a2 a3 wl_en {rows} vddp 0 row_decoder
 xclamp {rows} clamp 0 wordline_clamp
 
 * one column, with its bitline clamp and hold latch
@@ -178,7 +207,7 @@ def driven(name, points):
 
 def controller_deck():
     # reset released before the first edge, wake, then one read; the outputs carry the
-    # gate loads of the decoder and chain inputs and their wire estimates
+    # gate loads of the decoder and sense timing inputs and their wire estimates
     deck = deck_head("controller outputs after the clock", cosim=True) + supplies()
     deck += """
 vclk clk_src 0 pulse(0 {vdd} 9.95n 0.1n 0.1n 9.9n 20n)
@@ -199,7 +228,7 @@ vlow low 0 0
 xcontroller clk reset_n en we addr0 addr1 addr2 addr3 {data} sleep
 + a0 a1 a2 a3 wl_en pre_n wr {outputs} sae_go clamp iso header_n ready vdd 0 controller_cosim
 
-* decoder and chain input stages
+* decoder and sense timing input stages
 xwl_en_n 0 wl_en 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 xwl_en_p vdd wl_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xsae_go_n 0 sae_go 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -213,10 +242,11 @@ cheader header_n 0 20f
 
 
 def paths_deck():
-    # decoder into row 5 and the chain at every trim, each loaded as in the macro
+    # decoder into row 5, and the sense timing with its replica column at every trim, each
+    # loaded as in the macro; each trim has its own precharge release on the same pulse
     rows = " ".join(f"wl{row}" for row in range(16))
-    deck = deck_head("row decoder and delay chain at every trim") + supplies()
-    deck += "vperiphery periphery 0 {vdd}\nrperiphery periphery vddp 1\n"
+    deck = deck_head("row decoder and replica sense timing at every trim") + supplies()
+    deck += "vperiphery periphery 0 {vdd}\nrperiphery periphery vddp 1\nvheader header_n 0 0\n"
     edge = 5.0
     for pin in ["a0", "a2"]:
         deck += driven(pin, levels([(0, 0), (edge, 1)]))
@@ -234,21 +264,29 @@ xclamp {rows} clamp 0 wordline_clamp
 cwl_en wl_en 0 15f
 """
     for trim in range(4):
-        deck += driven(f"sae_go{trim}", pulses([edge], 5.0))
-        deck += f"""xchain{trim} sae_go{trim} trim0_{trim} trim1_{trim} sae{trim} vddp 0 delay_chain
-vtrim0_{trim} trim0_src{trim} 0 {{vdd * {trim % 2}}}
-rtrim0_{trim} trim0_src{trim} trim0_{trim} 1k
-vtrim1_{trim} trim1_src{trim} 0 {{vdd * {trim // 2}}}
-rtrim1_{trim} trim1_src{trim} trim1_{trim} 1k
-csae_go{trim} sae_go{trim} 0 10f
-csae{trim} sae{trim} 0 40f
-xsae_foot{trim} 0 sae{trim} 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 m=16
-xsae_iso{trim} vddp sae{trim} vddp vddp sg13_lv_pmos w=1u l=0.13u ng=1 m=32
-xsae_latch{trim} 0 sae{trim} 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=32
-xsae_gate{trim} 0 sae{trim} 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1
+        suffix = f"_{trim}"
+        deck += driven(f"sae_go{suffix}", pulses([edge], 5.0))
+        deck += driven(f"pre_n{suffix}", pulses([edge], 5.0))
+        deck += sense_timing(suffix).replace("pre_n_p", f"pre_n_p{suffix}")
+        deck += f"""xprecharge_release{suffix} pre_n{suffix} pre_n_p{suffix} vddp 0 precharge_release
+vtrim0{suffix} trim0_src{suffix} 0 {{vdd * {trim % 2}}}
+rtrim0{suffix} trim0_src{suffix} trim0{suffix} 1k
+vtrim1{suffix} trim1_src{suffix} 0 {{vdd * {trim // 2}}}
+rtrim1{suffix} trim1_src{suffix} trim1{suffix} 1k
+csae_go{suffix} sae_go{suffix} 0 10f
+csae{suffix} sae{suffix} 0 40f
+cpre{suffix} pre_n_p{suffix} 0 40f
+xpre_pair{suffix} vddp pre_n_p{suffix} vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 m=32
+xpre_equalize{suffix} vddp pre_n_p{suffix} vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16
+xsae_foot{suffix} 0 sae{suffix} 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 m=16
+xsae_iso{suffix} vddp sae{suffix} vddp vddp sg13_lv_pmos w=1u l=0.13u ng=1 m=32
+xsae_latch{suffix} 0 sae{suffix} 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=32
+xsae_gate{suffix} 0 sae{suffix} 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1
 """
-    saved = ["wl_en", "wl5"] + [f"sae_go{trim}" for trim in range(4)] + [f"sae{trim}" for trim in range(4)]
-    deck += control(saved, 14)
+    saved = ["wl_en", "wl5"]
+    for trim in range(4):
+        saved += [f"sae_go_{trim}", f"rwl_base_{trim}", f"xtiming_{trim}.fire", f"sae_{trim}"]
+    deck += control(saved, 18)
     return deck
 
 
@@ -387,13 +425,22 @@ def measure_paths(waves, vdd):
     wl_en = crossing(time, waves["wl_en"], half, True)
     wordline = crossing(time, waves["wl5"], half, True)
     figures = {"decoder_ns": (wordline - wl_en) * 1e9}
+    wordline_delays, driver_delays = [], []
     for trim in range(4):
-        launch = crossing(time, waves[f"sae_go{trim}"], half, True)
-        fire = crossing(time, waves[f"sae{trim}"], half, True)
-        stop = crossing(time, waves[f"sae_go{trim}"], half, False)
-        drop = crossing(time, waves[f"sae{trim}"], half, False)
-        figures[f"chain_ns_{trim}"] = (fire - launch) * 1e9
-        figures[f"chain_fall_ns_{trim}"] = (drop - stop) * 1e9
+        launch = crossing(time, waves[f"sae_go_{trim}"], half, True)
+        replica_wordline = crossing(time, waves[f"rwl_base_{trim}"], half, True)
+        # the detector's output rises as the replica bitline passes its trip point
+        tripped = crossing(time, waves[f"xtiming_{trim}.fire"], half, True)
+        fire = crossing(time, waves[f"sae_{trim}"], half, True)
+        stop = crossing(time, waves[f"sae_go_{trim}"], half, False)
+        drop = crossing(time, waves[f"sae_{trim}"], half, False, after=stop)
+        wordline_delays.append((replica_wordline - launch) * 1e9)
+        driver_delays.append((fire - tripped) * 1e9)
+        figures[f"replica_fall_ns_{trim}"] = (tripped - replica_wordline) * 1e9
+        figures[f"sae_fall_ns_{trim}"] = (drop - stop) * 1e9
+    # the same replica wordline and driver serve every code; their spread is the solver's
+    figures["replica_wordline_ns"] = float(np.mean(wordline_delays))
+    figures["sae_driver_ns"] = float(np.mean(driver_delays))
     return figures
 
 
@@ -456,8 +503,9 @@ def measure_reference(waves, vdd):
 
 def parameters_svh(parameters, source):
     lines = [f"// generated by {source}; do not edit"]
-    names = ["controller_ns", "wordline_ns"] + [f"chain_ns_{trim}" for trim in range(4)] + \
-            [f"chain_fall_ns_{trim}" for trim in range(4)] + \
+    names = ["controller_ns", "wordline_ns", "replica_wordline_ns"] + \
+            [f"replica_fall_ns_{trim}" for trim in range(4)] + ["sae_driver_ns"] + \
+            [f"sae_fall_ns_{trim}" for trim in range(4)] + \
             ["slew_mv_per_ns", "amplifier_base_ns", "amplifier_tau_ns", "output_latch_ns", "hold_latch_ns",
              "offset_mv", "release_ns"]
     for name in names:
@@ -577,8 +625,9 @@ def main():
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1
 
-    for name in ["cosim_delay_ns", "controller_ns", "controller_wl_en_ns", "decoder_ns", "onset_ns", "wordline_ns"] + \
-                [f"chain_ns_{t}" for t in range(4)] + [f"chain_fall_ns_{t}" for t in range(4)] + \
+    for name in ["cosim_delay_ns", "controller_ns", "controller_wl_en_ns", "decoder_ns", "onset_ns", "wordline_ns",
+                 "replica_wordline_ns"] + [f"replica_fall_ns_{t}" for t in range(4)] + ["sae_driver_ns"] + \
+                [f"sae_fall_ns_{t}" for t in range(4)] + \
                 ["slew_mv_per_ns", "amplifier_base_ns", "amplifier_tau_ns", "output_latch_ns", "hold_latch_ns",
                  "offset_mean_mv", "offset_sigma_mv", "offset_samples", "offset_mv", "release_ns"]:
         print(f"{name} = {parameters[name]:.6g}")

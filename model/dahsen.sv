@@ -3,14 +3,16 @@
 module dahsen #(
     parameter real CONTROLLER_NS     = `DAHSEN_CONTROLLER_NS,
     parameter real WORDLINE_NS       = `DAHSEN_WORDLINE_NS,
-    parameter real CHAIN_NS_0        = `DAHSEN_CHAIN_NS_0,
-    parameter real CHAIN_NS_1        = `DAHSEN_CHAIN_NS_1,
-    parameter real CHAIN_NS_2        = `DAHSEN_CHAIN_NS_2,
-    parameter real CHAIN_NS_3        = `DAHSEN_CHAIN_NS_3,
-    parameter real CHAIN_FALL_NS_0   = `DAHSEN_CHAIN_FALL_NS_0,
-    parameter real CHAIN_FALL_NS_1   = `DAHSEN_CHAIN_FALL_NS_1,
-    parameter real CHAIN_FALL_NS_2   = `DAHSEN_CHAIN_FALL_NS_2,
-    parameter real CHAIN_FALL_NS_3   = `DAHSEN_CHAIN_FALL_NS_3,
+    parameter real REPLICA_WORDLINE_NS = `DAHSEN_REPLICA_WORDLINE_NS,
+    parameter real REPLICA_FALL_NS_0 = `DAHSEN_REPLICA_FALL_NS_0,
+    parameter real REPLICA_FALL_NS_1 = `DAHSEN_REPLICA_FALL_NS_1,
+    parameter real REPLICA_FALL_NS_2 = `DAHSEN_REPLICA_FALL_NS_2,
+    parameter real REPLICA_FALL_NS_3 = `DAHSEN_REPLICA_FALL_NS_3,
+    parameter real SAE_DRIVER_NS     = `DAHSEN_SAE_DRIVER_NS,
+    parameter real SAE_FALL_NS_0     = `DAHSEN_SAE_FALL_NS_0,
+    parameter real SAE_FALL_NS_1     = `DAHSEN_SAE_FALL_NS_1,
+    parameter real SAE_FALL_NS_2     = `DAHSEN_SAE_FALL_NS_2,
+    parameter real SAE_FALL_NS_3     = `DAHSEN_SAE_FALL_NS_3,
     parameter real SLEW_MV_PER_NS    = `DAHSEN_SLEW_MV_PER_NS,
     parameter real AMPLIFIER_BASE_NS = `DAHSEN_AMPLIFIER_BASE_NS,
     parameter real AMPLIFIER_TAU_NS  = `DAHSEN_AMPLIFIER_TAU_NS,
@@ -109,21 +111,33 @@ module dahsen #(
     end
   end
 
-  // SAE time = controller delay + chain delay at the trim code
+  // SAE time = controller delay + replica wordline delay + replica bitline fall to the
+  // detector's trip at the code's k cells + SAE driver
   logic sae = 1'b0;
 
-  function automatic real chain_ns(input logic [1:0] code, input bit rising);
+  function automatic real replica_fall_ns(input logic [1:0] code);
     case (code)
-      2'd0:    return rising ? CHAIN_NS_0 : CHAIN_FALL_NS_0;
-      2'd1:    return rising ? CHAIN_NS_1 : CHAIN_FALL_NS_1;
-      2'd2:    return rising ? CHAIN_NS_2 : CHAIN_FALL_NS_2;
-      default: return rising ? CHAIN_NS_3 : CHAIN_FALL_NS_3;
+      2'd0:    return REPLICA_FALL_NS_0;
+      2'd1:    return REPLICA_FALL_NS_1;
+      2'd2:    return REPLICA_FALL_NS_2;
+      default: return REPLICA_FALL_NS_3;
+    endcase
+  endfunction
+
+  // sae falls once precharge has restored the replica bitline past the detector
+  function automatic real sae_fall_ns(input logic [1:0] code);
+    case (code)
+      2'd0:    return SAE_FALL_NS_0;
+      2'd1:    return SAE_FALL_NS_1;
+      2'd2:    return SAE_FALL_NS_2;
+      default: return SAE_FALL_NS_3;
     endcase
   endfunction
 
   always @(sae_go_pin)
     if ($isunknown(TRIM) || $isunknown(sae_go_pin)) sae <= 1'bx;
-    else sae <= #(chain_ns(TRIM, sae_go_pin)) sae_go_pin;
+    else if (sae_go_pin) sae <= #(REPLICA_WORDLINE_NS + replica_fall_ns(TRIM) + SAE_DRIVER_NS) 1'b1;
+    else sae <= #(sae_fall_ns(TRIM)) 1'b0;
 
   // split = bitline slew x (SAE time - wordline time)
   // access = SAE time + amplifier resolution at that split + output latch + hold latch
