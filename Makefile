@@ -9,7 +9,8 @@ KIT_CELLS := $(BUILD)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-GENERATED := levels/array.sp levels/macro.sp levels/macro_cells.sp benches/macro.sp benches/read.sp benches/sleep.sp
+GENERATED := levels/array.sp levels/macro.sp levels/macro_cells.sp benches/macro.sp benches/read.sp benches/sleep.sp \
+             benches/reset.sp
 
 .PHONY: all cosim generated check-generated test-model test-rtl flow controller-netlist reset-test controller-leakage signoff test \
         macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean layout layout-picture signoff-column rules \
@@ -39,6 +40,9 @@ benches/read.sp: benches/macro.tcl
 benches/sleep.sp: benches/macro.tcl
 	tclsh $< sleep > $@
 
+benches/reset.sp: benches/macro.tcl
+	tclsh $< reset > $@
+
 # the committed netlists and decks must be what their scripts type out
 check-generated: | $(BUILD)
 	tclsh levels/array.tcl > $(BUILD)/array.sp && cmp $(BUILD)/array.sp levels/array.sp
@@ -47,6 +51,7 @@ check-generated: | $(BUILD)
 	tclsh benches/macro.tcl macro > $(BUILD)/macro_bench.sp && cmp $(BUILD)/macro_bench.sp benches/macro.sp
 	tclsh benches/macro.tcl read > $(BUILD)/read_bench.sp && cmp $(BUILD)/read_bench.sp benches/read.sp
 	tclsh benches/macro.tcl sleep > $(BUILD)/sleep_bench.sp && cmp $(BUILD)/sleep_bench.sp benches/sleep.sp
+	tclsh benches/macro.tcl reset > $(BUILD)/reset_bench.sp && cmp $(BUILD)/reset_bench.sp benches/reset.sp
 
 test-model:
 	$(PYTHON) -m pytest -q tests
@@ -122,7 +127,7 @@ clean:
 	rm -f $(BUILD)/sg13g2_stdcell.v $(BUILD)/controller_cosim.vvp $(BUILD)/controller_tb.vvp
 	rm -f $(BUILD)/reset_rtl.vvp $(BUILD)/reset_netlist.vvp $(BUILD)/reset_rtl.log $(BUILD)/reset_netlist.log
 	rm -f $(BUILD)/array.sp $(BUILD)/macro.sp $(BUILD)/macro_cells.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp
-	rm -f $(BUILD)/sleep_bench.sp $(BUILD)/signoff.log $(BUILD)/logic_tb.vvp $(BUILD)/logic_bench.log
+	rm -f $(BUILD)/sleep_bench.sp $(BUILD)/reset_bench.sp $(BUILD)/signoff.log $(BUILD)/logic_tb.vvp $(BUILD)/logic_bench.log
 
 # block testbenches outside the sign-off run, one folder each under build/blocks
 BLOCKS := benches/blocks.toml
