@@ -13,7 +13,7 @@ ainputs [ %vd(clk vss) %vd(reset_n vss) %vd(en vss) %vd(we vss) %vd(addr0 vss) %
 .model pin_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * controller rtl in icarus
-* outputs leave 1.46 ns after the clock edge, the longest clock-to-output of the routed
+* outputs leave 1.42 ns after the clock edge, the longest clock-to-output of the routed
 * controller at the flow's slow corner (1.08 v, 125 c, 5% derate), as the flow bench prints it.
 * every output takes the longest path, so the addresses leave with wl_en rather than ahead of it.
 * the model is found in the run folder, where each deck links it before the run, because
@@ -25,7 +25,7 @@ acore [ clk_in reset_n_in en_in we_in addr0_in addr1_in addr2_in addr3_in din0_i
 + [ a0_out a1_out a2_out a3_out wl_en_out pre_n_out wr_out d0_out d1_out d2_out d3_out d4_out d5_out
 + d6_out d7_out d8_out d9_out d10_out d11_out d12_out d13_out d14_out d15_out sae_go_out
 + ~clamp_out ~iso_out ~header_n_out ready_out ] controller_rtl
-.model controller_rtl d_cosim simulation="ivlng" sim_args=["controller_cosim.vvp"] delay=1.46n
+.model controller_rtl d_cosim simulation="ivlng" sim_args=["controller_cosim.vvp"] delay=1.42n
 
 * logic to pins
 aoutputs [ a0_out a1_out a2_out a3_out wl_en_out pre_n_out wr_out d0_out d1_out d2_out d3_out d4_out

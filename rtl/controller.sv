@@ -77,14 +77,20 @@ module controller (
   // sleep handshake
   always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) begin
-      sleep_seen  <= 1'b1;
-      header_off  <= 1'b1;
-      clear_armed <= 1'b1;
+      sleep_seen <= 1'b1;
+      header_off <= 1'b1;
     end else begin
-      sleep_seen  <= sleep;
-      header_off  <= sleep & clamp_state;
-      clear_armed <= clamp_state;
+      sleep_seen <= sleep;
+      header_off <= sleep & clamp_state;
     end
+
+  // access clear
+  // this flop stays out of the reset, so that a reset arms the clear on the next rising
+  // edge, as sleep does, and never at once. the clamp drops the wordline enable at once,
+  // and the address then holds for at least half a period while the wordline falls.
+  // the gated clock keeps running in reset, since the gate cannot close while rst_n is low.
+  always_ff @(posedge gated_clk)
+    clear_armed <= clamp_state;
 
   always_ff @(negedge gated_clk or negedge rst_n)
     if (!rst_n) clamp_state <= 1'b1;
@@ -98,7 +104,8 @@ module controller (
   // access registers on the periphery rail
   // they are cleared from the rising edge after the clamp until the clamp lets go,
   // so they come out of the rail's power-up in a known state. clearing them at the
-  // clamp edge itself would move the address while the last wordline still falls.
+  // clamp edge itself, after sleep or reset, would move the address while the last
+  // wordline still falls.
   controller_access access (
       .clk   (gated_clk),
       .clear (clamp_state & clear_armed),

@@ -117,6 +117,28 @@ module controller_tb;
       data_change    = -1.0;
     end
 
+  // a moves only after wl_en has been low for the decoder's time
+  // 2 ns covers the fall from the controller's wl_en to a wordline at ground, with margin
+  localparam real DECODER_NS = 2.0;
+
+  realtime    wordline_rise = -1.0e9, wordline_fall = -1.0e9;
+  logic [3:0] address_before = 4'hx;
+  int         address_moves = 0;
+
+  always @(posedge wl_en) wordline_rise = $realtime;
+  always @(negedge wl_en) wordline_fall = $realtime;
+
+  always @(a) begin
+    if ($realtime > 0 && !$isunknown(address_before)) begin
+      address_moves++;
+      check((wordline_rise <= wordline_fall || wordline_rise == $realtime) &&
+            $realtime - wordline_fall >= DECODER_NS,
+            $sformatf("a moves from %h to %h %0.3f ns after wl_en fell", address_before, a,
+                      $realtime - wordline_fall));
+    end
+    address_before = a;
+  end
+
   // outputs stay known once reset has been applied
   bit reset_seen = 1'b0;
   always @(negedge reset_n) reset_seen = 1'b1;
@@ -139,10 +161,38 @@ module controller_tb;
     if ($realtime > 0)
       check($realtime == clk_change && dut.gated_clk === clk, "gated clock edge is a clk edge");
 
+  // reset_n falling at an offset into the cycle of a write or a read
+  task automatic reset_during_access(input logic write, input realtime offset);
+    logic [3:0] row = write ? 4'h9 : 4'h6;
+    string      what = $sformatf("%s with reset %0.1f ns after its edge", write ? "write" : "read", offset);
+
+    request(1'b1, write, row, 16'h3C3C);
+    @(posedge clk);
+    #(offset);
+    check(wl_en === (offset < HALF) && a === row, {"access under way, ", what});
+    reset_n = 1'b0;
+    #0.2;
+    expect_asleep({"at once, ", what});
+    if (offset + 0.2 < PERIOD)
+      check(a === row, {"a holds when reset falls, ", what});
+    @(posedge clk);
+    #0.5;
+    check(a === 4'h0 && d === 16'h0000, {"a and d cleared on the first rising edge in reset, ", what});
+    request(1'b0, 1'b0, 4'h0, 16'h0000);
+
+    @(negedge clk);
+    #3;
+    reset_n = 1'b1;
+    repeat (3) after_rise;
+    after_fall;
+    expect_awake_idle({"after the wake, ", what});
+  endtask
+
   // scenario
   int pulses_before;
   int edges_before;
   int rise_index;
+  realtime phase_offset[6] = '{0.5, 5.0, 9.9, 10.1, 15.0, 19.9};
 
   initial begin
     reset_n = 1'b0;
@@ -384,6 +434,12 @@ module controller_tb;
     after_rise;
     check(wl_en === 1'b1 && sae_go === 1'b1 && a === 4'hE, "read after a reset in sleep");
 
+    // reset in each phase of a write and of a read
+    foreach (phase_offset[index]) begin
+      reset_during_access(1'b1, phase_offset[index]);
+      reset_during_access(1'b0, phase_offset[index]);
+    end
+
     // random traffic against a reference
     begin
       logic [3:0]  expected_row;
@@ -418,6 +474,7 @@ module controller_tb;
       check(pulse_count[2] == reads && pulse_count[3] == writes, "random traffic: pulse counts");
     end
 
+    check(address_moves > 100, $sformatf("a moved %0d times", address_moves));
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $stop(0);
     $finish(0);
