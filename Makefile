@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 GENERATED := levels/array.sp levels/macro.sp levels/macro_cells.sp benches/macro.sp benches/read.sp benches/sleep.sp \
              benches/reset.sp
 
-.PHONY: all cosim generated check-generated test-model test-rtl flow controller-netlist reset-test controller-leakage signoff test \
+.PHONY: all cosim generated check-generated test-model test-rtl test-measures flow controller-netlist reset-test controller-leakage signoff test \
         macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean layout layout-picture signoff-column rules \
         sleep-temperature tolerance-sleep plots model model-trend model-parameters logic-bench logic print-controller-sources
 
@@ -66,13 +66,17 @@ signoff: cosim flow controller-netlist layout
 	signoff run signoff/dahsen.toml | tee $(BUILD)/signoff.log
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: check-generated test-model test-rtl rules signoff signoff-column
+test: check-generated test-model test-rtl test-measures rules signoff signoff-column
 
 macro-typical: cosim
 	signoff sim signoff/dahsen.toml macro --corner typical
 
 test-rtl: $(BUILD)/controller_tb.vvp
 	vvp -N $<
+
+# the testbenches' measurements on signals with known answers
+test-measures: | $(BUILD)
+	tclsh tests/measures.tcl $(BUILD)/measures
 
 $(BUILD):
 	mkdir -p $@

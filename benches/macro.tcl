@@ -19,6 +19,8 @@ if {$bench ni {macro read sleep reset} || [dict size $options] != 3 || $piece ni
     exit 2
 }
 
+source [file join [file dirname [info script]] measures.tcl]
+
 set period 20.0
 set first_edge 10.0
 set edge_ns 0.1
@@ -69,7 +71,8 @@ if {$bench eq "read"} {
 
 # reset falling while row 5 is written with zeros or read: just after the launching edge, with
 # the wordline up, and just after the falling edge while it falls. row 0 holds ones, because a
-# cleared address selects it
+# cleared address selects it. the last write's reset comes after its falling edge, so row 5
+# reads back zeros
 set reset_cases {}
 if {$bench eq "reset"} {
     write_row 0 0xFFFF
@@ -88,6 +91,7 @@ if {$bench eq "reset"} {
         }
     }
     read_row 0 0xFFFF
+    read_row 5 0x0000
 }
 
 if {($bench eq "macro" && $piece in {all wake}) || $bench eq "sleep"} {
@@ -217,6 +221,9 @@ if {$bench eq "sleep"} {
     puts "* the sleep currents are read past the capacitor, whose c dv/dt would carry the solver's"
     puts "* voltage error into a nanoampere average"
     puts "vsense vdd vdd_macro 0"
+    puts "* shares of the array and of the controller's always-on cells"
+    puts "vsense_array vdd_macro vdd_array 0"
+    puts "vsense_control vdd_macro vdd_control 0"
 }
 puts ""
 puts "* pins through 1 kohm"
@@ -251,7 +258,7 @@ for {set b 0} {$b < $bits} {incr b} {
 }
 puts "xmacro clk reset_n en we addr0 addr1 addr2 addr3 $dins"
 if {$bench eq "sleep"} {
-    puts "+ sleep trim0 trim1 $douts ready vdd_macro vdd_macro vddp 0 macro_cells"
+    puts "+ sleep trim0 trim1 $douts ready vdd_macro vdd_control vdd_array vddp 0 macro_cells"
 } else {
     puts "+ sleep trim0 trim1 $douts ready vdd vddc vddp 0 macro"
 }
@@ -377,10 +384,11 @@ if {$bench in {macro sleep reset}} {
     puts ".tran 0.2n [format %.1fn $stop]$ceiling"
     set current [expr {$bench eq "sleep" ? "vsense#branch" : "vsupply#branch"}]
     set saved [concat $douts $qs $wordlines [list vddp xmacro.header_n xmacro.hold_en xmacro.pre_n_p clk $current]]
+    if {$bench eq "sleep"} { lappend saved vsense_array#branch vsense_control#branch }
     if {$bench eq "reset"} {
         set ones {}
         for {set c 0} {$c < $bits} {incr c} { lappend ones [column_net $c xcell0.q] }
-        set saved [concat $douts $wordlines $ones [list xmacro.wl_en xmacro.a0 clk]]
+        set saved [concat $douts $wordlines $ones [list xmacro.wl_en xmacro.pre_n_p clk]]
     }
 } else {
     # the first cut had no step ceiling, so the print step bounded it
@@ -509,13 +517,8 @@ if {$wake_read >= 0} {
     puts "end"
 
     puts ""
-    puts "* release"
-    puts "let gate_on = 0"
-    puts "let rail_up = 1"
-    puts "meas tran gate_on when v(xmacro.header_n)=half fall=1 td=[ns [expr {$release - 1}]]"
-    puts "let rail_target = vdd_level - 0.06"
-    puts "meas tran rail_up when v(vddp)=rail_target rise=1 td=\$&gate_on"
-    puts "let release_ns = (rail_up - gate_on) * 1e9"
+    puts "* release, from the clock edge that samples sleep low"
+    release_lines clk vddp [ns [expr {$release - 1}]]
 
     puts ""
     puts "* sleep current"
@@ -527,7 +530,8 @@ if {$wake_read >= 0} {
     if {$bench eq "sleep"} {
         puts "let sleep_current_ua = quiet * 1e6"
         puts "let sleep_mid_ua = held * 1e6"
-        lappend figures sleep_current_ua sleep_mid_ua
+        share_lines vsense_array#branch vsense_control#branch [ns $quiet_from] [ns $quiet_to]
+        lappend figures sleep_current_ua sleep_mid_ua sleep_array_ua sleep_controller_ua sleep_rest_ua
     } else {
         puts "* the sleep rows count the controller's own current, which the cosimulated controller does"
         puts "* not draw, so the rest is printed under its own names"
@@ -547,27 +551,11 @@ if {$power_from >= 0} {
 if {$bench eq "reset"} {
     puts ""
     puts "* every wordline but row 5's, and the ones of row 0, from each access to the next"
-    puts "let unselected_wordline_mv = 0"
-    puts "let stored_one_min_mv = 1e6"
+    set windows {}
     foreach index $reset_cases {
-        set from [ns [edge_time $index]]
-        set to [ns [edge_time [expr {$index + 5}]]]
-        for {set r 0} {$r < $rows} {incr r} {
-            if {$r == 5} continue
-            puts "let peak = 1e3"
-            puts "meas tran peak max v(xmacro.xarray.wl$r) from=$from to=$to"
-            puts "if peak * 1e3 gt unselected_wordline_mv"
-            puts "  let unselected_wordline_mv = peak * 1e3"
-            puts "end"
-        }
-        for {set c 0} {$c < $bits} {incr c} {
-            puts "let low = -1"
-            puts "meas tran low min v([column_net $c xcell0.q]) from=$from to=$to"
-            puts "if low * 1e3 lt stored_one_min_mv"
-            puts "  let stored_one_min_mv = low * 1e3"
-            puts "end"
-        }
+        lappend windows [ns [edge_time $index]] [ns [edge_time [expr {$index + 5}]]]
     }
+    window_lines $windows [lreplace $wordlines 5 5] $ones
     lappend figures unselected_wordline_mv stored_one_min_mv
 } elseif {$bench in {macro sleep}} {
     lappend figures overlap_ns
@@ -593,16 +581,10 @@ if {$bench eq "reset"} {
     }
 
     puts ""
-    puts "* clock to the last dout edge"
-    puts "let access_ns = 0"
-    foreach dout $douts {
-        puts "let out_edge = 1"
-        puts "meas tran out_edge when v($dout)=half cross=1 td=$t_edge"
-        puts "let delay = (out_edge - clock_edge) * 1e9"
-        puts "if delay gt access_ns"
-        puts "  let access_ns = delay"
-        puts "end"
-    }
+    puts "* clock to the last dout edge, each bit's last crossing before its sample, so that a"
+    puts "* glitch cannot shorten it"
+    set t_sample [ns [expr {[edge_time $access_read] + $period - $sample_ns}]]
+    access_lines $douts $t_edge $t_sample
 
     puts ""
     puts "* periphery rail during the read"

@@ -1,0 +1,58 @@
+# measurement lines of the typed-out testbenches, shared with their known-answer test
+# (tests/measures.tcl); they expect half, vdd_level, clock_edge and quiet where they name them
+
+# worst clock to dout, from each bit's last crossing in the window
+proc access_lines {douts from to} {
+    puts "let access_ns = 0"
+    foreach dout $douts {
+        puts "let out_edge = 1"
+        puts "meas tran out_edge when v($dout)=half cross=last from=$from to=$to"
+        puts "let delay = (out_edge - clock_edge) * 1e9"
+        puts "if delay gt access_ns"
+        puts "  let access_ns = delay"
+        puts "end"
+    }
+}
+
+# release clock edge to the rail within 60 mV of the supply
+proc release_lines {clock rail after} {
+    puts "let release_edge = 0"
+    puts "let rail_up = 1"
+    puts "meas tran release_edge when v($clock)=half rise=1 td=$after"
+    puts "let rail_target = vdd_level - 0.06"
+    puts "meas tran rail_up when v($rail)=rail_target rise=1 td=\$&release_edge"
+    puts "let release_ns = (rail_up - release_edge) * 1e9"
+}
+
+# sleep current of the array and the controller, and the rest of the whole (quiet, its average)
+proc share_lines {array control from to} {
+    puts "let array_quiet = 1"
+    puts "let control_quiet = 1"
+    puts "meas tran array_quiet avg $array from=$from to=$to"
+    puts "meas tran control_quiet avg $control from=$from to=$to"
+    puts "let sleep_array_ua = array_quiet * 1e6"
+    puts "let sleep_controller_ua = control_quiet * 1e6"
+    puts "let sleep_rest_ua = (quiet - array_quiet - control_quiet) * 1e6"
+}
+
+# highest of the wordlines and lowest of the stored ones over a list of windows
+proc window_lines {windows wordlines ones} {
+    puts "let unselected_wordline_mv = 0"
+    puts "let stored_one_min_mv = 1e6"
+    foreach {from to} $windows {
+        foreach node $wordlines {
+            puts "let peak = 1e3"
+            puts "meas tran peak max v($node) from=$from to=$to"
+            puts "if peak * 1e3 gt unselected_wordline_mv"
+            puts "  let unselected_wordline_mv = peak * 1e3"
+            puts "end"
+        }
+        foreach node $ones {
+            puts "let low = -1"
+            puts "meas tran low min v($node) from=$from to=$to"
+            puts "if low * 1e3 lt stored_one_min_mv"
+            puts "  let stored_one_min_mv = low * 1e3"
+            puts "end"
+        }
+    }
+}
