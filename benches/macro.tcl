@@ -71,8 +71,7 @@ if {$bench eq "read"} {
 
 # reset falling while row 5 is written with zeros or read: just after the launching edge, with
 # the wordline up, and just after the falling edge while it falls. row 0 holds ones, because a
-# cleared address selects it. the last write's reset comes after its falling edge, so row 5
-# reads back zeros
+# cleared address selects it. row 5 holds zeros from the power-up state and every write
 set reset_cases {}
 if {$bench eq "reset"} {
     write_row 0 0xFFFF
