@@ -359,6 +359,9 @@ if {$tolerance ne "first"} {
         lappend windows [expr {[edge_time $index] + 1.0}] 3.0 [expr {$reset_at + 1.2}] 2.0
     }
     if {$wake_read >= 0} { lappend windows [expr {$release + 1.0}] 8.0 }
+    # the sleep testbench also steps finely where the clamps let go, half a period after
+    # release: with its array and controller sense sources it stopped there at typical
+    if {$bench eq "sleep"} { lappend windows [expr {$release + $period / 2 + 0.5}] 4.0 }
     set marks {}
     foreach {from span} $windows {
         for {set k 0} {$k * 0.05 <= $span + 1e-9} {incr k} { lappend marks [expr {$from + $k * 0.05}] }

@@ -118,7 +118,8 @@ module controller_tb;
     end
 
   // a moves only after wl_en has been low for the decoder's time
-  // 2 ns covers the fall from the controller's wl_en to a wordline at ground, with margin
+  // the decoder testbench's wordline is within 1 percent of ground 0.82 ns after wl_en falls
+  // at slow_cold, so 2 ns leaves it a margin
   localparam real DECODER_NS = 2.0;
 
   realtime    wordline_rise = -1.0e9, wordline_fall = -1.0e9;
