@@ -31,6 +31,12 @@ proc via3 {x y} {
     pad via3 $x $y 0.2 0.2
 }
 
+proc via4 {x y} {
+    pad metal4 $x $y 0.2 0.32
+    pad metal5 $x $y 0.32 0.2
+    pad via4 $x $y 0.2 0.2
+}
+
 proc label_port {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -89,9 +95,10 @@ proc tap_cell {kind} {
     return $name
 }
 
-# a row is {kind tie_net items ?center?}; an item is a device {width length left gate right}, or
-# the word tie where the row's substrate or well tie goes (else it goes first); the row is shifted
-# so that its tie, or the item numbered center, lies on the column's axis
+# a row is {kind tie_net items ?center? ?orders?}; an item is a device {width length left gate
+# right}, the word tie where the row's substrate or well tie goes (else it goes first), or the word
+# space for one more device gap; the row is shifted so that its tie, or the item numbered center,
+# lies on the column's axis
 proc place_raw {row} {
     global devices device_gap
     lassign $row kind tie items center
@@ -105,6 +112,11 @@ proc place_raw {row} {
     set x 0.5
     set index 0
     foreach item $items {
+        if {$item eq "space"} {
+            set x [expr {$x + $device_gap}]
+            incr index
+            continue
+        }
         if {$item eq "tie"} {
             set cell [tap_cell [expr {$kind eq "n" ? "ptap" : "ntap"}]]
             set nets [list $tie "" ""]
@@ -116,7 +128,7 @@ proc place_raw {row} {
         lassign [lindex $devices($cell) 0] x1 y1 x2 y2
         set position [expr {$x - $x1}]
         lappend placed [list $cell $position {*}$nets]
-        if {($inside && $item eq "tie") || ($center ne "" && $index == $center)} { set middle $position }
+        if {$center ne "" ? $index == $center : $inside && $item eq "tie"} { set middle $position }
         set x [expr {$x + $x2 - $x1 + $device_gap}]
         incr index
     }
@@ -210,7 +222,7 @@ proc span {net side stubs trunks} {
         lassign $stub name where x
         if {$name eq $net && $where eq $side} { lappend xs $x }
     }
-    if {[dict exists $trunks $net]} { lappend xs [dict get $trunks $net] }
+    if {[dict exists $trunks $net]} { lappend xs {*}[dict get $trunks $net] }
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
     if {$x2 - $x1 < 0.8} {
@@ -220,9 +232,47 @@ proc span {net side stubs trunks} {
     return [list $x1 $x2]
 }
 
+proc mirror {x} {
+    global axis
+    return [expr {2 * $axis - $x}]
+}
+
+# tracks of a channel in the order given, nearest the devices first; a track is a net, a pair
+# {left right} that shares it on either side of the axis, or - for an empty one. A pair with one
+# side missing, as in a miswired copy, leaves the track to the other
+proc ordered_tracks {order nets} {
+    set tracks {}
+    set pairs {}
+    set listed {}
+    foreach entry $order {
+        if {[llength $entry] == 2} {
+            lassign $entry left right
+            set present [lmap net $entry { expr {$net in $nets ? $net : [continue]} }]
+            if {[llength $present] == 2} {
+                lappend tracks $left
+                dict set pairs $right $left
+            } elseif {[llength $present] == 1} {
+                lappend tracks [lindex $present 0]
+            } else {
+                lappend tracks -
+            }
+            lappend listed $left $right
+        } else {
+            if {$entry ne "-" && $entry ni $nets} { error "net $entry is not in the channel" }
+            lappend tracks $entry
+            lappend listed $entry
+        }
+    }
+    foreach net $nets {
+        if {$net ni $listed} { error "net $net has no track in the order $order" }
+    }
+    return [list $tracks $pairs]
+}
+
 # draws one row and its two channels from bottom; returns the channel top
 proc draw_row {row bottom trunks widths} {
-    global devices device_gap pitch trunk_ends track_ends pairs
+    global devices device_gap pitch trunk_ends track_ends pairs axis
+    set orders [lindex $row 4]
     set placed [place $row]
     set cells {}
     set lefts {}
@@ -239,9 +289,16 @@ proc draw_row {row bottom trunks widths} {
     set below [unique [concat $lefts $rights]]
     set below [lsearch -all -inline -not -exact $below ""]
     set above [lsearch -all -inline -not -exact [unique $gates] ""]
-    set below [apart $below]
-    # the sides swap between the channels, so that each side has as many near tracks as far ones
-    set above [apart $above 1]
+    set shared {}
+    set shared_above {}
+    if {[llength $orders] > 0} {
+        lassign [ordered_tracks [dict get $orders below] $below] below shared
+        lassign [ordered_tracks [dict get $orders above] $above] above shared_above
+    } else {
+        set below [apart $below]
+        # the sides swap between the channels, so that each side has as many near tracks as far ones
+        set above [apart $above 1]
+    }
 
     set low 0
     set high 0
@@ -251,7 +308,12 @@ proc draw_row {row bottom trunks widths} {
         set high [expr {max($high, [lindex $bounds 3])}]
     }
     # room for every track before the pairs share theirs
-    set first_track [expr {$bottom + 0.3 + ([llength [clear_outputs $below]] - 1) * $pitch}]
+    if {[llength $orders] > 0} {
+        set below_count [llength $below]
+    } else {
+        set below_count [llength [clear_outputs $below]]
+    }
+    set first_track [expr {$bottom + 0.3 + ($below_count - 1) * $pitch}]
     set origin [expr {$first_track + 0.45 - $low}]
     set top_of_devices [expr {$origin + $high}]
 
@@ -271,21 +333,45 @@ proc draw_row {row bottom trunks widths} {
         }
     }
 
-    # channel tracks, the first one next to the devices; the two sides of a pair share a track
-    # where their spans lie apart, so that both are equally far from the devices
-    set shared {}
-    foreach pair $pairs {
-        lassign $pair one other
-        if {$one ni $below || $other ni $below} { continue }
-        lassign [span $one below $stubs $trunks] a1 a2
-        lassign [span $other below $stubs $trunks] b1 b2
-        if {$a2 + 0.6 < $b1 || $b2 + 0.6 < $a1} {
-            dict set shared $other $one
-            set below [lsearch -all -inline -not -exact $below $other]
+    # the equalizer's terminals lie too close for their two vias on one track, so each bitline's
+    # terminals are joined on metal2 under the devices and only the outermost one drops to the track
+    if {[dict exists $orders joined]} {
+        foreach net [dict get $orders joined] {
+            set xs {}
+            foreach stub $stubs {
+                lassign $stub name side x y
+                if {$name eq $net && $side eq "below"} { lappend xs $x }
+            }
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
+            # kept low, clear of the narrow equalizer's gate pad
+            rect metal2 [expr {$x1 - 0.1}] [expr {$y - 0.245}] [expr {$x2 + 0.1}] [expr {$y - 0.045}]
+            set outer [expr {abs($x1 - $axis) > abs($x2 - $axis) ? $x1 : $x2}]
+            set kept {}
+            foreach stub $stubs {
+                lassign $stub name side x
+                if {$name ne $net || $side ne "below" || $x == $outer} { lappend kept $stub }
+            }
+            set stubs $kept
         }
     }
-    set below [clear_outputs $below]
-    set above [clear_outputs $above]
+
+    # channel tracks, the first one next to the devices; the two sides of a pair share a track
+    # where their spans lie apart, so that both are equally far from the devices
+    if {[llength $orders] == 0} {
+        foreach pair $pairs {
+            lassign $pair one other
+            if {$one ni $below || $other ni $below} { continue }
+            lassign [span $one below $stubs $trunks] a1 a2
+            lassign [span $other below $stubs $trunks] b1 b2
+            if {$a2 + 0.6 < $b1 || $b2 + 0.6 < $a1} {
+                dict set shared $other $one
+                set below [lsearch -all -inline -not -exact $below $other]
+            }
+        }
+        set below [clear_outputs $below]
+        set above [clear_outputs $above]
+    }
     set track_y {}
     set index 0
     foreach net $below {
@@ -300,6 +386,9 @@ proc draw_row {row bottom trunks widths} {
         dict set track_y above $net [expr {$top_of_devices + 0.45 + $index * $pitch}]
         incr index
     }
+    dict for {other one} $shared_above {
+        dict set track_y above $other [dict get $track_y above $one]
+    }
     set spans {}
     foreach stub $stubs {
         lassign $stub net side sx sy
@@ -312,17 +401,19 @@ proc draw_row {row bottom trunks widths} {
         via2 $sx $ty
         dict lappend spans "$side $net" $sx
     }
+    set extents {}
     dict for {key xs} $spans {
         lassign $key side net
         set ty [dict get $track_y $side $net]
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
         if {[dict exists $trunks $net]} {
-            set tx [dict get $trunks $net]
-            set x1 [expr {min($x1, $tx)}]
-            set x2 [expr {max($x2, $tx)}]
-            via3 $tx $ty
-            dict lappend trunk_ends $net $ty
+            foreach tx [dict get $trunks $net] {
+                set x1 [expr {min($x1, $tx)}]
+                set x2 [expr {max($x2, $tx)}]
+                via3 $tx $ty
+                dict lappend trunk_ends [list $net $tx] $ty
+            }
         }
         if {$x2 - $x1 < 0.8} {
             set middle [expr {($x1 + $x2) / 2.0}]
@@ -333,6 +424,37 @@ proc draw_row {row bottom trunks widths} {
             set x1 0
             set x2 [dict get $widths $net]
         }
+        dict set extents $key [list $x1 $x2]
+    }
+
+    # in a symmetric row every track is the mirror image of its counterpart: a pair's two
+    # halves take the union of their own extent and the other's mirrored, a lone net reaches
+    # as far on both sides of the axis
+    if {[llength $orders] > 0} {
+        foreach {side halves} [list below $shared above $shared_above] {
+            dict for {right left} $halves {
+                lassign [dict get $extents "$side $left"] a1 a2
+                lassign [dict get $extents "$side $right"] b1 b2
+                set x1 [expr {min($a1, [mirror $b2])}]
+                set x2 [expr {max($a2, [mirror $b1])}]
+                if {$x2 + 0.6 > [mirror $x2]} { error "the halves of $left and $right meet at the axis" }
+                dict set extents "$side $left" [list $x1 $x2]
+                dict set extents "$side $right" [list [mirror $x2] [mirror $x1]]
+            }
+        }
+        set halved [dict create below [concat {*}$shared] above [concat {*}$shared_above]]
+        dict for {key extent} $extents {
+            lassign $key side net
+            if {$net in [dict get $halved $side]} { continue }
+            lassign $extent x1 x2
+            set x1 [expr {min($x1, [mirror $x2])}]
+            dict set extents $key [list $x1 [mirror $x1]]
+        }
+    }
+    dict for {key extent} $extents {
+        lassign $key side net
+        lassign $extent x1 x2
+        set ty [dict get $track_y $side $net]
         rect metal3 $x1 [expr {$ty - 0.1}] $x2 [expr {$ty + 0.1}]
         dict set track_ends $net [list $x1 $ty $x2]
     }
@@ -345,10 +467,10 @@ proc draw_row {row bottom trunks widths} {
     return [list $channel_top $origin $low $high]
 }
 
-proc draw_trunks {trunks {stretch {}}} {
+proc draw_trunks {{stretch {}}} {
     global trunk_ends
-    dict for {net ys} $trunk_ends {
-        set x [dict get $trunks $net]
+    dict for {key ys} $trunk_ends {
+        lassign $key net x
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
         if {[dict exists $stretch $net]} {
@@ -385,48 +507,71 @@ set bitcell_rows {
 # bottom to top; the pairs of the sense amplifier are split in halves and placed as ABBA, with the
 # output latch's detectors beside them so that the amplifier's outputs stay within two rows; the
 # latch's reset stack lies under the detector of out and its set stack under that of outb
+# out and outb are routed as halves either side of the axis (out_left and so on), each half with
+# its own trunk, so that every track of one output is the mirror image of a track of the other;
+# metal5 straps join the halves
 set periphery_rows {
     {p vddp {
+        {0.3 0.13 kept_out fell_out vddp}
         {0.3 0.13 vddp hold_n hold}
         {0.3 0.13 hold_n hold vddp}
         {0.6 0.13 vddp hold_n q}
+        {0.3 0.13 vddp fell_outb kept_outb}
     }}
     {n vss {
-        {0.8 0.13 vss sae reset_foot}
-        {0.8 0.13 reset_foot fell_out hold}
+        {0.3 0.13 kept_out fell_out vss}
+        {1 0.13 vss sae reset_foot}
+        {1 0.13 reset_foot kept_outb reset_middle}
+        {1 0.13 reset_middle fell_out hold}
         {0.2 0.13 hold hold_n vss}
         {0.2 0.13 vss hold hold_n}
-        {0.8 0.13 hold_n fell_outb set_foot}
-        {0.8 0.13 set_foot sae vss}
+        {1 0.13 hold_n fell_outb set_middle}
+        {1 0.13 set_middle kept_out set_foot}
+        {1 0.13 set_foot sae vss}
         {0.3 0.13 vss hold_n q}
+        {0.3 0.13 vss fell_outb kept_outb}
     }}
     {n vss {
-        {0.3 0.13 fell_out out vss}
+        {0.3 0.13 fell_out out_left vss}
         {1 0.13 vss sae tail}
-        {1 0.5 tail outb out}
-        {1 0.5 outb out tail}
+        space
+        {1 0.5 tail outb_left out_left}
+        {1 0.5 outb_left out_left tail}
         tie
-        {1 0.5 tail out outb}
-        {1 0.5 out outb tail}
+        {1 0.5 tail out_right outb_right}
+        {1 0.5 out_right outb_right tail}
+        space
         {1 0.13 tail sae vss}
-        {0.3 0.13 vss outb fell_outb}
+        {0.3 0.13 vss outb_right fell_outb}
+    } {} {
+        below {tail - {out_left outb_right} {outb_left out_right} - vss {fell_out fell_outb}}
+        above {{out_left outb_right} {outb_left out_right} - sae}
     }}
     {p vddp {
-        {0.3 0.13 fell_out out vddp}
-        {1 0.13 bl sae out}
-        {0.3 0.5 out outb vddp}
-        {0.3 0.5 vddp out outb}
+        {0.3 0.13 fell_out out_left vddp}
+        {1 0.13 bl sae out_left}
+        {0.3 0.5 vddp out_left outb_left}
+        {0.3 0.5 out_left outb_left vddp}
         tie
-        {0.3 0.5 outb out vddp}
-        {0.3 0.5 vddp outb out}
-        {1 0.13 outb sae blb}
-        {0.3 0.13 vddp outb fell_outb}
+        {0.3 0.5 vddp outb_right out_right}
+        {0.3 0.5 outb_right out_right vddp}
+        {1 0.13 outb_right sae blb}
+        {0.3 0.13 vddp outb_right fell_outb}
+    } {} {
+        below {{out_left outb_right} {outb_left out_right} - vddp - {bl blb} {fell_out fell_outb}}
+        above {{out_left outb_right} {outb_left out_right} - sae}
     }}
     {p vddp {
+        tie
         {0.5 0.13 vddp pre_n bl}
         {0.3 0.13 bl pre_n blb}
         {0.5 0.13 blb pre_n vddp}
-    } 1}
+        tie
+    } 2 {
+        below {{bl blb} vddp}
+        above {pre_n}
+        joined {bl blb}
+    }}
     {n vss {
         {1 0.13 bl wr pull_bl}
         {1 0.13 pull_bl db vss}
@@ -466,37 +611,68 @@ foreach row $bitcell_rows {
 }
 
 # the periphery's trunks go to the free slot nearest the middle of their terminals, every
-# other slot, so that no two of them run at the least space; the amplifier's nets and sense
-# enable sit at fixed places about the axis
+# other slot, so that no two of them run at the least space; a slot is free again in rows that
+# its trunk does not reach. The amplifier's nets, sense enable and vddp sit at fixed places
+# about the axis, the last two on both sides of it
 set periphery_width 0
 foreach row $periphery_rows {
     set periphery_width [expr {max($periphery_width, [row_width $row])}]
 }
-set periphery_trunks {out outb fell_out fell_outb sae hold_n hold q vddp}
-set about_axis {out -1 outb 1 fell_out -7 fell_outb 7 sae -5}
+set about_axis {
+    out_left -1 outb_right 1 outb_left -2 out_right 2 vddp {-4 4} sae {-5 5} fell_out -7 fell_outb 7
+}
+set periphery_trunks [concat [dict keys $about_axis] {hold_n hold q kept_out kept_outb}]
+
+set row_range {}
+foreach net [concat $periphery_trunks {vss bl blb}] {
+    set found {}
+    set index 0
+    foreach row $periphery_rows {
+        if {[llength [terminal_x $row $net]] > 0} { lappend found $index }
+        incr index
+    }
+    set range [list [tcl::mathfunc::min {*}$found] [tcl::mathfunc::max {*}$found]]
+    if {$net in {vss bl blb}} { lset range 1 [llength $periphery_rows] }
+    dict set row_range $net $range
+}
+
+proc overlap {first second} {
+    lassign $first a1 a2
+    lassign $second b1 b2
+    return [expr {$a1 <= $b2 && $b1 <= $a2}]
+}
+
 set periphery_x [dict filter $array_x key vss bl blb]
 foreach net $periphery_trunks {
+    if {[dict exists $about_axis $net]} {
+        set placed {}
+        foreach offset [dict get $about_axis $net] { lappend placed [expr {$axis + $offset}] }
+        dict set periphery_x $net $placed
+        continue
+    }
     set xs {}
     foreach row $periphery_rows { lappend xs {*}[terminal_x $row $net] }
     set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    if {[dict exists $about_axis $net]} { set middle [expr {$axis + [dict get $about_axis $net]}] }
     set best ""
     for {set slot 0} {$slot < 60} {incr slot} {
         set x [expr {$axis + ($slot - 30) * $trunk_pitch}]
         if {$slot % 2 || $x < 0.5} { continue }
         set free 1
         dict for {other taken} $periphery_x {
-            if {abs($taken - $x) < $trunk_pitch - 0.001} { set free 0 }
-            if {([list $net $other] in $pairs || [list $other $net] in $pairs) && abs($taken - $x) < 4 * $trunk_pitch} {
-                set free 0
+            if {![overlap [dict get $row_range $net] [dict get $row_range $other]]} { continue }
+            foreach t $taken {
+                if {abs($t - $x) < $trunk_pitch - 0.001} { set free 0 }
+                if {([list $net $other] in $pairs || [list $other $net] in $pairs) && abs($t - $x) < 4 * $trunk_pitch} {
+                    set free 0
+                }
             }
         }
         if {$free && ($best eq "" || abs($x - $middle) < abs($best - $middle))} { set best $x }
     }
-    dict set periphery_x $net $best
+    dict set periphery_x $net [list $best]
 }
 puts "periphery trunks: $periphery_x"
-set width [expr {max($bitcell_width, $periphery_width, [tcl::mathfunc::max {*}[dict values $periphery_x]] + 0.4)}]
+set width [expr {max($bitcell_width, $periphery_width, [tcl::mathfunc::max {*}[concat {*}[dict values $periphery_x]]] + 0.4)}]
 
 # bitcell
 load bitcell
@@ -507,7 +683,7 @@ lassign [draw_row [lindex $bitcell_rows 1] $middle $array_x {}] height pmos_orig
 set wordline_y [lindex [dict get $track_ends wl] 1]
 set full {}
 foreach net {vss bl blb vdd} { dict set full $net [list 0.16 [expr {$height - 0.16}]] }
-draw_trunks $array_x $full
+draw_trunks $full
 well 0 [expr {$pmos_origin + $pmos_low - 0.6}] $bitcell_width $height
 save bitcell
 
@@ -516,15 +692,28 @@ load column
 set trunk_ends {}
 set track_ends {}
 set bottom 0
+set index 0
 foreach row $periphery_rows {
-    lassign [draw_row $row $bottom $periphery_x {}] top
+    lassign [draw_row $row $bottom $periphery_x {}] top origin low high
     if {[lindex $row 0] eq "p"} { well 0 $bottom $width $top }
+    if {$index == 3} { set strap_y [expr {$origin + ($low + $high) / 2.0}] }
     set bottom $top
+    incr index
+}
+
+# straps joining the halves of the amplifier's outputs, over the middle of its PMOS row
+foreach {net left right offset} {out out_left out_right 0.35 outb outb_left outb_right -0.35} {
+    set x1 [dict get $periphery_x $left]
+    set x2 [dict get $periphery_x $right]
+    set y [expr {$strap_y + $offset}]
+    via4 $x1 $y
+    via4 $x2 $y
+    rect metal5 [expr {min($x1, $x2)}] [expr {$y - 0.1}] [expr {max($x1, $x2)}] [expr {$y + 0.1}]
 }
 set array_bottom [expr {$bottom + 0.3}]
 set stretch {}
 foreach net {vss bl blb} { dict set stretch $net [list "" [expr {$array_bottom + 0.5}]] }
-draw_trunks $periphery_x $stretch
+draw_trunks $stretch
 set periphery_tracks $track_ends
 
 # sixteen bitcells as mirrored pairs
@@ -549,8 +738,8 @@ foreach net {bl blb vss vdd} {
     label_port $net metal4 [expr {$x - 0.1}] [expr {$top - 1.0}] [expr {$x + 0.1}] [expr {$top - 0.4}]
 }
 foreach net {vddp sae q} {
-    set x [dict get $periphery_x $net]
-    set y [lindex [dict get $trunk_ends $net] 0]
+    set x [lindex [dict get $periphery_x $net] 0]
+    set y [lindex [dict get $trunk_ends [list $net $x]] 0]
     label_port $net metal4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 foreach net {pre_n wr d db} {
