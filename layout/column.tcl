@@ -158,7 +158,7 @@ proc row_width {row} {
 }
 
 # the two sides of a bitline or latch take the outermost tracks of a channel, so that they never run side by side
-set pairs {{bl blb} {out outb} {fell_out fell_outb} {hold hold_n}}
+set pairs {{bl blb} {fell_out fell_outb} {hold hold_n}}
 
 proc apart {nets {swap 0}} {
     global pairs
@@ -177,20 +177,6 @@ proc apart {nets {swap 0}} {
         if {$net ni $front && $net ni $back} { lappend middle $net }
     }
     return [concat $front $middle $back]
-}
-
-# an empty track on each side of the amplifier's outputs keeps them off every other net,
-# sense enable and the detectors above all
-proc clear_outputs {tracks} {
-    set cleared {}
-    foreach net $tracks {
-        set last [lindex $cleared end]
-        if {[llength $cleared] > 0 && $last ne "-" && ($net in {out outb} || $last in {out outb})} {
-            lappend cleared -
-        }
-        lappend cleared $net
-    }
-    return $cleared
 }
 
 proc unique {values} {
@@ -308,12 +294,7 @@ proc draw_row {row bottom trunks widths} {
         set high [expr {max($high, [lindex $bounds 3])}]
     }
     # room for every track before the pairs share theirs
-    if {[llength $orders] > 0} {
-        set below_count [llength $below]
-    } else {
-        set below_count [llength [clear_outputs $below]]
-    }
-    set first_track [expr {$bottom + 0.3 + ($below_count - 1) * $pitch}]
+    set first_track [expr {$bottom + 0.3 + ([llength $below] - 1) * $pitch}]
     set origin [expr {$first_track + 0.45 - $low}]
     set top_of_devices [expr {$origin + $high}]
 
@@ -369,8 +350,6 @@ proc draw_row {row bottom trunks widths} {
                 set below [lsearch -all -inline -not -exact $below $other]
             }
         }
-        set below [clear_outputs $below]
-        set above [clear_outputs $above]
     }
     set track_y {}
     set index 0
