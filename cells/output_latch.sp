@@ -10,19 +10,23 @@ xfell_outb_n fell_outb outb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * interlock
 * a rail detector trips above 0.5 V at 1.2 and 1.32 V, so both can assert while the outputs rest
-* at mid-rail; each stack also needs the opposite detector low, which leaves both stacks off then
+* at mid-rail; each stack also needs the opposite detector low, which leaves both stacks off then.
+* the strong pull-down turns the wide interlock device fully off from a half-tripped detector; the
+* winning output's detector stays near ground while the pair regenerates, so a read never waits on it
 xkept_out_p kept_out fell_out vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
-xkept_out_n kept_out fell_out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xkept_out_n kept_out fell_out vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xkept_outb_p kept_outb fell_outb vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1
-xkept_outb_n kept_outb fell_outb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xkept_outb_n kept_outb fell_outb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
-* set and reset only while sae is high, three high so wider
-xset_data hold_n fell_outb set_middle vss sg13_lv_nmos w=1u l=0.13u ng=1
-xset_lock set_middle kept_out set_foot vss sg13_lv_nmos w=1u l=0.13u ng=1
-xset_sae set_foot sae vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xreset_data hold fell_out reset_middle vss sg13_lv_nmos w=1u l=0.13u ng=1
-xreset_lock reset_middle kept_outb reset_foot vss sg13_lv_nmos w=1u l=0.13u ng=1
-xreset_sae reset_foot sae vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* set and reset only while sae is high
+* the data device stays narrow to spare the detector; the interlock and sae devices settle before
+* the data arrives, so they are wide to keep the three-high stack fast
+xset_data hold_n fell_outb set_middle vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xset_lock set_middle kept_out set_foot vss sg13_lv_nmos w=2u l=0.13u ng=1
+xset_sae set_foot sae vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xreset_data hold fell_out reset_middle vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xreset_lock reset_middle kept_outb reset_foot vss sg13_lv_nmos w=2u l=0.13u ng=1
+xreset_sae reset_foot sae vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * storage pair, pull-ups weaker than the set and reset stacks
 xhold_p hold hold_n vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -488,27 +488,33 @@ set bitcell_rows {
 # latch's reset stack lies under the detector of out and its set stack under that of outb
 # out and outb are routed as halves either side of the axis (out_left and so on), each half with
 # its own trunk, so that every track of one output is the mirror image of a track of the other;
-# metal5 straps join the halves
+# metal5 straps join the halves. The two outputs' tracks and trunks never run side by side: with
+# them adjacent the outputs shared 5.7 fF, which the amplifier sees twice over, and access at
+# slow_cold rose by about 0.45 ns
 set periphery_rows {
     {p vddp {
         {0.3 0.13 kept_out fell_out vddp}
         {0.3 0.13 vddp hold_n hold}
         {0.3 0.13 hold_n hold vddp}
+        tie
         {0.6 0.13 vddp hold_n q}
+        space
+        space
+        space
         {0.3 0.13 vddp fell_outb kept_outb}
     }}
     {n vss {
-        {0.3 0.13 kept_out fell_out vss}
-        {1 0.13 vss sae reset_foot}
-        {1 0.13 reset_foot kept_outb reset_middle}
-        {1 0.13 reset_middle fell_out hold}
+        {0.6 0.13 kept_out fell_out vss}
+        {2 0.13 vss sae reset_foot}
+        {2 0.13 reset_foot kept_outb reset_middle}
+        {0.8 0.13 reset_middle fell_out hold}
         {0.2 0.13 hold hold_n vss}
         {0.2 0.13 vss hold hold_n}
-        {1 0.13 hold_n fell_outb set_middle}
-        {1 0.13 set_middle kept_out set_foot}
-        {1 0.13 set_foot sae vss}
         {0.3 0.13 vss hold_n q}
-        {0.3 0.13 vss fell_outb kept_outb}
+        {0.8 0.13 hold_n fell_outb set_middle}
+        {2 0.13 set_middle kept_out set_foot}
+        {2 0.13 set_foot sae vss}
+        {0.6 0.13 vss fell_outb kept_outb}
     }}
     {n vss {
         {0.3 0.13 fell_out out_left vss}
@@ -523,8 +529,8 @@ set periphery_rows {
         {1 0.13 tail sae vss}
         {0.3 0.13 vss outb_right fell_outb}
     } {} {
-        below {tail - {out_left outb_right} {outb_left out_right} - vss {fell_out fell_outb}}
-        above {{out_left outb_right} {outb_left out_right} - sae}
+        below {tail - {out_left outb_right} - {outb_left out_right} - vss {fell_out fell_outb}}
+        above {{out_left outb_right} - {outb_left out_right} - sae}
     }}
     {p vddp {
         {0.3 0.13 fell_out out_left vddp}
@@ -537,8 +543,8 @@ set periphery_rows {
         {1 0.13 outb_right sae blb}
         {0.3 0.13 vddp outb_right fell_outb}
     } {} {
-        below {{out_left outb_right} {outb_left out_right} - vddp - {bl blb} {fell_out fell_outb}}
-        above {{out_left outb_right} {outb_left out_right} - sae}
+        below {{out_left outb_right} - {outb_left out_right} - vddp - {bl blb} {fell_out fell_outb}}
+        above {{out_left outb_right} - {outb_left out_right} - sae}
     }}
     {p vddp {
         tie
@@ -598,7 +604,7 @@ foreach row $periphery_rows {
     set periphery_width [expr {max($periphery_width, [row_width $row])}]
 }
 set about_axis {
-    out_left -1 outb_right 1 outb_left -2 out_right 2 vddp {-4 4} sae {-5 5} fell_out -7 fell_outb 7
+    out_left -1 outb_right 1 vddp {-2 2} outb_left -4 out_right 4 sae {-6 6} fell_out -7 fell_outb 7
 }
 set periphery_trunks [concat [dict keys $about_axis] {hold_n hold q kept_out kept_outb}]
 
@@ -681,7 +687,7 @@ foreach row $periphery_rows {
 }
 
 # straps joining the halves of the amplifier's outputs, over the middle of its PMOS row
-foreach {net left right offset} {out out_left out_right 0.35 outb outb_left outb_right -0.35} {
+foreach {net left right offset} {out out_left out_right 0.6 outb outb_left outb_right -0.6} {
     set x1 [dict get $periphery_x $left]
     set x2 [dict get $periphery_x $right]
     set y [expr {$strap_y + $offset}]
