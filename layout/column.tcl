@@ -158,7 +158,7 @@ proc row_width {row} {
 }
 
 # the two sides of a bitline or latch take the outermost tracks of a channel, so that they never run side by side
-set pairs {{bl blb} {fell_out fell_outb} {hold hold_n}}
+set pairs {{bl blb} {fell_out fell_outb} {hold hold_n} {kept_out kept_outb}}
 
 proc apart {nets {swap 0}} {
     global pairs
@@ -494,30 +494,30 @@ set bitcell_rows {
 set periphery_rows {
     {p vddp {
         {0.3 0.13 kept_out fell_out vddp}
-        {0.45 0.13 vddp hold_n hold}
-        {0.45 0.13 hold_n hold vddp}
+        {0.3 0.13 vddp hold_n hold}
+        {0.3 0.13 hold_n hold vddp}
         tie
-        {0.8 0.13 vddp hold_n q}
+        {0.6 0.13 vddp hold_n q}
         space
         space
         space
         {0.3 0.13 vddp fell_outb kept_outb}
     }}
     {n vss {
-        {0.6 0.13 kept_out fell_out vss}
-        {2 0.13 vss sae reset_foot}
-        {2 0.13 reset_foot kept_outb reset_middle}
-        {0.8 0.13 reset_middle fell_out hold}
+        {0.3 0.13 kept_out fell_out vss}
+        {1 0.13 vss sae reset_foot}
+        {1 0.13 reset_foot kept_outb reset_middle}
+        {1 0.13 reset_middle fell_out hold}
         {0.2 0.13 hold hold_n vss}
         {0.2 0.13 vss hold hold_n}
-        {0.45 0.13 vss hold_n q}
-        {0.8 0.13 hold_n fell_outb set_middle}
-        {2 0.13 set_middle kept_out set_foot}
-        {2 0.13 set_foot sae vss}
-        {0.6 0.13 vss fell_outb kept_outb}
+        {0.3 0.13 vss hold_n q}
+        {1 0.13 hold_n fell_outb set_middle}
+        {1 0.13 set_middle kept_out set_foot}
+        {1 0.13 set_foot sae vss}
+        {0.3 0.13 vss fell_outb kept_outb}
     }}
     {n vss {
-        {0.5 0.13 fell_out out_left vss}
+        {0.3 0.13 fell_out out_left vss}
         {1 0.13 vss sae tail}
         space
         {1 0.5 tail outb_left out_left}
@@ -527,13 +527,13 @@ set periphery_rows {
         {1 0.5 out_right outb_right tail}
         space
         {1 0.13 tail sae vss}
-        {0.5 0.13 vss outb_right fell_outb}
+        {0.3 0.13 vss outb_right fell_outb}
     } {} {
         below {tail - {out_left outb_right} - {outb_left out_right} - vss {fell_out fell_outb}}
         above {{out_left outb_right} - {outb_left out_right} - sae}
     }}
     {p vddp {
-        {0.5 0.13 fell_out out_left vddp}
+        {0.3 0.13 fell_out out_left vddp}
         {1 0.13 bl sae out_left}
         {0.3 0.5 vddp out_left outb_left}
         {0.3 0.5 out_left outb_left vddp}
@@ -541,7 +541,7 @@ set periphery_rows {
         {0.3 0.5 vddp outb_right out_right}
         {0.3 0.5 outb_right out_right vddp}
         {1 0.13 outb_right sae blb}
-        {0.5 0.13 vddp outb_right fell_outb}
+        {0.3 0.13 vddp outb_right fell_outb}
     } {} {
         below {{out_left outb_right} - {outb_left out_right} - vddp - {bl blb} {fell_out fell_outb}}
         above {{out_left outb_right} - {outb_left out_right} - sae}
