@@ -490,7 +490,9 @@ set bitcell_rows {
 # its own trunk, so that every track of one output is the mirror image of a track of the other;
 # metal5 straps join the halves. The two outputs' tracks and trunks never run side by side: with
 # them adjacent the outputs shared 5.7 fF, against 2.7 fF with an empty track between, and the
-# amplifier sees that capacitance twice over
+# amplifier sees that capacitance twice over. In ABBA order the outer halves' gates sit next to
+# the sae gates, outb's in the NMOS row and out's in the PMOS row; the NMOS row, where they sat
+# closer, has one device gap more there, so that both outputs couple alike to sae
 set periphery_rows {
     {p vddp {
         {0.3 0.13 kept_out fell_out vddp}
