@@ -7,7 +7,8 @@ column: write and read of each value, split at sense enable
 .include ../cells/column.sp
 .include ../cells/row_decoder.sp
 .include ../cells/wordline_clamp.sp
-.include ../cells/delay_chain.sp
+.include ../cells/replica_column.sp
+.include ../cells/sense_timing.sp
 .include ../cells/ctrl_buffer.sp
 .include ../cells/precharge_release.sp
 .include ../cells/data_buffer.sp
@@ -41,9 +42,18 @@ rclamp clamp 0 1k
 * periphery of the array
 xdecoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 row_decoder
 xclamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 clamp 0 wordline_clamp
-rtrim1 vddp trim1 1k
-rtrim0 trim0 0 1k
-xchain sae_go trim0 trim1 sae vddp 0 delay_chain
+
+* sense timing at the trim code, with its replica column
+.param trim=2
+vtrim1 trim1_src 0 {vdd * floor(trim / 2)}
+rtrim1 trim1_src trim1 1k
+vtrim0 trim0_src 0 {vdd * (trim - 2 * floor(trim / 2))}
+rtrim0 trim0_src trim0 1k
+xtiming sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp 0 sense_timing
+xreplica rbl rblb rwl_base rwl_base rwl_trim0 rwl_trim1 rwl_trim1 rwl_spare rwl_spare rwl_spare
++ rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare pre_n vdd vddp 0 replica_column
+* replica bitline wire, as the drawn column's bitline extracts
+crbl_wire rbl 0 25f
 xrelease pre_in pre_n vddp 0 precharge_release
 xwrite wr_in wr vddp 0 ctrl_buffer
 xdata din d db vddp 0 data_buffer
@@ -86,7 +96,7 @@ cpre_wire pre_n 0 15f
 xwr_load 0 wr 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=30
 cwr_wire wr 0 17f
 
-.save v(vdd) v(vddp) v(bl) v(blb) v(wl5) v(sae) v(q) v(pre_n) v(wr) v(d) v(db) v(sae_go)
+.save v(vdd) v(vddp) v(bl) v(blb) v(wl5) v(sae) v(q) v(pre_n) v(wr) v(d) v(db) v(sae_go) v(rbl) v(rwl_base) v(xtiming.fire)
 .tran 10p 90n 0 50p
 
 .control

@@ -1,6 +1,8 @@
-row decoder, delay chain and control buffers from the controller edge
+row decoder, sense timing and control buffers from the controller edge
 .include ../cells/row_decoder.sp
-.include ../cells/delay_chain.sp
+.include ../cells/replica_column.sp
+.include ../cells/sense_timing.sp
+.include ../cells/precharge.sp
 .include ../cells/ctrl_buffer.sp
 .include ../cells/precharge_release.sp
 .include ../cells/data_buffer.sp
@@ -86,11 +88,17 @@ xlc13 wlc13 bl wordline_load
 xlc14 wlc14 bl wordline_load
 xlc15 wlc15 bl wordline_load
 
-* delay chains at trim 0 to 3
-xch0 go0 0 0 sae0 vddp 0 delay_chain
-xch1 go1 vdd 0 sae1 vddp 0 delay_chain
-xch2 go2 0 vdd sae2 vddp 0 delay_chain
-xch3 go3 vdd vdd sae3 vddp 0 delay_chain
+* sense timing at trim 0 to 3, each with its replica column and the bitline's wire
+.subckt replica_load sae_go trim0 trim1 sae pre_n vdd vddp
+xtiming sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp 0 sense_timing
+xreplica rbl rblb rwl_base rwl_base rwl_trim0 rwl_trim1 rwl_trim1 rwl_spare rwl_spare rwl_spare
++ rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare pre_n vdd vddp 0 replica_column
+cwire rbl 0 25f
+.ends
+xtiming0 go0 0 0 sae0 pre_n vdd vddp replica_load
+xtiming1 go1 vdd 0 sae1 pre_n vdd vddp replica_load
+xtiming2 go2 0 vdd sae2 pre_n vdd vddp replica_load
+xtiming3 go3 vdd vdd sae3 pre_n vdd vddp replica_load
 
 * sae load, about 0.25 pF
 * footers, isolating pairs, output latches, isolation gate and wire

@@ -165,7 +165,7 @@ set cells [expr {$bench eq "sleep"}]
 puts ".include ../[expr {$cells ? "build/flow/controller.sp" : "levels/controller_cosim.sp"}]"
 puts ".include ../levels/array.sp"
 puts ".include ../levels/[expr {$cells ? "macro_cells.sp" : "macro.sp"}]"
-foreach cell {bitcell precharge write_driver sense_amp output_latch column row_decoder delay_chain
+foreach cell {bitcell precharge write_driver sense_amp output_latch column row_decoder replica_column sense_timing
               header wordline_clamp bitline_clamp ctrl_buffer precharge_release data_buffer iso_and dout_hold} {
     puts ".include ../cells/$cell.sp"
 }

@@ -5,7 +5,8 @@ sense amplifier input offset by bisection on the column
 .include ../cells/sense_amp.sp
 .include ../cells/output_latch.sp
 .include ../cells/column.sp
-.include ../cells/delay_chain.sp
+.include ../cells/replica_column.sp
+.include ../cells/sense_timing.sp
 .param dv=0
 .param vcm={vdd-0.05}
 
@@ -31,12 +32,18 @@ rwr wr 0 1k
 rd d 0 1k
 rdb db 0 1k
 
-* sense enable from the delay chain at trim 2, with the other columns' load
+* sense enable from the sense timing at trim 2 and its replica column, with the other
+* columns' load; the replica precharge is released just before sae_go rises
 vgo go_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
 rgo go_src sae_go 1k
+vreplica_pre replica_pre_src 0 pwl(0 0 0.4n 0 0.5n {vdd})
+rreplica_pre replica_pre_src replica_pre_n 1k
 rtrim1 vddp trim1 1k
 rtrim0 trim0 0 1k
-xchain sae_go trim0 trim1 sae vddp 0 delay_chain
+xtiming sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp 0 sense_timing
+xreplica rbl rblb rwl_base rwl_base rwl_trim0 rwl_trim1 rwl_trim1 rwl_spare rwl_spare rwl_spare
++ rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare replica_pre_n vdd vddp 0 replica_column
+crbl rbl 0 25f
 csae sae 0 200f
 
 xcolumn bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre_n wr d db sae q vdd vddp 0 column
