@@ -8,8 +8,8 @@ xp1 go_n sae_go vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1
 xn2 go go_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xp2 go go_n vddp vddp sg13_lv_pmos w=1u l=0.13u ng=1
 * trims the replica wordline's lead
-xnload vss go vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xpload vddp go vddp vddp sg13_lv_pmos w=1u l=0.13u ng=1
+xnload vss go vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpload vddp go vddp vddp sg13_lv_pmos w=2u l=0.13u ng=1
 
 * predecoder nand, the other inputs held on
 xnsa sel_n go sel_x vss sg13_lv_nmos w=1.5u l=0.13u ng=1
