@@ -1,13 +1,13 @@
 .subckt sense_timing sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp vss
-* enable path, the first two stages of the row decoder's wl_en path
-* its two holding stages and their load are left out, so that the replica wordline leads the
-* selected one by about the delay of the detector and sae driver; with the full copy that delay
-* alone added over 200 mV of split at every code
+* enable path
+* The row decoder's two holding stages are left out, so that the replica wordline leads the
+* selected one by about the detector and driver delay. With the full copy, sae came 0.18 ns
+* later and the default code split 433 mV instead of 217 mV (column testbench, typical).
 xn1 go_n sae_go vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xp1 go_n sae_go vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1
 xn2 go go_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xp2 go go_n vddp vddp sg13_lv_pmos w=1u l=0.13u ng=1
-* trims the replica wordline's lead
+* this load shortens the lead, so that trim 0 keeps over 100 mV of split at fast_hot
 xnload vss go vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpload vddp go vddp vddp sg13_lv_pmos w=2u l=0.13u ng=1
 
@@ -26,7 +26,7 @@ xgroup_trim0 sel_n trim0 rwl_trim0 vddp vss replica_wordline cells=1
 xgroup_trim1 sel_n trim1 rwl_trim1 vddp vss replica_wordline cells=2
 xgroup_spare sel_n vddp rwl_spare vddp vss replica_wordline cells=11
 
-* detector at the replica bitline's trip point
+* detector, tripping near half supply
 xndet fire rbl vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpdet fire rbl vddp vddp sg13_lv_pmos w=2u l=0.13u ng=1
 
