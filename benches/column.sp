@@ -96,7 +96,7 @@ cpre_wire pre_n 0 15f
 xwr_load 0 wr 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=30
 cwr_wire wr 0 17f
 
-.save v(vdd) v(vddp) v(bl) v(blb) v(wl5) v(sae) v(q) v(pre_n) v(wr) v(d) v(db) v(sae_go) v(rbl) v(rwl_base) v(xtiming.fire)
+.save v(vdd) v(vddp) v(bl) v(blb) v(wl5) v(sae) v(q) v(pre_n) v(wr) v(d) v(db) v(sae_go)
 .tran 10p 90n 0 50p
 
 .control

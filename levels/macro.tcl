@@ -62,6 +62,7 @@ foreach group $replica_groups size $replica_sizes {
 }
 puts "xreplica rbl rblb $replica_wordlines"
 puts "+ pre_n_p vdd vddp vss replica_column"
+puts "* replica bitlines held at ground while the header is off, as the read bitlines are"
 puts "xreplica_clamp rbl rblb header_n vss bitline_clamp"
 puts ""
 puts "xarray a0 a1 a2 a3 wl_en clamp header_n pre_n_p wr_p"
