@@ -313,16 +313,83 @@ Model reference read stopped with the extracted column
    without them, the split to 135.8 against 137.9 mV, the model's error to -0.088 against
    -0.082 percent, and the block runs and so the model's parameters are unchanged.
 
-Output latch moved by a mid-rail rest (open)
+Output latch moved by a mid-rail rest
    The block testbench of the array-side cells rests both amplifier outputs at 0.5 V for 0.4 ns
-   while SAE is high, and checks that the output latch does not move. Since the latch's
-   detectors take their pull-up from the rail (the entry on read access lost in the output
-   latch), a detector's trip point at 1.2 and 1.32 V lies above 0.5 V, both detectors trip, set
-   and reset pull together, and the latch output rose to the rail at typical, fast_hot and
-   fs_hot and at both 1.32 V crossings (``make blocks`` and ``make crossings``, commit 07e88b1).
-   The macro, read and sleep testbenches judge DOUT only at their samples, as the plan's
-   verification section allows, and showed no wrong bit, because set and reset stay on while
-   SAE is high and the resolved pair overrides a detector that tripped early. The check stays
-   in as a listed miss. Not fixed: a detector with its trip point below 0.5 V at 1.32 V needs a
-   much weaker pull-up, which slows the set stack at slow_cold where the access row has about
-   1 ns of margin, and a change of the latch redraws the column.
+   while SAE is high, and checks that the output latch does not move. While the latch's
+   detectors took their pull-up from the rail, a detector's trip point at 1.2 and 1.32 V lay
+   above 0.5 V, both detectors tripped, set and reset pulled together, and the latch output
+   rose to the rail at typical, fast_hot and fs_hot and at both 1.32 V crossings (``make blocks``
+   and ``make crossings``, commit 07e88b1). Each set and reset stack now has a third series
+   device, gated by the inverse of the opposite detector, so that when both detectors trip both
+   stacks are off. The check passes at the five corners and the four crossings, with the latch
+   output at most 15 mV during the rest (``signoff sim benches/blocks.toml cells_smoke``, commit
+   8f007d9). The third device costs read access (next entry).
+
+Read access lost to the output latch's interlock (open)
+   With the interlocked stacks the read at slow_cold took 4.295 and 4.309 ns at 0 and 85 C,
+   against 4.012 and 4.030 ns before (``signoff sim signoff/dahsen.toml read --corner slow_cold
+   --at temp=0,85``, commit 8f007d9, with the delay chain). Measured from SAE at 85 C, about
+   50 ps went to the amplifier's symmetric wiring and about 230 ps to the latch (detector 87,
+   stack 52, storage flip 61 and output 28 ps). The latch's budget was 50 ps. Three attempts
+   to win it back, each on a copy of the read deck at slow_cold and 85 C with the extracted
+   column, traded access against the periphery rail's sag, whose row allows 100 mV: wide
+   interlock and SAE devices gave 4.326 ns and 104.0 mV, wider detectors, storage pull-ups and
+   output stage (commit 64bb6c5) 4.117 ns and 114.7 mV, and the same with a narrow storage and
+   output stage 4.223 ns and 104.9 mV. The narrow latch stays, and the budget is listed as open
+   (``output_latch_access``). Less charge on the rail during the SAE edge, or more decoupling,
+   would let a faster latch through.
+
+Offset mean from the amplifier's wiring
+   With the first drawn column the offset with mismatch off was -8.34 mV at slow_cold. The
+   wiring, not the devices, set it: out ran on the track beside the devices in both amplifier
+   rows and outb on the far track, the SAE trunk had no mirror, and q and vddp each ran beside
+   one output. Extracted, out carried 10.05 fF and outb 11.12 fF, with 0.446 against 1.018 fF
+   to the footer node and 2.865 against 4.067 fF to vddp. The outputs are now drawn as mirrored
+   halves with their own trunks, joined on metal5, with an empty track between them, SAE and
+   vddp have mirrored trunks, and the precharge row's bitlines share one track. The largest
+   counterpart mismatch fell from 82.1 to 1.9 percent and the nominal offset at slow_cold to
+   +0.5 mV (commit 8f007d9). On the way, three layouts failed: the first mirrored halves put the
+   outputs on adjacent tracks, where they shared 5.70 fF and the read at 0 C stopped at its
+   operating point, the ABBA order left the outputs' coupling to SAE 17 to 19 percent apart
+   until the outer PMOS half went to the other output and the footers got a device gap each,
+   and the precharge row's bitlines on separate tracks left 59 percent between their couplings
+   to SAE.
+
+Replica wordline copied in full
+   The replica wordline first passed a full copy of the row decoder's path from wl_en, so it
+   rose with the selected wordline, and the detector and SAE driver (128 ps at typical) came on
+   top. That added about 210 mV of split at every code, 433 mV at the default on the column
+   testbench at typical, and with all sixteen replica cells on the split would still have been
+   about 250 mV, so the trim-decode fault could not have failed its row. The replica's enable
+   path now leaves out the decoder's two holding stages and carries a minimum-length load, so
+   the replica wordline leads the selected one by 0.13 to 0.23 ns. A long-channel load there
+   cut the lead twice as much at slow_cold as at fast_hot, and was dropped.
+
+Read access above the replica's target (open)
+   With the replica the read at slow_cold took 4.041 and 4.049 ns at 0 and 85 C (commit
+   9976917), 4.048 and 4.056 ns with a larger load on the replica's enable path (commit 11abf0e),
+   and 4.057 ns at 85 C with a SAE driver of twice the width, against the plan's 3.6 ns.
+   At 85 C the time goes 1653 ps from CLK to sae_go, 763 ps from sae_go to the wordline, 293 ps
+   from the wordline to SAE, 1120 ps from SAE to q (the SAE edge itself takes 257 ps from 10 to
+   90 percent) and 221 ps from q to DOUT. Access hardly moves with the split (trim 0 gives
+   4.029 ns), so the sense timing is not where the time goes. Listed as open
+   (``read_access_target``).
+
+Reset moved the address while a wordline fell
+   RESET_N low cleared the access registers at once, while the selected wordline was still
+   falling, so the decoder selected row 0 for a moment. The reset testbench (``signoff sim
+   signoff/dahsen.toml reset``) drops RESET_N 0.3, 5.0 and 10.3 ns after the edge of a write and
+   of a read. On the old controller it gave 1091.9 mV on an unselected wordline and a stored 1
+   down to 416.3 mV at typical, and 990.1 and 531.0 mV at slow_cold. The clear of the access
+   registers is now armed on the rising edge after a reset, as it is after sleep, so the address
+   holds while the wordline falls: 4.75 mV and 1131.0 mV at typical, 3.58 and 1023.2 mV at
+   slow_cold (commit 7dd03ed). In the logic simulation the address and data outputs are unknown
+   until that first edge, so the reset test counts the eight outputs that reset forces at once
+   before it, and all 28 from it on.
+
+Sleep testbench stopped after the sense sources went in
+   With zero-volt sense sources for the array and the controller the sleep testbench stopped
+   at typical on a too small timestep at 341.5 ns, on the node vdd, where the clamps let go
+   after release. It now has 50 ps breakpoints for 4 ns from 0.5 ns after the falling edge that
+   follows release. The figures at fast_hot and slow_cold came out the same to the last digit
+   (commit 9e92586).

@@ -30,28 +30,35 @@ SHARED_NETS = {"vdd", "vddp", "pre_n_p", "header_n"}
 
 
 def sense_timing(suffix=""):
-    # the macro level's own sense timing and replica column instances, so that the model's
-    # block runs hold exactly what the macro holds; each net but the supplies, precharge and
-    # the header gate takes the suffix
+    # the macro level's own sense timing and replica column instances, with the wire loads that
+    # it puts on the replica's own nets, so that the model's block runs hold exactly what the
+    # macro holds; each net but the supplies, precharge and the header gate takes the suffix
+    text = open(MACRO_LEVEL).read()
     lines, inside = [], False
-    for line in open(MACRO_LEVEL).read().splitlines():
+    for line in text.splitlines():
         if line.startswith("* sense timing"):
             inside = True
             continue
         if inside and not line.strip():
             break
-        if inside:
+        if inside and not line.startswith("*"):
             if line.startswith("+"):
                 lines[-1] += " " + line[1:].strip()
             else:
                 lines.append(line)
     if not any(line.split()[-1] == "sense_timing" for line in lines):
         raise SimulationFailed("levels/macro.sp holds no sense timing instance")
+    own = {net for line in lines for net in line.split()[1:-1]} - SHARED_NETS - \
+          {"vss", "sae_go", "sae", "trim0", "trim1"}
+    loads = [line for line in text.splitlines()
+             if line.lower().startswith("c") and len(line.split()) == 4 and line.split()[1] in own]
     renamed = []
-    for line in lines:
-        name, *nets, cell = line.split()
+    for line in lines + loads:
+        name, *nets, last = line.split()
         nets = ["0" if net == "vss" else net if net in SHARED_NETS else net + suffix for net in nets]
-        renamed.append(" ".join([name + suffix] + nets + [cell]))
+        if last == "vss":
+            last = "0"
+        renamed.append(" ".join([name + suffix] + nets + [last]))
     return "\n".join(renamed) + "\n"
 
 
