@@ -2,8 +2,9 @@ Design review
 =============
 
 Findings R1 to R13 are those of the Design review of the first plan, which worked concrete
-cases by hand and ran no simulations. Cases S1 to S3 come from a second reading of the plan, and
-findings L1 to L20 from the review of the first landing. The table keeps each failing case, its
+cases by hand and ran no simulations. Cases S1 to S3 come from a second reading of the plan,
+findings L1 to L20 from the review of the first landing, and findings M1 to M9 from the review
+of the second landing, which measured the drawn column. The table keeps each failing case, its
 severity, the fix, and the test or run that exercises it now. Where that part is not built yet,
 the row of ``signoff/pending`` that waits for it is named instead.
 
@@ -55,10 +56,9 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - medium
      - The offset is designed to sigma at most 9 mV and \|mean\| at most 8 mV.
      - offset testbench, every corner (``sense_offset``); the 300-sample run at typical and
-       slow_cold (``make offset-300``), recorded in the sense amplifier document. With the
-       extracted column the sigma is 5.8 to 6.2 mV, but the mean at slow_cold is -8.17 mV in
-       CI's run and -8.54 mV over 300 samples, beyond the 8 mV budget; listed as open
-       (``offset_mean_budget``).
+       slow_cold (``make offset-300``), recorded in the sense amplifier document. The mean
+       beyond 8 mV at slow_cold on the first drawn column came from its wiring, and is closed
+       by M1.
    * - R6
      - A read sampled on the SLEEP edge is lost when iso forces the outputs low.
      - high
@@ -88,7 +88,9 @@ the row of ``signoff/pending`` that waits for it is named instead.
    * - R10
      - A planted fault that moves the chain by one tap misses no row.
      - medium
-     - The trim fault inverts the trim decode, so SAE comes before the wordline.
+     - The trim fault was first an inverted decode of the chain's taps. With the replica it is
+       a slip in the replica's decode that turns on all sixteen replica cells whatever the code
+       (M8).
      - trim-decode fault (``tests/faults/trim_decode.patch``), which must fail
        ``bitline_split`` on the read testbench at every corner.
    * - R11
@@ -165,13 +167,10 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - At trim 2 SAE came 0.87 ns after the wordline at slow_cold, with a 936 mV split, which
        spent most of the access margin on split that no amplifier needs.
      - medium
-     - The delay chain is re-spaced so that trim 2 gives 220 to 300 mV at slow_cold and
-       sf_cold.
+     - The delay chain was re-spaced, and then replaced by the replica sense enable (M2), whose
+       default code gives about 210 to 250 mV at every corner.
      - read testbench (``bitline_split``, ``read_access``); every trim code at every corner
-       with ``make trims``, outside CI. On the schematic trim 2 gave 270.0 and 238.2 mV at
-       slow_cold and sf_cold; on the extracted column, whose bitlines carry more wire than the
-       schematic's estimate, CI's run gave 180.7 and 163.1 mV, below the plan's 220 to 300 mV and
-       far above the 70 mV row. The chain was not re-spaced for the extracted column.
+       with ``make trims``, outside CI.
    * - L5
      - The offset grid came from a linearisation along the common-mode path, not from the
        metastable KCL solution, and the isolating pair's edge term had no channel charge.
@@ -274,11 +273,96 @@ the row of ``signoff/pending`` that waits for it is named instead.
    * - L19
      - Taps one stage apart left trim 1 near zero split and alternated in polarity.
      - medium
-     - Taps of the same polarity, two stages apart.
-     - ``make trims``, outside CI, recorded in the README.
+     - Taps of the same polarity, two stages apart. The chain has since been replaced by the
+       replica sense enable (M2), whose codes change the number of replica cells.
+     - ``make trims``, outside CI, in the datasheet's trim table.
    * - L20
      - The sleep testbench's own write and read would be left unjudged.
      - medium
      - Its wrong bits become a row of the project's own.
      - ``sleep_errors`` and ``sleep_wake`` at every corner; ``sleep_current_midrail`` reads the
        sleep testbench.
+   * - M1
+     - The amplifier's wiring, not its devices, set the offset mean: out ran beside the devices
+       and outb on the far track in both rows, SAE had no mirror, and q and vddp each ran beside
+       one output. With mismatch off the offset at slow_cold was -8.34 mV as extracted and
+       -0.03 mV with every counterpart capacitance made equal.
+     - high
+     - out and outb are drawn as mirrored halves with their own trunks, joined on metal5, with
+       an empty track between them; SAE and vddp have mirrored trunks; the precharge row's
+       bitlines share one track. ``layout/counterparts.py`` prints every counterpart pair from
+       the extraction.
+     - ``counterpart_mismatch`` in the column's configuration (largest mismatch at most 3
+       percent; 1.92 percent on commit 8f007d9, against 82.1 percent on the first drawn
+       column); the offset testbench at every corner (``sense_offset``), whose \|mean\| must
+       stay within 3 mV; ``make offset-300`` at typical and slow_cold, in the sense amplifier
+       document.
+   * - M2
+     - The trim range was not centred: on the extracted column the chain's codes 0 and 1 split
+       1.3 to 81 mV, the default fell from 270 to 181 mV, and three slow_cold runs of the trim
+       table stopped at their time-out.
+     - high
+     - A replica bitline times SAE in place of the chain. The replica wordline follows sae_go
+       through the row decoder's enable path and turns on k of sixteen replica cells (k = 5, 4,
+       3 and 2 for codes 0 to 3), and a detector on the replica bitline launches the SAE
+       driver.
+     - ``bitline_split`` and ``read_access`` at the default code in CI; every code at every
+       corner with ``make trims``, outside CI, in the datasheet's trim table. The plan's target
+       of 3.6 ns at slow_cold is missed (``read_access_target`` in ``signoff/pending``).
+   * - M3
+     - The stated reason for missing the 0.5 uA stretch row blamed CLK, where the array alone
+       leaks 0.598 uA at fast_hot.
+     - medium
+     - The macro netlist with the controller's cells brings the array's supply out on a pin of
+       its own, and the sleep testbench reads the array, the controller and the rest through
+       zero-volt sources. Retention on a reduced array voltage is later work.
+     - sleep testbench at every corner (``sleep_array_ua``, ``sleep_controller_ua``,
+       ``sleep_rest_ua``), recorded in the README.
+   * - M4
+     - The model's offset was the offset script's bound, with no signed mean, so splits of 18
+       to 25 mV passed in the model that the transistors may not resolve.
+     - medium
+     - The model bench runs the offset testbench at its corner: the signed mean from the
+       bisection with mismatch off, sigma from ten fixed-seed samples. DOUT is unknown below
+       \|mean\| + 3 sigma.
+     - model bench (``model_agreement``), which prints ``offset_mean_mv``,
+       ``offset_sigma_mv`` and ``offset_samples``.
+   * - M5
+     - ``release_ns`` started at the header gate, leaving out the controller's delay, and
+       access took each bit's first crossing, which a glitch would shorten.
+     - medium
+     - Release runs from the CLK edge that samples SLEEP low. Access runs to each bit's last
+       crossing before its sample. Both measurements live in ``benches/measures.tcl``.
+     - macro and sleep testbenches (``header_release``), read testbench (``read_access``);
+       ``make test-measures`` checks both on signals with known answers.
+   * - M6
+     - With both amplifier outputs resting at mid-rail and SAE high, both detectors of the
+       output latch conducted and its set and reset stacks fought.
+     - medium
+     - Each stack has a third series device gated by the inverse of the opposite detector, so
+       both stacks are off when both detectors trip.
+     - ``cells_smoke`` (``latch_quiet_ok``) at the five corners and four crossings. The access
+       it costs at slow_cold is over the 50 ps budget (``output_latch_access`` in
+       ``signoff/pending``).
+   * - M7
+     - The macro cannot be placed by an SoC flow: only the column is drawn, at 219.7 um2 a bit.
+     - high
+     - Later work: a packed bitcell, the whole macro drawn, and its LEF, Liberty and a placed
+       test design.
+     - not built yet.
+   * - M8
+     - CI failed with three other simulations on the machine, because time-outs were twice an
+       unloaded time, and the three faults took 613 s on the read testbench.
+     - medium
+     - Every time-out is three times its testbench's time on a loaded machine. The amplifier
+       fault runs on the column testbench, and the trim-decode fault on the read testbench.
+     - CI's wall time and each testbench's time, recorded in the README.
+   * - M9
+     - RESET_N low during an access cleared the address at once while the selected wordline
+       was still falling, so row 0 pulsed to 0.92 to 1.03 V.
+     - medium
+     - The access registers' clear is armed on the rising edge after a reset, as after sleep,
+       so the address holds while the wordline falls.
+     - reset testbench at every corner (``reset_wordline``, every unselected wordline below
+       100 mV); the controller testbench drops RESET_N in six phases of a write and a read.
+
