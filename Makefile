@@ -162,8 +162,13 @@ offset-300:
 	signoff sim signoff/dahsen.toml offset --samples 300 --corner typical,slow_cold -j $(JOBS) --out $(BUILD)/offset_300
 
 # split and access at every trim code and corner, at each corner's own temperature
+# one folder a corner, so that corners can run side by side
+TRIM_CORNERS := typical slow_cold slow_hot fast_hot sf_cold fs_hot
+
 trims: cosim layout
-	signoff sim benches/trims.toml read --at trim=0,1,2,3 --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/trims
+	for corner in $(TRIM_CORNERS); do \
+	    signoff sim benches/trims.toml read --at trim=0,1,2,3 --corner $$corner -j $(JOBS) --out $(BUILD)/trims/$$corner || exit 1; \
+	done
 
 # the macro testbench with a quarter-width header on a patched copy of the project, at slow_cold
 QUARTER := $(BUILD)/header_quarter

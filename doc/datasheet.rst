@@ -4,9 +4,9 @@ Dahsen 256-bit SRAM macro
 Dahsen is a single-port static RAM of 16 words of 16 bits on IHP SG13G2, built from sg13_lv
 devices and clocked at 50 MHz. The 6T array stays on VDD and keeps its data while a PMOS header
 switches the periphery rail (VDDP) off. An always-on controller of kit standard cells sequences
-every access and the sleep handshake. A read is timed by an inverter delay chain with a 2-bit
-static trim, and resolved by a 7T latch sense amplifier whose output passes an always-on hold
-latch, so DOUT keeps the last read through writes, sleep and wake.
+every access and the sleep handshake. A read is timed by a replica bitline whose strength is
+set by a 2-bit static trim, and resolved by a 7T latch sense amplifier whose output passes an
+always-on hold latch, so DOUT keeps the last read through writes, sleep and wake.
 
 Ports
 -----
@@ -58,7 +58,7 @@ Ports
    * - TRIM[1:0]
      - in
      - static
-     - delay chain tap, default 2
+     - replica strength, default 2 (see Trim)
    * - VDD, VSS
      - supply
      -
@@ -69,11 +69,14 @@ Operation
 
 Read
   EN high and WE low at a rising edge of CLK start a read of row ADDR. The controller releases
-  precharge, raises the wordline enable and launches the delay chain on that edge, so the row
-  decoder and the chain run side by side. Sense enable (SAE) rises at the chain's selected tap,
+  precharge and raises the wordline enable and sae_go on that edge. sae_go passes a copy of the
+  row decoder's enable path into a replica wordline, which turns on k replica cells on a
+  replica bitline of the column's pitch and precharge. The replica bitline falls k times faster
+  than a read bitline, and when it reaches a detector's trip point sense enable (SAE) rises,
   cuts the amplifier from the bitlines and lets it resolve. DOUT changes within the read access
   time after the clock edge and then holds until the next read. The falling edge of CLK ends
-  the access, and precharge returns once the wordline is low.
+  the access, precharge returns once the wordline is low, and SAE falls once precharge has
+  restored the replica bitline.
 
 Write
   EN and WE high at a rising edge write DIN into row ADDR. The write drivers pull one bitline of

@@ -42,7 +42,7 @@ def save(figure, axes, name):
 
 def access_plot(folder):
     table = {}
-    for log in glob.glob(os.path.join(folder, "spec", "read", "*_trim_*", "run.log")):
+    for log in glob.glob(os.path.join(folder, "**", "spec", "read", "*_trim_*", "run.log"), recursive=True):
         corner, trim = os.path.basename(os.path.dirname(log)).rsplit("_trim_", 1)
         values = logged(log, "access_ns")
         if len(values) > 1:

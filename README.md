@@ -4,8 +4,9 @@ Dahsen is a 256-bit single-port SRAM hard macro on IHP SG13G2, organised as 16 r
 16-bit word, for a wearable health-monitor SoC. It runs from 1.08 to 1.32 V and 0 to 85 C on
 sg13_lv devices at a 50 MHz clock. The array stays on the supply and keeps its data while a PMOS
 header switches the periphery off between sensor bursts. An always-on SystemVerilog controller
-sequences every access and the sleep handshake, and a 7T latch sense amplifier, sized by its
-offset model, reads the bitlines.
+sequences every access and the sleep handshake. A replica bitline times sense enable, and a 7T
+latch sense amplifier, sized by its offset model and drawn with mirrored wiring, reads the
+bitlines.
 
 ```
   CLK RESET_N EN WE ADDR[3:0] DIN[15:0] SLEEP            TRIM[1:0]
@@ -15,11 +16,12 @@ offset model, reads the bitlines.
  +--+-------+-------+-------+-------+-------+                |
     | a     | wl_en | pre_n | wr, d | sae_go   clamp iso header_n
     v       v       v       v       v          |             |
- +--------------+  +------------------+  +-----+--+   +------v------+
- | row decoder  |  | control and data |  | header |   | delay chain |
- | WL drivers   |  | buffers          |  | VDD -> |   | 4 taps      |
- +------+-------+  +--------+---------+  | VDDP   |   +------+------+
-        | WL[15:0]          |            +--------+          | SAE
+ +--------------+  +------------------+  +-----+--+   +------v---------+
+ | row decoder  |  | control and data |  | header |   | sense timing:  |
+ | WL drivers   |  | buffers          |  | VDD -> |   | replica column,|
+ +------+-------+  +--------+---------+  | VDDP   |   | k cells (TRIM) |
+        | WL[15:0]          |            +--------+   +------+---------+
+        |                   |                                | SAE
  +------v-------------------v--------------------------------v------+
  | 16 columns: 16 bitcells, precharge, write driver, 7T sense       |
  | amplifier, output latch; wordline clamps on every row, bitline   |
@@ -29,6 +31,12 @@ offset model, reads the bitlines.
                   isolation gate (SAE and not iso), DOUT hold latches
                                  | DOUT[15:0]
 ```
+
+A read raises sae_go with the wordline enable. sae_go passes the row decoder's enable path into
+a replica wordline that turns on k of sixteen replica cells (k = 5, 4, 3 and 2 for codes 0 to 3)
+on a replica bitline of the column's own pitch and precharge, so the replica bitline falls k
+times faster than a read bitline. A detector at its trip point launches the SAE driver, so the
+split at SAE follows the cell current and the bitline load at every corner.
 
 ## Results
 
@@ -272,25 +280,27 @@ Rows still open, with their reasons, are listed in `signoff/pending`, which CI p
 | DOUT[15:0] | out | always-on | read data, held until the next read, through sleep and wake |
 | SLEEP | in | always-on | 1 requests power-down, 0 requests wake-up |
 | READY | out | always-on | 1 when an access may be issued |
-| TRIM[1:0] | in | static | delay chain tap, default 2 |
+| TRIM[1:0] | in | static | replica strength, 5, 4, 3 or 2 replica cells for codes 0 to 3; default 2 |
 | VDD, VSS | supply | | 1.08 to 1.32 V |
 
 The macro netlist also brings out VDDP, the header's drain, for test access to the periphery
 rail, and VDDC, the controller's supply, so that the controller's current can be measured apart.
+The netlist with the controller's cells (`levels/macro_cells.sp`) also brings out VDDA, the
+array's supply, so that the sleep testbench reads the array's share apart.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `cells/` | hand-written SPICE leaf cells and the column |
-| `layout/` | the column's Magic script and the rule script for LU.b and the wide-metal spacing rules |
+| `cells/` | hand-written SPICE leaf cells, the column, the replica column and the sense timing |
+| `layout/` | the column's Magic script, the script that prints the extracted column's counterpart capacitances, and the rule script for LU.b and the wide-metal spacing rules |
 | `levels/` | the array and macro netlists, typed out by the Tcl scripts beside them, and the controller's d_cosim wrapper |
 | `rtl/` | the controller in synthesisable SystemVerilog |
 | `flow/` | the controller's stock OpenROAD flow, its timing bench and the converter of its netlist to kit cells at transistor level |
 | `model/` | the real-number SystemVerilog model and its parameter bench, and the sense amplifier's offset model with its fit deck and table |
-| `benches/` | ngspice testbenches, with `macro.sp`, `read.sp` and `sleep.sp` typed out by `macro.tcl`, the column testbench, and the configurations of the block testbenches and of the tolerance comparison |
+| `benches/` | ngspice testbenches, with `macro.sp`, `read.sp`, `sleep.sp` and `reset.sp` typed out by `macro.tcl` and their measurements in `measures.tcl`, the column testbench, and the configurations of the block testbenches, the trim table and the tolerance comparison |
 | `signoff/` | the sign-off configurations (`dahsen.toml` of kind models, `column.toml` of kind analog), the locked limits and the pending list |
-| `tests/` | the offset model's tests, the controller's Icarus testbench, reset test and logic bench, the planted faults (`tests/faults/`) and the project's own test cases (`tests/cases/`) |
+| `tests/` | the offset model's and the counterpart script's tests, the measurements' tests, the controller's Icarus testbench, reset test and logic bench, the planted faults (`tests/faults/`) and the project's own test cases (`tests/cases/`) |
 | `doc/` | the datasheet, the sense amplifier, the design review table, the design failures, and the pictures with their generators |
 
 ## Tools
@@ -307,13 +317,14 @@ installs in a virtual environment of its own.
 ## Commands
 
 The main job, the whole macro at the typical corner (reset, checkerboard, sleep, wake and the
-inverse pattern on every row, in one run of about 19 CPU minutes on one core):
+inverse pattern on every row, in one run of about 20 CPU minutes on one core):
 
     make macro-typical
 
-The tests: the offset model's tests, the controller's Icarus testbench, a check that the typed-out
-netlists match their scripts, the rule script on its cases and on the column, and both sign-off
-runs (the build runs the controller's flow and draws the column first):
+The tests: the offset model's and the counterpart script's tests, the controller's Icarus
+testbench, the testbenches' measurements on signals with known answers, a check that the
+typed-out netlists match their scripts, the rule script on its cases and on the column, and both
+sign-off runs (the build runs the controller's flow and draws the column first):
 
     make test
 
@@ -325,7 +336,7 @@ Runs outside the sign-off, each into its own folder under `build/`:
 |---|---|
 | `make blocks` | the block testbenches (`cells_smoke`, `decoder_chain`, `header_release`, `bitcell_leakage`, `cosim_smoke`, `clock_gate`) at the five corners, with `benches/blocks.toml` |
 | `make crossings` | the first four of these at the crossings of the specification's ranges |
-| `make trims` | the read testbench at every trim code and corner |
+| `make trims` | the read testbench at every trim code and corner, and at slow_cold's process and supply at 85 C, a folder a corner |
 | `make offset-300` | the offset testbench with 300 samples at typical and slow_cold |
 | `make header-quarter` | the macro testbench at slow_cold on a copy of the project with a quarter-width header (`tests/cases/header_quarter.patch`) |
 | `make tolerance` | the read testbench and the macro sequence in pieces at the first cut's tolerances and at the benches' own, at typical (`benches/tolerance.toml`) |
