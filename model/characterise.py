@@ -363,7 +363,7 @@ xcontroller clk reset_n en we addr0 addr1 addr2 addr3 {data} sleep
 + a0 a1 a2 a3 wl_en pre_n wr {outputs} sae_go clamp iso header_n ready vdd 0 controller_cosim
 """
     deck += column_slice()
-    deck += pace([(39.5, 10.0), (50.5, 10.0), (111.5, 3.0), (131.5, 3.0)])
+    deck += pace([(0.0, 12.0), (39.5, 10.0), (50.5, 10.0), (111.5, 3.0), (131.5, 3.0)])
     saved = ["clk", "sae", "wl5", "wl10", "bl", "blb", "q", "dout", "vddp"]
     deck += control(saved, 140, cosim=True, step_ns=1)
     return deck
@@ -371,9 +371,10 @@ xcontroller clk reset_n en we addr0 addr1 addr2 addr3 {data} sleep
 
 def pace(windows, spacing_ns=0.05):
     # breakpoints every 50 ps through each (start, span) window in ns, as in the macro testbench:
-    # the clock gate's falling edge after reset, the rail's return and the clamp's release, and
-    # the two reads' latches. With 1 ns steps across these edges the read at trims 0 and 3 on the
-    # extracted column stopped on a too small timestep (failures: model reference read)
+    # the first clock edge, before which the cosimulated address and data are unknown, the clock
+    # gate's falling edge after reset, the rail's return and the clamp's release, and the two
+    # reads' latches. With 1 ns steps across these edges the read stopped on a too small timestep
+    # (failures: model reference read)
     marks = sorted({round(start + k * spacing_ns, 3) for start, span in windows
                     for k in range(int(round(span / spacing_ns)) + 1)})
     points = " ".join(f"{mark:.3f}n 0" for mark in marks)
