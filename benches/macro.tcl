@@ -406,12 +406,6 @@ if {$tolerance eq "bench" && $bench ne "sleep"} {
     puts "set xtrtol=7"
 }
 puts "option klu"
-if {$bench eq "read" && $tolerance eq "bench"} {
-    puts "* gmin stepping never finds this operating point, and source stepping and the transient"
-    puts "* operating point that follow it do; skipping it saves about 80 s with every figure the"
-    puts "* same (README, run times)"
-    puts "option gminsteps=0"
-}
 if {$bench eq "macro" && $tolerance eq "bench"} {
     puts "* bits, release and average power hold against the first cut's 1e-4 (README, run times)"
     puts "option reltol=1e-3"

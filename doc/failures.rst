@@ -393,3 +393,14 @@ Sleep testbench stopped after the sense sources went in
    after release. It now has 50 ps breakpoints for 4 ns from 0.5 ns after the falling edge that
    follows release. The figures at fast_hot and slow_cold came out the same to the last digit
    (commit 9e92586).
+
+Read testbench without gmin stepping
+   The read testbench's operating point fails under gmin stepping and under source stepping,
+   and the transient operating point that follows finds it. The deck cut to its first 12 ns took
+   195.8 CPU seconds with gmin stepping and 112.5 without, and the whole read at slow_cold and
+   0 C gave the same figures to the last digit without it (split 243.807 mV, access 4.2876 ns,
+   sag 93.947 mV, no wrong bit), and at 85 C within 0.006 mV. In ``make trims`` on that deck
+   (commit 40bc5b5) the read at slow_cold and trim 1 then stopped in its transient operating
+   point on a too small timestep, so the operating point depends on what gmin stepping leaves
+   behind. Gmin stepping is back, and that read was run again on the testbench as it is.
+

@@ -160,7 +160,9 @@ Prediction against Monte Carlo
 
 The Monte Carlo figures come from ``benches/offset.sp``: the column (16 bitcells, precharge,
 write driver, amplifier and output latch) with SAE from the delay chain at trim 2 and 200 fF of
-further SAE load, the signed offset found by bisection over seven transients to 1 mV. They were
+further SAE load, the signed offset found by bisection over seven transients to 1 mV. The
+testbench now takes SAE from the replica sense timing at the default code with its replica
+column, whose SAE driver is the chain's last stage. The figures below were
 run on the schematic with ``signoff sim signoff/dahsen.toml offset --corner
 typical,slow_cold,fast_hot,sf_cold,fs_hot -j 2 --out build/offset30``, 30 samples at each corner
 with seeds 1 to 30, and took 18.7 CPU minutes in all. The model figures are ``python3
@@ -312,11 +314,12 @@ to 0.12 mV, so the ratios above hardly change.
 Scatter of the 30-sample figure
 -------------------------------
 
-A 30-sample sigma scatters by about 13 percent, so the offset was also run with 300 samples at
-typical and slow_cold (``make offset-300``, seeds 1 to 300, commit 98ddc67, with the extracted
-column, 600 runs of about 8.9 CPU seconds each, into ``build/offset_300``).
+A 30-sample sigma scatters by about 13 percent, so the offset is also run with 300 samples at
+typical and slow_cold (``make offset-300``, seeds 1 to 300, into ``build/offset_300``). The run
+below is on commit 0b51759, with the column drawn with mirrored wiring and SAE from the replica
+sense timing, 600 runs on five cores in 24 minutes of wall time.
 
-.. list-table:: 300 samples, extracted column
+.. list-table:: 300 samples, extracted column with mirrored wiring
    :header-rows: 1
 
    * - corner
@@ -325,26 +328,26 @@ column, 600 runs of about 8.9 CPU seconds each, into ``build/offset_300``).
      - \|mean\| + 3 sigma (mV)
      - ten 30-sample sets (mV)
    * - typical
-     - -5.75
-     - 6.07
-     - 23.98
-     - 18.6 to 27.8
+     - 1.11
+     - 6.14
+     - 19.53
+     - 15.7 to 23.9
    * - slow_cold
-     - -8.54
-     - 5.83
-     - 26.03
-     - 21.0 to 29.6
+     - 0.96
+     - 5.98
+     - 18.90
+     - 15.8 to 23.6
 
-The worst of the ten disjoint 30-sample sets is 15.4 mV inside the 45 mV limit and 0.4 mV
-inside the 30 mV stretch. The mean is the extracted column's systematic offset (the wiring of
-the amplifier's two outputs is not equal; see the failures note on read access lost to the
-amplifier's wire), and at slow_cold it lies 0.54 mV beyond the review's budget of 8 mV for
-\|mean\| (CI's 30 samples of commit 126daaa: -8.17 mV); the sigma stays within its budget of
-9 mV. This is listed in ``signoff/pending`` (``offset_mean_budget``).
+The worst of the ten disjoint 30-sample sets is 21.1 mV inside the 45 mV limit and 6.1 mV inside
+the 30 mV stretch. The mean is within the 3 mV budget for \|mean\|, and the sigma near the 6 mV
+budget.
 
-On commit bc071cc, with the schematic column before it was drawn and before the bench supply
-capacitor was added, the same run gave -0.18 mV, 6.76 mV and 20.45 mV at typical and -0.17 mV,
-6.69 mV and 20.23 mV at slow_cold, with ten-set figures of 18.1 to 26.3 and 17.8 to 27.2 mV.
+The first drawn column gave -5.75 mV, 6.07 mV and 23.98 mV at typical and -8.54 mV, 5.83 mV and
+26.03 mV at slow_cold (commit 98ddc67), with ten-set figures of 18.6 to 27.8 and 21.0 to
+29.6 mV. Its mean came from the wiring of the amplifier's two outputs (the failures note on the
+offset mean from the amplifier's wiring). On commit bc071cc, with the schematic column before it
+was drawn and before the bench supply capacitor was added, the run gave -0.18 mV, 6.76 mV and
+20.45 mV at typical and -0.17 mV, 6.69 mV and 20.23 mV at slow_cold.
 
 Runs with one pair's mismatch
 -----------------------------
