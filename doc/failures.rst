@@ -311,7 +311,12 @@ Model reference read stopped with the extracted column
    and read testbenches place there. The deck now has them (a zero source whose corners the
    step must land on). At typical and trim 2 the read came to 2.8495 ns against 2.8493 ns
    without them, the split to 135.8 against 137.9 mV, the model's error to -0.088 against
-   -0.082 percent, and the block runs and so the model's parameters are unchanged.
+   -0.082 percent, and the block runs and so the model's parameters are unchanged. With the
+   replica and the controller whose address waits for a clock edge after reset, the read at
+   trim 0 stopped again, at 3.5 ns, before the first clock edge, while the cosimulated address
+   and data outputs are still unknown and their bridges drive mid-rail (``make model-trend``,
+   commit 0b51759). The deck now has breakpoints through the first 12 ns as well, and the read
+   at trim 0 runs through (commit df69680).
 
 Output latch moved by a mid-rail rest
    The block testbench of the array-side cells rests both amplifier outputs at 0.5 V for 0.4 ns
@@ -400,7 +405,8 @@ Read testbench without gmin stepping
    195.8 CPU seconds with gmin stepping and 112.5 without, and the whole read at slow_cold and
    0 C gave the same figures to the last digit without it (split 243.807 mV, access 4.2876 ns,
    sag 93.947 mV, no wrong bit), and at 85 C within 0.006 mV. In ``make trims`` on that deck
-   (commit 40bc5b5) the read at slow_cold and trim 1 then stopped in its transient operating
-   point on a too small timestep, so the operating point depends on what gmin stepping leaves
-   behind. Gmin stepping is back, and that read was run again on the testbench as it is.
-
+   (commit 40bc5b5) the read at slow_cold and trim 1 stopped in its transient operating point on
+   a too small timestep, and gmin stepping was put back before CI's run. The same read then
+   stopped in the same way with gmin stepping (commit febbf8a), so the failure lies in the
+   operating point at that code and corner, not in the option. The testbench keeps gmin
+   stepping, and the trim 1 read at slow_cold is listed as open (``trim_table_slow_cold``).

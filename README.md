@@ -93,51 +93,52 @@ decode (`bitline_split`), the controller (`logic_bench`) and the layout (LVS of 
 
 Each was made with the make target or command named, and is not part of CI's run.
 
-**Every trim code on the extracted column** (`make trims`, commit 126daaa, through
-`benches/trims.toml` at each corner's own temperature, seven runs at once): split at SAE in mV
-and clock-to-DOUT access in ns. No run that finished had a wrong bit or a precharge overlap.
-Three runs at slow_cold reached their 5-minute time-out on the loaded machine and gave no
-figure; trim 2 at slow_cold finished with CI's figures.
+**Every trim code with the replica** (`make trims` on commits 40bc5b5 and df69680, whose cells
+and testbench are the same, through `benches/trims.toml` at each corner's own temperature and at
+slow_cold's process and supply at 85 C, with the extracted column and the replica column's
+schematic): split at SAE in mV and clock-to-DOUT access in ns. No run had a wrong bit or a
+precharge overlap. The read at slow_cold and trim 1 stopped in its operating point on a too small
+timestep, on the testbench with and without gmin stepping (commits 40bc5b5 and febbf8a), and has
+no figure.
 
-| corner | trim 0 | trim 1 | trim 2 (default) | trim 3 |
-|---|---|---|---|---|
-| typical | 1.3 / 3.408 | 66.0 / 3.080 | 174.3 / 3.044 | 262.4 / 3.067 |
-| slow_cold | stopped at its time-out | stopped at its time-out | 180.7 / 4.011 | stopped at its time-out |
-| sf_cold | 8.3 / 3.739 | 81.0 / 3.479 | 163.1 / 3.458 | 233.0 / 3.495 |
-| fast_hot | 4.9 / 3.096 | 42.7 / 2.629 | 144.1 / 2.594 | 236.6 / 2.610 |
-| fs_hot | 4.3 / 3.429 | 51.4 / 2.863 | 167.5 / 2.841 | 274.4 / 2.859 |
-
-Codes 0 and 1 leave less than 70 mV of split at some corners on the extracted column (1.3 to
-81.0 mV), so trims 2 and 3 are the usable settings.
-
-**Every trim code on the schematic** (`make trims` on commit f9eb6b0, before the column was
-drawn, while the cosimulated controller's outputs left 1.3 ns after the clock and the output
-latch's detectors took their pull-up from the opposite output; 60 runs in 154 CPU minutes): the
-read testbench at each trim code and corner, at 0 and 85 C at every corner. Split at SAE in mV
-and clock-to-DOUT access in ns; no run had a wrong bit or a precharge overlap, and none
-stopped.
-
-| corner | temperature | trim 0 | trim 1 | trim 2 (default) | trim 3 |
+| corner | temperature | trim 0 (k = 5) | trim 1 (k = 4) | trim 2 (k = 3, default) | trim 3 (k = 2) |
 |---|---|---|---|---|---|
-| typical | 0 C | 19.2 / 3.222 | 140.5 / 2.965 | 272.6 / 2.940 | 385.1 / 2.927 |
-| typical | 27 C | 12.7 / 3.296 | 127.8 / 3.011 | 256.8 / 2.953 | 368.6 / 2.956 |
-| typical | 85 C | 3.1 / 3.443 | 103.5 / 3.108 | 228.2 / 3.025 | 338.1 / 3.020 |
-| slow_cold | 0 C | 48.2 / 4.134 | 154.5 / 3.823 | 270.0 / 3.792 | 369.7 / 3.824 |
-| slow_cold | 85 C | 17.0 / 4.476 | 119.0 / 3.968 | 231.6 / 3.882 | 326.6 / 3.892 |
-| sf_cold | 0 C | 41.5 / 3.566 | 134.0 / 3.364 | 238.2 / 3.342 | 327.3 / 3.364 |
-| sf_cold | 85 C | 10.2 / 3.814 | 97.2 / 3.479 | 196.4 / 3.414 | 283.0 / 3.416 |
-| fast_hot | 0 C | 7.6 / 2.662 | 124.0 / 2.498 | 259.6 / 2.463 | 381.2 / 2.463 |
-| fast_hot | 85 C | 0.5 / 2.826 | 87.2 / 2.622 | 218.4 / 2.560 | 331.5 / 2.552 |
-| fs_hot | 0 C | 12.3 / 2.953 | 146.8 / 2.716 | 300.1 / 2.669 | 433.4 / 2.672 |
-| fs_hot | 85 C | 1.5 / 3.182 | 107.1 / 2.875 | 254.4 / 2.793 | 385.0 / 2.781 |
+| typical | 27 C | 152.0 / 3.178 | 184.6 / 3.169 | 241.4 / 3.179 | 343.3 / 3.215 |
+| slow_cold | 0 C | 158.7 / 4.279 | stopped | 243.8 / 4.288 | 343.8 / 4.358 |
+| slow_cold | 85 C | 136.5 / 4.301 | 167.9 / 4.277 | 219.5 / 4.286 | 315.2 / 4.343 |
+| fast_hot | 85 C | 131.1 / 2.663 | 162.9 / 2.660 | 221.0 / 2.668 | 322.5 / 2.695 |
+| sf_cold | 0 C | 134.4 / 3.653 | 162.5 / 3.645 | 212.5 / 3.663 | 301.6 / 3.720 |
+| fs_hot | 85 C | 163.8 / 2.943 | 199.8 / 2.936 | 262.5 / 2.945 | 372.8 / 2.972 |
 
-Trim 0 leaves 0.5 to 48 mV of split, below the 70 mV of the split row at every corner, so it is
-not a usable setting. At trim 2 the split is 270.0 mV at slow_cold and 238.2 mV at sf_cold
-(0 C), inside the plan's 220 to 300 mV; trim 3 shortens access by 12 ps at most (fs_hot, 85 C)
-and lengthens it by 32 ps at slow_cold and 0 C. The rail sags 103 to 138 mV at the hot corners
-and typical at every trim, as in CI's run. The make target judges the rows at every corner it
-runs, so it reports the split row as missed at trim 0 and the rail sag row at the corners that
-the row does not hold, and exits non-zero.
+Every code that ran splits at least 131.1 mV (the plan asks for 100 mV at every code). The
+default splits 212.5 to 262.5 mV over the five corners, a ratio of 1.24 (the plan asks for 150 to
+250 mV and at most 1.5); fs_hot is 12.5 mV above the plan's ceiling, since the column was drawn
+again with mirrored wiring (245.4 mV before, on commit 11abf0e). Access hardly moves with the
+code, by 79 ps at most at slow_cold, because the time lies in the controller, the wordline and
+the amplifier and latches, not in the sense timing. At slow_cold and 85 C the rail sags 100.1 mV
+at trim 0, against 99.6 mV at the default code, which the rail sag row holds. Both misses are
+listed in `signoff/pending`.
+
+On the branch of the replica, before the column was drawn again and before the output latch's
+interlock (commit 11abf0e, recorded in the design failures), the default code split 208.1 to
+245.4 mV and slow_cold read in 4.048 ns at 0 C and 4.056 ns at 85 C. With the delay chain on the
+first drawn column (commit 126daaa), codes 0 and 1 split 1.3 to 81 mV and three slow_cold runs
+stopped at their time-out.
+
+**Trim-decode fault** (`tests/faults/trim_decode.patch` applied to a copy of commit 11abf0e,
+`signoff sim benches/trims.toml read --at trim=2`): with every replica cell on, the default code
+split 36.6 mV at slow_cold and 9.8 mV at fast_hot, against the row's 70 mV.
+
+**Reset during an access** (`signoff sim signoff/dahsen.toml reset`): on the controller before
+its fix (the content of commit db5f1e2 with the controller of 558cf50), the highest unselected
+wordline reached 1091.9 mV and a stored 1 fell to 416.3 mV at typical, and 990.1 and 531.0 mV at
+slow_cold. After it (commit 7dd03ed and later), 4.75 and 1131.0 mV at typical and 3.58 and
+1023.2 mV at slow_cold; CI's figures are in the table above.
+
+**Output latch at a mid-rail rest** (`signoff sim benches/blocks.toml cells_smoke` at the five
+corners and the four crossings, commit 8f007d9): with the interlocked stacks `latch_quiet_ok`
+passed at all nine, with the latch output at most 15 mV during the rest. On commit 07e88b1 it had
+failed at typical, fast_hot, fs_hot and both 1.32 V crossings.
 
 **Crossings** (`make crossings`, commit 07e88b1): ss at 0 C and 1.32 V, ff at 85 C and 1.08 V,
 and the passives at the extreme opposite the transistors, each block's shortest testbench. The
@@ -146,25 +147,22 @@ array-side cells wrote and read with a split of 294 to 730 mV, the decoder's add
 with at most 4.86 mA of inrush, and the array leaked at most 0.60 uA (ff transistors with slow
 passives). The output latch's check that a rest of both amplifier outputs at 0.5 V with SAE high
 does not move it (`latch_quiet_ok` in `cells_smoke`) failed at both 1.32 V crossings: the latch
-output rose to the rail during the rest. On commit 7642213, before the latch's detectors took
-their pull-up from the rail, every block passed at every crossing.
+output rose to the rail during the rest. The interlocked latch passes there (above). On commit
+7642213, before the latch's detectors took their pull-up from the rail, every block passed at
+every crossing. The other blocks' crossings were not run again after the replica.
 
 **Block testbenches at the five corners** (`make blocks`, commit 07e88b1): the same output latch
 check failed at typical, fast_hot and fs_hot (the latch output rose to 1.19, 1.32 and 1.32 V
 during the rest) and passed at slow_cold and sf_cold; every other block check passed, with an
 address margin of 95.9 ps at its lowest (fast_hot) and a header release of 3.1 to 5.8 ns. The
-failures note on the output latch's mid-rail rest gives the cause; the miss is listed in
-`signoff/pending` (`output_latch_rest`) and is not part of CI.
+failures note on the output latch's mid-rail rest gives the cause and the fix.
 
-**300-sample offset** (`make offset-300`, commit 98ddc67, with the extracted column, 89 CPU
-minutes, 11.4 minutes on 8 cores): -5.75 mV mean, 6.07 mV sigma and 23.98 mV of |mean| + 3 sigma
-at typical; -8.54, 5.83 and 26.03 mV at slow_cold, against 25.29 mV from CI's 30 samples there.
-Ten disjoint 30-sample sets gave 18.6 to 27.8 mV at typical and 21.0 to 29.6 mV at slow_cold (the
-sense amplifier document, section on the scatter). The bench finds each offset to 1 mV. The
-slow_cold mean lies beyond the review's budget of 8 mV for \|mean\| (CI's 30 samples: -8.17 mV),
-listed in `signoff/pending` (`offset_mean_budget`). On
-commit bc071cc, on the schematic column before it was drawn, the figures were 20.45 and
-20.23 mV.
+**300-sample offset** (`make offset-300`, commit 0b51759, with the mirrored column and SAE from
+the replica, 600 runs on five cores in 24 minutes): 1.11 mV mean, 6.14 mV sigma and 19.53 mV of
+\|mean\| + 3 sigma at typical; 0.96, 5.98 and 18.90 mV at slow_cold. Ten disjoint 30-sample
+sets gave 15.7 to 23.9 mV at typical and 15.8 to 23.6 mV at slow_cold (the sense amplifier
+document, section on the scatter). The bench finds each offset to 1 mV. On the first drawn
+column (commit 98ddc67) the means were -5.75 and -8.54 mV and the totals 23.98 and 26.03 mV.
 
 **Quarter-width header** (`make header-quarter`, commit 98ddc67, 19.6 CPU minutes): with the
 header at a quarter of its 24 um width (6 um, `tests/cases/header_quarter.patch`), the macro
@@ -184,15 +182,13 @@ on VDD and 26 on VDDP, in 29 and 194 cells.
 0.394 and 1.062 uA at 0, 27, 55 and 85 C, at the fast corner's process and 1.32 V, with no
 wrong bit.
 
-**Model against the transistors at trims 0 and 3** (`make model-trend`, commit fd7b596, with the
-extracted column and the flow's controller delay of 1.46 ns): the model read 3.1708 ns against
-2.9503 ns at trim 0 (+7.47 percent; the model's DOUT was unknown, because its split of 8.4 mV,
-8.7 mV on the transistors, lay below the offset of 17.6 mV) and 2.8480 against 2.8746 ns at
-trim 3 (-0.92 percent), beside -0.088 percent at trim 2 (`make model-parameters`, same commit).
-Each run took about 123 CPU seconds. On commit 126daaa both runs had stopped on a too small
-timestep in the transistor reference read; the failures note on the model reference read says
-why, and compares trim 2 with and without the breakpoints that fixed it. The earlier trend on
-the schematic column (commit 15970f7) was -1.83 and -1.36 percent.
+**Model against the transistors at trims 0 and 3** (`make model-trend`, commit df69680, with
+the extracted column and the replica's schematic): the model read 2.9870 ns against 2.9095 ns
+at trim 0 (+2.67 percent, split 107.7 mV against 110.4 mV on the transistors) and 2.9540
+against 2.9447 ns at trim 3 (+0.32 percent, 223.3 against 241.7 mV), each run about 305 CPU
+seconds. The trim 0 run had first stopped on a too small timestep at 3.5 ns in the transistor
+reference read, before the first clock edge (the failures note on the model reference read).
+With the delay chain (commit fd7b596) the trend was +7.47 and -0.92 percent.
 
 ### Run times
 
