@@ -275,57 +275,73 @@ leakage does (``make sleep-temperature``, commit 44d3036, fast_hot process and s
 Trim
 ----
 
-TRIM[1:0] selects the delay chain's tap, and so the time from the wordline to SAE. The table
-gives the split at SAE in mV and the read access in ns at each code and corner, from
-``make trims`` on commit 126daaa (the read testbench on the extracted column through
-``benches/trims.toml``, at each corner's own temperature). Three runs at slow_cold reached
-their 5-minute time-out while eight simulations shared the machine and gave no figure. Codes 0
-and 1 leave less than the 70 mV of the split row at some corners, so trim 2, the default, and
-trim 3 are the usable settings.
+TRIM[1:0] sets how many replica cells pull the replica bitline, k = 5, 4, 3 and 2 for codes 0
+to 3, and so how much split the bitlines reach before SAE. A higher code gives more split. The
+table gives the split at SAE in mV and the read access in ns at each code and corner, from
+``make trims`` on commits 40bc5b5 and df69680 (the read testbench on the extracted column
+through ``benches/trims.toml``, at each corner's own temperature and at slow_cold's process and
+supply at 85 C). The replica column is its schematic, with an estimated wire load on its
+bitline. The read at slow_cold and code 1 stopped in its operating point and has no figure. No
+run had a wrong bit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 12 18 18 18 18
 
    * - corner
-     - trim 0
-     - trim 1
-     - trim 2 (default)
-     - trim 3
+     - temperature
+     - code 0
+     - code 1
+     - code 2 (default)
+     - code 3
    * - typical
-     - 1.3 / 3.408
-     - 66.0 / 3.080
-     - 174.3 / 3.044
-     - 262.4 / 3.067
+     - 27 C
+     - 152.0 / 3.178
+     - 184.6 / 3.169
+     - 241.4 / 3.179
+     - 343.3 / 3.215
    * - slow_cold
-     - stopped at its time-out
-     - stopped at its time-out
-     - 180.7 / 4.011
-     - stopped at its time-out
-   * - sf_cold
-     - 8.3 / 3.739
-     - 81.0 / 3.479
-     - 163.1 / 3.458
-     - 233.0 / 3.495
+     - 0 C
+     - 158.7 / 4.279
+     - no figure
+     - 243.8 / 4.288
+     - 343.8 / 4.358
+   * - slow_cold
+     - 85 C
+     - 136.5 / 4.301
+     - 167.9 / 4.277
+     - 219.5 / 4.286
+     - 315.2 / 4.343
    * - fast_hot
-     - 4.9 / 3.096
-     - 42.7 / 2.629
-     - 144.1 / 2.594
-     - 236.6 / 2.610
+     - 85 C
+     - 131.1 / 2.663
+     - 162.9 / 2.660
+     - 221.0 / 2.668
+     - 322.5 / 2.695
+   * - sf_cold
+     - 0 C
+     - 134.4 / 3.653
+     - 162.5 / 3.645
+     - 212.5 / 3.663
+     - 301.6 / 3.720
    * - fs_hot
-     - 4.3 / 3.429
-     - 51.4 / 2.863
-     - 167.5 / 2.841
-     - 274.4 / 2.859
+     - 85 C
+     - 163.8 / 2.943
+     - 199.8 / 2.936
+     - 262.5 / 2.945
+     - 372.8 / 2.972
+
+Every code splits at least 131 mV, so every code reads correctly with the offset's 45 mV bound.
+The default's split varies by a ratio of 1.24 over the five corners. Access changes by less
+than 80 ps from code to code, because the time lies in the controller, the wordline, the
+amplifier and the latches.
 
 .. figure:: access_trim.png
 
    Read access against trim code at each corner, from the same runs, drawn by
-   ``doc/plots.py``. slow_cold shows only its trim 2 point, since its other three runs stopped
-   at their time-out; the script draws the runs it finds and leaves the others out.
+   ``doc/plots.py``.
 
-The model's read access agrees with the extracted column within 0.1 percent at typical and
-trim 2 (model bench in CI's run). At trims 0 and 3, with the extracted column at typical
-(``make model-trend``, commit fd7b596), it is +7.47 and -0.92 percent (3.1708 against 2.9503 ns,
-and 2.8480 against 2.8746 ns); at trim 0 the model's DOUT is unknown, as its split of 8.4 mV
-lies below the offset.
+The model's read access agrees with the extracted column within 2 percent at typical and
+code 2 (model bench in CI's run). At codes 0 and 3, at typical (``make model-trend``, commit
+df69680), it is +2.67 and +0.32 percent (2.9870 against 2.9095 ns, and 2.9540 against
+2.9447 ns).

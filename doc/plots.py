@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 DOC = os.path.dirname(os.path.abspath(__file__))
-CORNERS = ["typical", "slow_cold", "sf_cold", "fast_hot", "fs_hot"]
+CORNERS = ["typical", "slow_cold", "slow_hot", "sf_cold", "fast_hot", "fs_hot"]
 
 
 def rows(folder, row):
