@@ -408,5 +408,8 @@ Read testbench without gmin stepping
    (commit 40bc5b5) the read at slow_cold and trim 1 stopped in its transient operating point on
    a too small timestep, and gmin stepping was put back before CI's run. The same read then
    stopped in the same way with gmin stepping (commit febbf8a), so the failure lies in the
-   operating point at that code and corner, not in the option. The testbench keeps gmin
-   stepping, and the trim 1 read at slow_cold is listed as open (``trim_table_slow_cold``).
+   operating point at that code and corner, not in the option. In a copy of that run's deck with
+   the transient operating point stepped at 10 ns for 1 us (``optran 1 1 1 10n 1u 0``) the
+   operating point was found; that run was stopped before its end, so it gave no figure. The
+   testbench keeps ngspice's defaults, and the trim 1 read at slow_cold is listed as open
+   (``trim_table_slow_cold``).
