@@ -122,7 +122,7 @@ edge (an input delay of 0 to 4 ns at 50 MHz).
      - 0 to 4 ns
      - controller flow, slow and fast Liberty, 5 percent derate
    * - CLK to DOUT on a read (read access)
-     - 4.03 ns at most
+     - 4.29 ns at most
      - see the table of figures
    * - SLEEP sampled high to ``clamp`` and ``iso``, READY low
      - next falling edge
@@ -130,8 +130,8 @@ edge (an input delay of 0 to 4 ns at 50 MHz).
    * - SLEEP sampled high to header off
      - second rising edge
      - controller
-   * - release edge to periphery rail within 60 mV of VDD
-     - 5.94 ns at most
+   * - release edge of CLK to periphery rail within 60 mV of VDD
+     - 8.14 ns at most
      - see the table of figures
    * - release edge to READY high
      - next falling edge, 10 ns
@@ -144,15 +144,14 @@ Figures
 -------
 
 Every figure below comes from CI's sign-off run (``.ci/run``, which runs ``make test`` and with
-it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit db99bae unless its row
-names another run; that run gave the same figures as CI's run of commit 126daaa, except the
-model's, -0.088 against -0.082 percent. The column (16 bitcells, precharge, write driver, sense amplifier and output
-latch) is simulated as extracted from its layout, with capacitance only. Every other block is
-its schematic with estimated wire loads, the controller is its RTL in co-simulation with the
-flow's slow-corner delay, except in the sleep testbench, which holds the flow's netlist as kit
-cells at transistor level. "Worst" is over the five corners of the row: typical (tt, 1.2 V,
-27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and
-fs_hot (fs, 1.32 V, 85 C).
+it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit febbf8a unless its row names
+another run. The column (16 bitcells, precharge, write driver, sense amplifier and output latch)
+is simulated as extracted from its layout, with capacitance only. Every other block, the
+replica column and sense timing among them, is its schematic with estimated wire loads, the
+controller is its RTL in co-simulation with the flow's slow-corner delay, except in the sleep
+testbench, which holds the flow's netlist as kit cells at transistor level. "Worst" is over the
+five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff,
+1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.32 V, 85 C).
 
 .. list-table::
    :header-rows: 1
@@ -165,18 +164,18 @@ fs_hot (fs, 1.32 V, 85 C).
      - source
    * - sense amplifier offset, \|mean\| + 3 sigma, 30 samples
      - 45 mV
-     - 25.3 mV
-     - slow_cold; 23.3 typical, 21.0 fast_hot, 24.7 sf_cold, 21.3 fs_hot
+     - 17.7 mV
+     - fast_hot; 16.7 typical, 16.5 slow_cold, 16.3 sf_cold, 17.5 fs_hot
      - extracted column
-   * - bitline split at SAE, trim 2
+   * - bitline split at SAE, code 2
      - at least 70 mV
-     - 144.1 mV
-     - fast_hot; 174.3 typical, 180.7 slow_cold, 163.1 sf_cold, 167.5 fs_hot
+     - 212.5 mV
+     - sf_cold; 241.4 typical, 243.8 slow_cold, 221.0 fast_hot, 262.5 fs_hot
      - extracted column
-   * - CLK to DOUT on a read, trim 2
+   * - CLK to DOUT on a read, code 2
      - 5 ns
-     - 4.03 ns
-     - slow_cold at 85 C; 4.01 ns at 0 C
+     - 4.29 ns
+     - slow_cold at 0 C; 4.29 ns at 85 C
      - extracted column
    * - read static noise margin at 1.08 V, mean - 3 sigma, 30 samples
      - at least 120 mV
@@ -188,10 +187,10 @@ fs_hot (fs, 1.32 V, 85 C).
      - 265.6 mV
      - slow_cold; 277.6 sf_cold, 333.7 typical
      - schematic bitcell
-   * - header release to the rail within 60 mV of VDD
+   * - release edge of CLK to the rail within 60 mV of VDD
      - 10 ns
-     - 5.94 ns
-     - slow_cold (typical 4.160, fast_hot 3.158, sf_cold 4.310, fs_hot 4.197)
+     - 8.14 ns
+     - slow_cold (typical 6.32, fast_hot 5.07, sf_cold 6.37, fs_hot 6.29)
      - macro testbench
    * - wrong bits, whole macro, 1008 bits a corner
      - 0
@@ -205,48 +204,55 @@ fs_hot (fs, 1.32 V, 85 C).
      - macro and sleep testbenches
    * - power-down supply current, CLK running
      - 2.0 uA
-     - 1.063 uA
-     - fast_hot; 0.318 fs_hot, 0.021 typical
+     - 1.100 uA
+     - fast_hot; 0.332 fs_hot, 0.021 typical
      - sleep testbench, controller as kit cells
    * - the same, periphery rail held at half supply
      - 2.0 uA
-     - 1.007 uA
+     - 1.051 uA
      - fast_hot
      - sleep testbench
    * - analog supply power, checkerboard write and read at 50 MHz
      - 0.3 mW
-     - 0.158 mW
+     - 0.176 mW
      - typical
      - macro testbench
    * - periphery rail sag during a read
      - 100 mV
-     - 92.2 mV
-     - slow_cold at 85 C; 87.9 at 0 C
+     - 99.6 mV
+     - slow_cold at 85 C; 93.9 at 0 C
      - read testbench
+   * - highest unselected wordline while RESET_N falls in an access
+     - 100 mV
+     - 7.0 mV
+     - fast_hot
+     - reset testbench
    * - model read access against the transistors
      - within 15 percent
-     - -0.09 percent
+     - +1.72 percent
      - typical
      - model bench
    * - controller setup slack, slow and fast Liberty, 5 percent derate
      - at least 0
-     - 0.444 ns
-     - slow (1.291 ns fast)
+     - 0.483 ns
+     - slow (1.302 ns fast)
      - flow
    * - controller hold slack
      - at least 0
-     - 0.087 ns
-     - fast (0.347 ns slow)
+     - 0.085 ns
+     - fast (0.342 ns slow)
      - flow
    * - spread of clock to wl_en, addresses, sae_go, pre_n and wr
      - 96 ps
-     - 69.1 ps
+     - 81.4 ps
      - fast Liberty
      - flow
 
-The stretch row for the offset (30 mV) is met with the same 25.3 mV. The stretch row for the
-power-down current (0.5 uA) is not met with CLK running. The figure grows with temperature, as
-leakage does (``make sleep-temperature``, commit 44d3036, fast_hot process and supply):
+The stretch row for the offset (30 mV) is met with the same 17.7 mV. The stretch row for the
+power-down current (0.5 uA) is not met. At fast_hot the array draws 0.595 uA, the controller
+0.359 uA and the rest of the macro 0.145 uA (sleep testbench), so the array alone is over the
+stretch whether CLK runs or not. The figure grows with temperature, as leakage does (``make
+sleep-temperature``, commit 44d3036, fast_hot process and supply, before the replica):
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 DOC = os.path.dirname(os.path.abspath(__file__))
-CORNERS = ["typical", "slow_cold", "slow_hot", "sf_cold", "fast_hot", "fs_hot"]
+CORNERS = ["typical", "slow_cold", "sf_cold", "fast_hot", "fs_hot"]
+# the trim table also runs slow_cold's process and supply at 85 C
+TRIM_CORNERS = ["typical", "slow_cold", "slow_hot", "sf_cold", "fast_hot", "fs_hot"]
 
 
 def rows(folder, row):
@@ -47,12 +49,12 @@ def access_plot(folder):
         values = logged(log, "access_ns")
         if len(values) > 1:
             sys.exit(f"more than one access_ns in {log}")
-        if values and corner in CORNERS:
+        if values and corner in TRIM_CORNERS:
             table.setdefault(corner, {})[int(float(trim))] = values[0]
     if not table:
         sys.exit(f"no read testbench runs with an access_ns under {folder}")
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in CORNERS:
+    for corner in TRIM_CORNERS:
         codes = sorted(table.get(corner, {}))
         if codes:
             axes.plot(codes, [table[corner][code] for code in codes], marker="o", label=corner)

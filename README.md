@@ -41,53 +41,70 @@ split at SAE follows the cell current and the bitline load at every corner.
 ## Results
 
 The column is drawn (`layout/column.tcl`) and every testbench that holds it simulates its
-extraction, with capacitance only; the other blocks are their schematics with estimated wire
-loads. signoff labels such figures "on the schematic", because the testbench also holds
-schematic blocks. The runs are named by the command that made them; figures from CI's run are in
-`build/signoff/dahsen/report.json` after `make test`.
+extraction, with capacitance only; the other blocks, the replica column among them, are their
+schematics with estimated wire loads. signoff labels such figures "on the schematic", because
+the testbench also holds schematic blocks. The runs are named by the command that made them;
+figures from CI's run are in `build/signoff/dahsen/report.json` after `make test`.
 
 All figures in this table come from one run: CI's sign-off run (`.ci/run`, which runs
 `make test`, and with it `signoff run signoff/dahsen.toml` and `signoff run signoff/column.toml`)
-in a fresh clone of commit db99bae, on 2026-12-26. Its last lines were SIGNOFF PASS for
-`signoff/dahsen.toml` (every row of the specification and of the project met, and the amplifier,
-trim-decode and controller faults each failing its row) and SIGNOFF PASS for
-`signoff/column.toml` (zero DRC errors, an LVS match, the column's rows met and the layout fault
-caught). The pending list printed two open items, both outside the table's rows: the output
-latch's move during a mid-rail rest in its block testbench (`output_latch_rest`) and the offset
-mean at slow_cold beyond the review's 8 mV budget (`offset_mean_budget`). Every figure is the
-same as in CI's run of commit 126daaa, except the model's, -0.088 against -0.082 percent, after
-the breakpoints added to the model bench's transistor read.
+in a fresh clone of commit febbf8a beside a copy of the project's shared folder, with an empty
+HOME, on 2026-12-26. Its last lines were SIGNOFF PASS for `signoff/dahsen.toml` (every row of
+the specification and of the project met, and the trim-decode and controller faults each
+failing its row) and SIGNOFF PASS for `signoff/column.toml` (zero DRC errors, an LVS match, the
+column's rows met, and the layout and amplifier faults caught). The commits after febbf8a change
+only the documents, the pending list and the plot script. The pending list printed the items
+that are open beyond the table's rows; `signoff/pending` gives each with its figures.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| sense amplifier offset, \|mean\| + 3 sigma, 30 samples a corner | within 45 mV | 25.29 mV | slow_cold (typical 23.26, fast_hot 20.95, sf_cold 24.69, fs_hot 21.32) | met, extracted column |
-| bitline differential at SAE | at least 70 mV | 144.1 mV | fast_hot (typical 174.3, slow_cold 180.7, sf_cold 163.1, fs_hot 167.5) | met, extracted column |
+| sense amplifier offset, \|mean\| + 3 sigma, 30 samples a corner | within 45 mV | 17.68 mV | fast_hot (typical 16.75, slow_cold 16.52, sf_cold 16.27, fs_hot 17.55); \|mean\| 0.43 to 0.70 mV, sigma 5.28 to 5.71 mV | met, extracted column |
+| bitline differential at SAE, default code | at least 70 mV | 212.5 mV | sf_cold (typical 241.4, slow_cold 243.8, fast_hot 221.0, fs_hot 262.5) | met, extracted column, replica schematic |
 | read static noise margin at 1.08 V, mean - 3 sigma, 30 samples a corner | at least 120 mV | 142.0 mV | fast_hot (fs_hot 155.1, typical 203.4) | met, schematic bitcell |
-| clock to DOUT on a read | at most 5 ns | 4.030 ns | slow_cold at 85 C (4.012 ns at 0 C) | met, extracted column |
-| header release to rail within 60 mV | at most 10 ns | 5.943 ns | slow_cold (typical 4.160, fast_hot 3.158, sf_cold 4.310, fs_hot 4.197) | met |
+| clock to DOUT on a read | at most 5 ns | 4.288 ns | slow_cold at 0 C (4.286 ns at 85 C) | met, extracted column |
+| release CLK edge to rail within 60 mV | at most 10 ns | 8.143 ns | slow_cold (typical 6.325, fast_hot 5.073, sf_cold 6.371, fs_hot 6.288) | met |
 | wrong bits on the first read after wake | 0 | 0 | all five corners | met |
 | whole macro function, 1008 bits checked a corner | 0 wrong bits | 0 | typical, and at all five corners | met |
-| sleep supply current, controller as kit cells, CLK running | at most 2.0 uA | 1.063 uA | fast_hot (fs_hot 0.318, typical 0.021) | met |
-| active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.158 mW | typical | met |
-| model read access against the extracted column | within 15 % | -0.088 % | typical | met |
+| sleep supply current, controller as kit cells, CLK running | at most 2.0 uA | 1.100 uA | fast_hot (fs_hot 0.332, typical 0.021) | met |
+| active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.176 mW | typical | met |
+| model read access against the extracted column | within 15 % | +1.72 % | typical | met |
 | failures of the logic bench around the model | 0 | 0 | | met |
 | outputs unknown after reset, RTL and flow netlist | 0 | 0 | | met |
 | flow: routing and antenna violations | 0 | 0 | | met |
 | flow: derate | at least 5 % | 5 % | | met |
-| flow: setup slack, slow and fast | at least 0 | 0.444 ns slow, 1.291 ns fast | | met |
-| flow: hold slack, slow and fast | at least 0 | 0.347 ns slow, 0.087 ns fast | | met |
-| sleep current with the rail at half supply (the project's own row) | at most 2.0 uA | 1.007 uA | fast_hot | met |
+| flow: setup slack, slow and fast | at least 0 | 0.483 ns slow, 1.302 ns fast | | met |
+| flow: hold slack, slow and fast | at least 0 | 0.342 ns slow, 0.085 ns fast | | met |
+| sleep current with the rail at half supply (the project's own row) | at most 2.0 uA | 1.051 uA | fast_hot | met |
 | write trip at 1.08 V, mean - 3 sigma, 30 samples a corner (the project's own row) | at least 100 mV | 265.6 mV | slow_cold (sf_cold 277.6, typical 333.7) | met, schematic bitcell |
 | wrong DOUT bits of the read testbench (the project's own row) | 0 | 0 | all five corners | met |
-| periphery rail sag during a read at slow_cold (the project's own row) | at most 100 mV | 92.2 mV | slow_cold at 85 C (87.9 at 0 C) | met |
+| periphery rail sag during a read at slow_cold (the project's own row) | at most 100 mV | 99.6 mV | slow_cold at 85 C (93.9 at 0 C) | met |
 | wrong bits of the sleep testbench, and at its wake read (the project's own rows) | 0 | 0 | all five corners | met |
-| spread of the controller's outputs to the decoder (the project's own row) | at most 96 ps | 69.1 ps | fast Liberty | met |
-| column alone: wrong bits and split (`signoff/column.toml`) | 0, at least 70 mV | 0 wrong bits; split 169.6 mV at fast_hot (typical 202.2, slow_cold 212.8, sf_cold 187.6, fs_hot 199.5); area 3515.2 um2 | | met, with zero DRC errors and an LVS match |
+| highest unselected wordline while RESET_N falls during a write or a read (the project's own row) | at most 100 mV | 7.04 mV | fast_hot (typical 4.36, slow_cold 3.06, sf_cold 4.95, fs_hot 4.29) | met |
+| spread of the controller's outputs to the decoder (the project's own row) | at most 96 ps | 81.4 ps | fast Liberty | met |
+| column alone: wrong bits and split (`signoff/column.toml`) | 0, at least 70 mV | 0 wrong bits; split 215.0 mV at sf_cold, 258.8 mV at most | | met, with zero DRC errors and an LVS match |
+| column alone: largest counterpart capacitance mismatch of out/outb and bl/blb (the project's own row) | at most 3 % | 1.92 % | extraction | met; column area 3568.5 um2 |
 
-The stretch row for the offset (within 30 mV) was met with the same 25.29 mV; the stretch row
-for the sleep current (0.5 uA) was missed with 1.063 uA, which the plan expects with CLK
-running. The planted faults each failed their row: the amplifier (`read_errors`), the trim
-decode (`bitline_split`), the controller (`logic_bench`) and the layout (LVS of the column).
+The stretch row for the offset (within 30 mV) was met with the same 17.68 mV. The stretch row for
+the sleep current (0.5 uA) was missed with 1.100 uA at fast_hot. The array alone draws more than
+the stretch allows, so CLK running is not the reason; the sleep testbench prints the shares:
+
+| corner | whole macro | array | controller | the rest |
+|---|---|---|---|---|
+| fast_hot | 1.0999 uA | 0.5951 uA | 0.3593 uA | 0.1454 uA |
+| fs_hot | 0.3320 uA | 0.2446 uA | 0.0602 uA | 0.0273 uA |
+| typical | 0.0206 uA | 0.0128 uA | 0.0086 uA | -0.0009 uA |
+| sf_cold | 0.0082 uA | 0.0025 uA | 0.0056 uA | 0.0001 uA |
+| slow_cold | -0.0010 uA | 0.0009 uA | 0.0021 uA | -0.0040 uA |
+
+Below a few nA the average over two clock periods is within the solver's error at the sleep
+testbench's reltol of 1e-3, so the cold figures and the small shares carry no meaning beyond
+being far below the row. The array retaining on a reduced voltage is later work.
+
+The release now counts from the CLK edge that samples SLEEP low, so it holds the controller's
+clock-to-header delay as well (about 1.1 ns at slow_cold); the same header gave 5.943 ns from
+its gate in CI's run of db99bae. The rail sag at slow_cold and 85 C is 0.4 mV inside its row.
+The planted trim-decode fault split 27.4 to 54.7 mV at the five corners, against the row's
+70 mV.
 
 ### Runs outside CI
 
@@ -192,25 +209,35 @@ With the delay chain (commit fd7b596) the trend was +7.47 and -0.92 percent.
 
 ### Run times
 
-CI's wall time was 2376 s (39.6 minutes) on 8 cores, against the aim of 30 minutes: 1637 s for
-the rows, 604 s for the three faults of the macro's configuration, and the rest for the build
-(the controller's flow, the column's layout), the tests and the column's configuration. Nothing
-else ran on the machine. Minutes per bench in that run, from each run folder's times; each
-ngspice run is one thread, and these are wall minutes, which equal CPU minutes only while no
-more than eight run at once:
+CI's wall time in the run of febbf8a was 2762 s (46.0 minutes) on 8 cores, against the aim of
+30 minutes: 2058 s for the rows of the macro's configuration, 452 s for its two faults, and the
+rest for the build (the controller's flow, the column's layout), the tests and the column's
+configuration, whose two faults took 112 s. For its first six minutes one more read testbench
+ran beside it. Minutes per bench in that run, from each run folder's times; each ngspice run is
+one thread, and these are wall minutes, which equal CPU minutes only while no more than eight
+run at once:
 
 | bench | runs | minutes | each |
 |---|---|---|---|
-| macro | 5 | 101.1 | 19.7 to 20.8 |
-| read | 7 | 29.9 | 3.8 to 5.0 |
-| sleep | 5 | 35.2 | 6.8 to 7.4 |
-| offset | 150 | 22.3 | 8.9 s on average |
-| model | 1 | 2.0 | |
-| write | 150 | 2.2 | 0.9 s on average |
-| snm | 150 | 0.8 | 0.3 s on average |
+| macro | 5 | 105.4 | 20.8 to 21.3 |
+| read | 7 | 31.7 | 3.6 to 6.5 |
+| sleep | 5 | 36.7 | 7.1 to 7.7 |
+| reset | 5 | 28.9 | 5.5 to 5.9 |
+| offset | 150 | 33.7 | 13.5 s on average |
+| model | 1 | 4.8 | |
+| write | 150 | 1.6 | 0.6 s on average |
+| snm | 150 | 1.1 | 0.4 s on average |
 | logic, flow | 1 each | under 0.1 | |
-| faults: amplifier, trim decode, controller | 13 | 10.1 wall | |
+| faults: trim decode, controller | 6 | 7.5 wall | |
+| faults: layout, amplifier (column) | 6 | 1.9 wall | |
 
+The faults together took 564 s of wall time, over the 4 minutes aimed at, because the trim-decode
+fault reruns the read testbench, whose slow_cold run takes over 6 minutes on a loaded machine;
+this is listed in `signoff/pending` (`fault_time`). The time-outs are three times each
+testbench's time on a loaded machine (`patience = 3`). The model bench's 4.8 minutes include the
+offset's bisection with mismatch off and ten samples with it.
+
+In CI's run of db99bae the wall time was 2376 s, with the macro's runs at 19.7 to 20.8 minutes.
 In CI's run of commit 126daaa, with one more macro run beside it so that nine simulations
 shared the eight cores, the wall time was 2327 s and the macro's runs took 25.0 to 28.2
 minutes each; in CI's run of commit f76d209, with the 0.5 ns step ceiling and eight
