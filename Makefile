@@ -249,7 +249,8 @@ logic-bench: $(BUILD)/logic_tb.vvp
 $(BUILD)/logic_tb.vvp: model/typical.svh model/dahsen.sv tests/logic_tb.sv $(CONTROLLER_SOURCES)
 	$(IVERILOG) -s logic_tb -o $@ $^
 
-# the drawn column; magic is run from its output folder, where it leaves the .mag views
+# the drawn column, and the array's last column with the replica beside it; magic is run from
+# its output folder, where it leaves the .mag views
 LAYOUT := $(BUILD)/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -258,10 +259,11 @@ layout: $(LAYOUT)/column.gds
 $(LAYOUT)/column.gds: layout/column.tcl
 	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/column.tcl < /dev/null > magic.log 2>&1
-	@if grep -q '^Error' $(LAYOUT)/magic.log || ! test -s $@; then cat $(LAYOUT)/magic.log; rm -f $@; exit 1; fi
+	@if grep -q '^Error' $(LAYOUT)/magic.log || ! test -s $@ || ! test -s $(LAYOUT)/edge_column.gds; then \
+	    cat $(LAYOUT)/magic.log; rm -f $@; exit 1; fi
 
 layout-picture: $(LAYOUT)/column.gds
-	$(PYTHON_EXE) doc/column_layout.py $< doc/column_layout.png
+	$(PYTHON_EXE) doc/column_layout.py $(LAYOUT)/edge_column.gds doc/column_layout.png edge_column
 
 signoff-column: layout
 	signoff run signoff/column.toml -j $(JOBS) | tee $(BUILD)/signoff_column.log
@@ -272,3 +274,4 @@ rules: layout
 	$(PYTHON_EXE) tests/cases/rules_cases.py $(BUILD)/rules_cases
 	$(PYTHON_EXE) layout/rules.py --cases $(BUILD)/rules_cases/cases.txt
 	$(PYTHON_EXE) layout/rules.py $(LAYOUT)/column.gds column
+	$(PYTHON_EXE) layout/rules.py $(LAYOUT)/edge_column.gds edge_column

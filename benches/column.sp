@@ -5,6 +5,7 @@ column: write and read of each value, split at sense enable
 .include ../cells/sense_amp.sp
 .include ../cells/output_latch.sp
 .include ../cells/column.sp
+.include ../cells/edge_column.sp
 .include ../cells/row_decoder.sp
 .include ../cells/wordline_clamp.sp
 .include ../cells/replica_column.sp
@@ -43,24 +44,22 @@ rclamp clamp 0 1k
 xdecoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 row_decoder
 xclamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 clamp 0 wordline_clamp
 
-* sense timing at the trim code, with its replica column
+* sense timing at the trim code
 .param trim=2
 vtrim1 trim1_src 0 {vdd * floor(trim / 2)}
 rtrim1 trim1_src trim1 1k
 vtrim0 trim0_src 0 {vdd * (trim - 2 * floor(trim / 2))}
 rtrim0 trim0_src trim0 1k
 xtiming sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp 0 sense_timing
-xreplica rbl rblb rwl_base rwl_base rwl_trim0 rwl_trim1 rwl_trim1 rwl_spare rwl_spare rwl_spare
-+ rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare pre_n vdd vddp 0 replica_column
-* replica bitline wire, as the drawn column's bitline extracts
-crbl_wire rbl 0 25f
 xrelease pre_in pre_n vddp 0 precharge_release
 xwrite wr_in wr vddp 0 ctrl_buffer
 xdata din d db vddp 0 data_buffer
 
-* the column under test
+* the column under test, the array's last with the replica column beside it
 xcolumn bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_n wr d db sae q vdd vddp 0 column
++ pre_n wr d db sae q vdd vddp 0 rbl rblb rwl_base rwl_base rwl_trim0 rwl_trim1 rwl_trim1 rwl_spare
++ rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare
++ edge_column
 
 * the other fifteen columns: their gates, and their wire as this column's extraction gives it
 .subckt wordline_load wl vdd

@@ -183,8 +183,13 @@ proc pwl_pulse {on off} {
 }
 proc ns {t} { format %.3fn $t }
 
-# the drawn column is simulated as its flat extraction, where an inner net x1/n is x1_n
-proc column_net {column path} { return "xmacro.xarray.xcolumn$column.[string map {. _} $path]" }
+# the drawn column is simulated as its flat extraction, where an inner net x1/n is x1_n; the
+# last column holds the replica column beside its own, named xcolumn there
+proc column_net {column path} {
+    global bits
+    set prefix [expr {$column == $bits - 1 ? "xcolumn_" : ""}]
+    return "xmacro.xarray.xcolumn$column.$prefix[string map {. _} $path]"
+}
 
 set stop [edge_time [llength $cycles]]
 set title [dict get {macro "whole macro: checkerboard, sleep, wake and inverse on every row"
@@ -198,7 +203,7 @@ set cells [expr {$bench eq "sleep"}]
 puts ".include ../[expr {$cells ? "build/flow/controller.sp" : "levels/controller_cosim.sp"}]"
 puts ".include ../levels/array.sp"
 puts ".include ../levels/[expr {$cells ? "macro_cells.sp" : "macro.sp"}]"
-foreach cell {bitcell precharge write_driver sense_amp output_latch column row_decoder replica_column sense_timing
+foreach cell {bitcell precharge write_driver sense_amp output_latch column edge_column row_decoder replica_column sense_timing
               header wordline_clamp bitline_clamp ctrl_buffer precharge_release data_buffer iso_and dout_hold} {
     puts ".include ../cells/$cell.sp"
 }

@@ -5,9 +5,10 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+name = sys.argv[3] if len(sys.argv) > 3 else "column"
 layout = db.Layout()
 layout.read(gds)
-column = layout.cell("column")
+column = layout.cell(name)
 
 # turned on its side, periphery on the left, so that the picture stays short
 view_cell = layout.create_cell("column_view")

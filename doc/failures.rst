@@ -413,3 +413,12 @@ Read testbench without gmin stepping
    operating point was found; that run was stopped before its end, so it gave no figure. The
    testbench keeps ngspice's defaults, and the trim 1 read at slow_cold is listed as open
    (``trim_table_slow_cold``).
+
+Initial conditions missed the column beside the replica
+   Once the replica column was drawn beside the array's last column, that column became the
+   edge column, whose extraction names its own inner nets ``xcolumn_xcell0_q`` and so on. The
+   macro testbenches still set ``xcolumn15.xcell0_q``, which ngspice ignored with a warning, so
+   the sixteen cells and the hold latch of that column started wherever the operating point put
+   them. The read testbench at slow_cold then stopped at 7.95 ns at 0 C and 7.96 ns at 85 C on a
+   too small timestep at node vdd. ``benches/macro.tcl`` now names the edge column's nets with
+   their ``xcolumn_`` prefix.

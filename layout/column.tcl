@@ -674,68 +674,148 @@ draw_trunks $full
 well 0 [expr {$pmos_origin + $pmos_low - 0.6}] $bitcell_width $height
 save bitcell
 
-# periphery, bottom to top
-load column
+# the replica's bitcell is the bitcell with qb tied to vdd, so that q holds a 0 and a raised
+# wordline discharges bl as a read of a 0 does
+set replica_rows [string map {qb vdd} $bitcell_rows]
+load replica_bit
 set trunk_ends {}
 set track_ends {}
-set bottom 0
-set index 0
-foreach row $periphery_rows {
-    lassign [draw_row $row $bottom $periphery_x {}] top origin low high
-    if {[lindex $row 0] eq "p"} { well 0 $bottom $width $top }
-    if {$index == 3} { set strap_y [expr {$origin + ($low + $high) / 2.0}] }
-    set bottom $top
-    incr index
-}
+lassign [draw_row [lindex $replica_rows 0] 0 $array_x [dict create wl $bitcell_width]] middle
+lassign [draw_row [lindex $replica_rows 1] $middle $array_x {}] replica_top pmos_origin pmos_low
+if {[lindex [dict get $track_ends wl] 1] != $wordline_y} { error "the replica's wordline is off the bitcell's" }
+draw_trunks $full
+well 0 [expr {$pmos_origin + $pmos_low - 0.6}] $bitcell_width $height
+save replica_bit
 
-# straps joining the halves of the amplifier's outputs, over the middle of its PMOS row
-foreach {net left right offset} {out out_left out_right 0.6 outb outb_left outb_right -0.6} {
-    set x1 [dict get $periphery_x $left]
-    set x2 [dict get $periphery_x $right]
-    set y [expr {$strap_y + $offset}]
-    via4 $x1 $y
-    via4 $x2 $y
-    rect metal5 [expr {min($x1, $x2)}] [expr {$y - 0.1}] [expr {max($x1, $x2)}] [expr {$y + 0.1}]
-}
-set array_bottom [expr {$bottom + 0.3}]
-set stretch {}
-foreach net {vss bl blb} { dict set stretch $net [list "" [expr {$array_bottom + 0.5}]] }
-draw_trunks $stretch
-set periphery_tracks $track_ends
-
-# sixteen bitcells as mirrored pairs
-for {set word 0} {$word < 16} {incr word} {
-    box values 0 0 0 0
-    if {$word % 2 == 0} {
-        set base [expr {$array_bottom + $word * $height}]
-        getcell bitcell child 0 0 parent 0 [um $base]
-        set y [expr {$base + $wordline_y}]
-    } else {
-        set base [expr {$array_bottom + ($word + 1) * $height}]
-        getcell bitcell v child 0 0 parent 0 [um $base]
-        set y [expr {$base - $wordline_y}]
+# the replica column in the column's frame: the column's precharge row at its own height, and
+# sixteen replica cells on the column's rows, their bitlines rising from the precharge row
+proc draw_replica_strip {} {
+    global trunk_ends track_ends periphery_rows precharge_bottom array_bottom array_x height replica_tracks bitcell_width
+    load replica_strip
+    set trunk_ends {}
+    set track_ends {}
+    set row [lindex $periphery_rows 4]
+    lassign [draw_row $row $precharge_bottom [dict filter $array_x key bl blb] {}] top
+    well 0 $precharge_bottom [expr {max($bitcell_width, [row_width $row])}] $top
+    set replica_tracks $track_ends
+    set stretch {}
+    foreach net {bl blb} { dict set stretch $net [list "" [expr {$array_bottom + 0.5}]] }
+    draw_trunks $stretch
+    for {set word 0} {$word < 16} {incr word} {
+        box values 0 0 0 0
+        if {$word % 2 == 0} {
+            getcell replica_bit child 0 0 parent 0 [um [expr {$array_bottom + $word * $height}]]
+        } else {
+            getcell replica_bit v child 0 0 parent 0 [um [expr {$array_bottom + ($word + 1) * $height}]]
+        }
     }
-    label_port wl$word metal3 0.1 [expr {$y - 0.1}] 0.6 [expr {$y + 0.1}]
+    save replica_strip
 }
 
-# ports
-set top [expr {$array_bottom + 16 * $height}]
-foreach net {bl blb vss vdd} {
-    set x [dict get $array_x $net]
-    label_port $net metal4 [expr {$x - 0.1}] [expr {$top - 1.0}] [expr {$x + 0.1}] [expr {$top - 0.4}]
-}
-foreach net {vddp sae q} {
-    set x [lindex [dict get $periphery_x $net] 0]
-    set y [lindex [dict get $trunk_ends [list $net $x]] 0]
-    label_port $net metal4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-foreach net {pre_n wr d db} {
-    lassign [dict get $periphery_tracks $net] x1 y x2
-    label_port $net metal3 $x1 [expr {$y - 0.1}] [expr {$x1 + 0.5}] [expr {$y + 0.1}]
+# the strip abuts the column; precharge and vddp run on across on their tracks, vdd and vss on
+# metal5 straps over the array
+proc join_replica {} {
+    global width periphery_tracks replica_tracks array_x array_bottom height wordline_y
+    box values 0 0 0 0
+    getcell replica_strip child 0 0 parent [um $width] 0
+    foreach net {pre_n vddp} {
+        lassign [dict get $periphery_tracks $net] x1 y x2
+        lassign [dict get $replica_tracks $net] replica_x1 replica_y
+        if {$replica_y != $y} { error "the replica's $net track is off the column's" }
+        rect metal3 $x2 [expr {$y - 0.1}] [expr {$width + $replica_x1}] [expr {$y + 0.1}]
+    }
+    set top [expr {$array_bottom + 16 * $height}]
+    foreach net {vdd vss} y [list [expr {$top - 2.0}] [expr {$top - 2.6}]] {
+        set x [dict get $array_x $net]
+        via4 $x $y
+        via4 [expr {$width + $x}] $y
+        rect metal5 $x [expr {$y - 0.1}] [expr {$width + $x}] [expr {$y + 0.1}]
+    }
+    foreach net {bl blb} port {rbl rblb} {
+        set x [expr {$width + [dict get $array_x $net]}]
+        label_port $port metal4 [expr {$x - 0.1}] [expr {$top - 1.0}] [expr {$x + 0.1}] [expr {$top - 0.4}]
+    }
+    for {set word 0} {$word < 16} {incr word} {
+        if {$word % 2 == 0} {
+            set y [expr {$array_bottom + $word * $height + $wordline_y}]
+        } else {
+            set y [expr {$array_bottom + ($word + 1) * $height - $wordline_y}]
+        }
+        label_port rwl$word metal3 [expr {$width + 0.1}] [expr {$y - 0.1}] [expr {$width + 0.6}] [expr {$y + 0.1}]
+    }
 }
 
-save column
-select top cell
-puts "column: [box values]"
-gds write column.gds
+# the column, and the same column with the replica column beside it, which the array's last
+# column is, so that the replica shares its extraction
+foreach cell {column edge_column} {
+    if {$cell eq "edge_column"} { draw_replica_strip }
+    load $cell
+    set trunk_ends {}
+    set track_ends {}
+    set bottom 0
+    set index 0
+    foreach row $periphery_rows {
+        if {$index == 4} { set precharge_bottom $bottom }
+        lassign [draw_row $row $bottom $periphery_x {}] top origin low high
+        if {[lindex $row 0] eq "p"} { well 0 $bottom $width $top }
+        if {$index == 3} { set strap_y [expr {$origin + ($low + $high) / 2.0}] }
+        set bottom $top
+        incr index
+    }
+
+    # straps joining the halves of the amplifier's outputs, over the middle of its PMOS row
+    foreach {net left right offset} {out out_left out_right 0.6 outb outb_left outb_right -0.6} {
+        set x1 [dict get $periphery_x $left]
+        set x2 [dict get $periphery_x $right]
+        set y [expr {$strap_y + $offset}]
+        via4 $x1 $y
+        via4 $x2 $y
+        rect metal5 [expr {min($x1, $x2)}] [expr {$y - 0.1}] [expr {max($x1, $x2)}] [expr {$y + 0.1}]
+    }
+    set array_bottom [expr {$bottom + 0.3}]
+    set stretch {}
+    foreach net {vss bl blb} { dict set stretch $net [list "" [expr {$array_bottom + 0.5}]] }
+    draw_trunks $stretch
+    set periphery_tracks $track_ends
+
+    # sixteen bitcells as mirrored pairs
+    for {set word 0} {$word < 16} {incr word} {
+        box values 0 0 0 0
+        if {$word % 2 == 0} {
+            set base [expr {$array_bottom + $word * $height}]
+            getcell bitcell child 0 0 parent 0 [um $base]
+            set y [expr {$base + $wordline_y}]
+        } else {
+            set base [expr {$array_bottom + ($word + 1) * $height}]
+            getcell bitcell v child 0 0 parent 0 [um $base]
+            set y [expr {$base - $wordline_y}]
+        }
+        label_port wl$word metal3 0.1 [expr {$y - 0.1}] 0.6 [expr {$y + 0.1}]
+    }
+
+    # ports
+    set top [expr {$array_bottom + 16 * $height}]
+    foreach net {bl blb vss vdd} {
+        set x [dict get $array_x $net]
+        label_port $net metal4 [expr {$x - 0.1}] [expr {$top - 1.0}] [expr {$x + 0.1}] [expr {$top - 0.4}]
+    }
+    foreach net {vddp sae q} {
+        set x [lindex [dict get $periphery_x $net] 0]
+        set y [lindex [dict get $trunk_ends [list $net $x]] 0]
+        label_port $net metal4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    foreach net {pre_n wr d db} {
+        lassign [dict get $periphery_tracks $net] x1 y x2
+        label_port $net metal3 $x1 [expr {$y - 0.1}] [expr {$x1 + 0.5}] [expr {$y + 0.1}]
+    }
+
+    if {$cell eq "edge_column"} { join_replica }
+    save $cell
+}
+foreach cell {column edge_column} {
+    load $cell
+    select top cell
+    puts "$cell: [box values]"
+    gds write $cell.gds
+}
 quit -noprompt

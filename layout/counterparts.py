@@ -93,11 +93,13 @@ def nets_of(couplings):
     return nets
 
 
-def resolve(nets, name):
+def resolve(nets, name, instance=""):
     if name in nets:
         return name
+    if instance and f"{instance}_{name}" in nets:
+        return f"{instance}_{name}"
     # internal nets keep their instance path, such as xsense_tail
-    matches = sorted(net for net in nets if net.endswith("_" + name))
+    matches = sorted(net for net in nets if net.endswith("_" + name) and net.startswith(instance))
     if len(matches) == 1:
         return matches[0]
     if not matches:
@@ -120,9 +122,9 @@ def mismatch_pct(first, second):
     return 100.0 * abs(first - second) / larger
 
 
-def counterpart_rows(couplings):
+def counterpart_rows(couplings, instance=""):
     nets = nets_of(couplings)
-    names = {name: resolve(nets, name) for name in ["out", "outb", "bl", "blb"] + NEIGHBOURS}
+    names = {name: resolve(nets, name, instance) for name in ["out", "outb", "bl", "blb"] + NEIGHBOURS}
     out, outb, bl, blb = names["out"], names["outb"], names["bl"], names["blb"]
     rows = [
         ("out / outb, in all", total(couplings, out), total(couplings, outb)),
@@ -143,11 +145,12 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="counterpart capacitances of the sense amplifier")
     parser.add_argument("netlist")
     parser.add_argument("--cell", default="column")
+    parser.add_argument("--instance", default="", help="the column's instance in a cell that holds more, such as xcolumn")
     options = parser.parse_args(arguments)
     try:
         with open(options.netlist) as handle:
             text = handle.read()
-        rows = counterpart_rows(read_capacitors(text, options.cell))
+        rows = counterpart_rows(read_capacitors(text, options.cell), options.instance)
     except (OSError, NetlistError) as error:
         print(f"counterparts: {error}", file=sys.stderr)
         return 1

@@ -3,9 +3,7 @@
 # and levels/macro_cells.sp: tclsh levels/macro.tcl cells > levels/macro_cells.sp
 
 set bits 16
-# replica cells on each replica wordline, as the sense timing cell's groups load them
 set replica_groups {base trim0 trim1 spare}
-set replica_sizes {2 1 2 11}
 set variant [lindex $argv 0]
 if {[llength $argv] > 1 || $variant ni {"" cells}} {
     puts stderr "usage: macro.tcl ?cells?"
@@ -57,21 +55,13 @@ for {set i 0} {$i < $bits} {incr i} {
     puts "xdata$i d$i d_p$i db_p$i vddp vss data_buffer"
 }
 puts ""
-puts "* sense timing and its replica column"
+puts "* sense timing; its replica column lies in the array, beside the last column"
 puts "xtiming sae_go trim0 trim1 rbl [lmap group $replica_groups {string cat rwl_$group}] sae vddp vss sense_timing"
-set replica_wordlines {}
-foreach group $replica_groups size $replica_sizes {
-    for {set i 0} {$i < $size} {incr i} { lappend replica_wordlines rwl_$group }
-}
-puts "xreplica rbl rblb $replica_wordlines"
-puts "+ pre_n_p vdd vddp vss replica_column"
-puts "* replica bitlines held at ground while the header is off, as the read bitlines are"
-puts "xreplica_clamp rbl rblb header_n vss bitline_clamp"
 puts ""
 puts "xarray a0 a1 a2 a3 wl_en clamp header_n pre_n_p wr_p"
 puts "+ [range $bits d_p]"
 puts "+ [range $bits db_p]"
-puts "+ sae [range $bits q] $array_supply vddp vss array"
+puts "+ sae [range $bits q] rbl [lmap group $replica_groups {string cat rwl_$group}] $array_supply vddp vss array"
 puts ""
 puts "* output hold on the always-on supply"
 puts "xisolate sae iso hold_en vdd vss iso_and"
@@ -84,7 +74,5 @@ puts "chold hold_en vss 30f"
 puts "cheader header_n vss 20f"
 puts "csae_go sae_go vss 10f"
 puts "cwl_en wl_en vss 15f"
-puts "* replica bitline wire as the drawn column's bitline extracts, until the replica column is drawn"
-puts "crbl rbl vss 25f"
 foreach bit [range 4 a] { puts "c$bit $bit vss 15f" }
 puts ".ends"

@@ -26,13 +26,14 @@ class SimulationFailed(Exception):
 
 
 MACRO_LEVEL = os.path.join(ROOT, "levels", "macro.sp")
+ARRAY_LEVEL = os.path.join(ROOT, "levels", "array.sp")
 SHARED_NETS = {"vdd", "vddp", "pre_n_p", "header_n"}
 
 
 def sense_timing(suffix=""):
-    # the macro level's own sense timing and replica column instances, with the wire loads that
-    # it puts on the replica's own nets, so that the model's block runs hold exactly what the
-    # macro holds; each net but the supplies, precharge and the header gate takes the suffix
+    # the macro level's own sense timing instance, with any wire loads that it puts on the
+    # timing's own nets, so that the model's block runs hold exactly what the macro holds; each
+    # net but the supplies, precharge and the header gate takes the suffix
     text = open(MACRO_LEVEL).read()
     lines, inside = [], False
     for line in text.splitlines():
@@ -60,6 +61,26 @@ def sense_timing(suffix=""):
             last = "0"
         renamed.append(" ".join([name + suffix] + nets + [last]))
     return "\n".join(renamed) + "\n"
+
+
+def replica_host(suffix=""):
+    # the array's last column, which holds the replica column in its extraction, with its own
+    # column idle: no wordline, no sense enable and no write. Its replica wordlines are wired as
+    # the array level wires them, and its replica bitlines are clamped as there
+    lines = []
+    for line in open(ARRAY_LEVEL).read().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    hosts = [line.split() for line in lines if line.split()[-1] == "edge_column"]
+    if len(hosts) != 1:
+        raise SimulationFailed("levels/array.sp holds no single edge_column instance")
+    replica = [net + suffix for net in hosts[0][-19:-1]]
+    idle = " ".join(["0"] * 16)
+    return (f"xreplica_host{suffix} idle_bl{suffix} idle_blb{suffix} {idle} pre_n_p 0 0 0 0 idle_q{suffix} "
+            f"vdd vddp 0 {' '.join(replica)} edge_column\n"
+            f"xreplica_clamp{suffix} {replica[0]} {replica[1]} header_n 0 bitline_clamp\n")
 
 
 def stdcells():
@@ -114,8 +135,9 @@ def fifteen_columns():
         "xsae_foot 0 sae 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 m=15",
         "xsae_iso vddp sae vddp vddp sg13_lv_pmos w=1u l=0.13u ng=1 m=30",
         "xsae_latch 0 sae 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=30",
-        "xpre_pair vddp pre_n_p vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 m=30",
-        "xpre_equalize vddp pre_n_p vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 m=15",
+        # the replica's host column brings its own precharge
+        "xpre_pair vddp pre_n_p vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 m=28",
+        "xpre_equalize vddp pre_n_p vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 m=14",
         "xwr_gates 0 wr_p 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=30",
         "xhold_n 0 hold_en 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=15",
         "xhold_p vdd hold_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=15",
@@ -137,7 +159,7 @@ xbuffer_wr wr wr_p vddp 0 ctrl_buffer
 xdata0 d0 d_p0 db_p0 vddp 0 data_buffer
 
 * sense timing and row select
-{sense_timing()}xdecoder a0 a1 a2 a3 wl_en {rows} vddp 0 row_decoder
+{sense_timing()}{replica_host()}xdecoder a0 a1 a2 a3 wl_en {rows} vddp 0 row_decoder
 xclamp {rows} clamp 0 wordline_clamp
 
 * one column, with its bitline clamp and hold latch
@@ -274,7 +296,7 @@ cwl_en wl_en 0 15f
         suffix = f"_{trim}"
         deck += driven(f"sae_go{suffix}", pulses([edge], 5.0))
         deck += driven(f"pre_n{suffix}", pulses([edge], 5.0))
-        deck += sense_timing(suffix).replace("pre_n_p", f"pre_n_p{suffix}")
+        deck += (sense_timing(suffix) + replica_host(suffix)).replace("pre_n_p", f"pre_n_p{suffix}")
         deck += f"""xprecharge_release{suffix} pre_n{suffix} pre_n_p{suffix} vddp 0 precharge_release
 vtrim0{suffix} trim0_src{suffix} 0 {{vdd * {trim % 2}}}
 rtrim0{suffix} trim0_src{suffix} trim0{suffix} 1k
@@ -283,8 +305,9 @@ rtrim1{suffix} trim1_src{suffix} trim1{suffix} 1k
 csae_go{suffix} sae_go{suffix} 0 10f
 csae{suffix} sae{suffix} 0 40f
 cpre{suffix} pre_n_p{suffix} 0 40f
-xpre_pair{suffix} vddp pre_n_p{suffix} vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 m=32
-xpre_equalize{suffix} vddp pre_n_p{suffix} vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16
+* fifteen columns' precharge beside the replica's host column
+xpre_pair{suffix} vddp pre_n_p{suffix} vddp vddp sg13_lv_pmos w=0.5u l=0.13u ng=1 m=30
+xpre_equalize{suffix} vddp pre_n_p{suffix} vddp vddp sg13_lv_pmos w=0.3u l=0.13u ng=1 m=15
 xsae_foot{suffix} 0 sae{suffix} 0 0 sg13_lv_nmos w=2u l=0.13u ng=2 m=16
 xsae_iso{suffix} vddp sae{suffix} vddp vddp sg13_lv_pmos w=1u l=0.13u ng=1 m=32
 xsae_latch{suffix} 0 sae{suffix} 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=32

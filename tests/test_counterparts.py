@@ -100,3 +100,15 @@ def test_missing_file_fails(tmp_path):
 def test_capacitor_without_value_fails():
     with pytest.raises(counterparts.NetlistError):
         counterparts.read_capacitors(".subckt column a\nC1 out outb\n.ends\n", "column")
+
+
+def test_column_inside_a_larger_cell():
+    text = known_text().replace(".subckt column", ".subckt edge_column").replace(".ends column", ".ends edge_column")
+    text = text.replace(" outb ", " xcolumn_outb ").replace(" out ", " xcolumn_out ")
+    text = text.replace("xsense_tail", "xcolumn_xsense_tail")
+    text = text.replace(".ends edge_column", "Cw16 xcolumn_xlatch_kept_out vss 3f\nCw17 xreplica_xsense_tail vss 3f\n.ends edge_column")
+    rows = {label: (first, second, pct) for label, first, second, pct in
+            counterparts.counterpart_rows(counterparts.read_capacitors(text, "edge_column"), "xcolumn")}
+    assert rows == rows_of(known_text())
+    with pytest.raises(counterparts.NetlistError):
+        counterparts.counterpart_rows(counterparts.read_capacitors(text, "edge_column"))
