@@ -26,9 +26,10 @@ xgroup_trim0 sel_n trim0 rwl_trim0 vddp vss replica_wordline cells=1
 xgroup_trim1 sel_n trim1 rwl_trim1 vddp vss replica_wordline cells=2
 xgroup_spare sel_n vddp rwl_spare vddp vss replica_wordline cells=11
 
-* detector, tripping near half supply
+* detector, tripping above half supply: with a 2u PMOS the default code split 250.4 mV at
+* fs_hot and 206.0 mV at sf_cold on the column testbench, against 221.6 and 188.6 mV with 3u
 xndet fire rbl vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpdet fire rbl vddp vddp sg13_lv_pmos w=2u l=0.13u ng=1
+xpdet fire rbl vddp vddp sg13_lv_pmos w=3u l=0.13u ng=1
 
 * sae driver, fanout near 4 into about 0.25 pF
 xnb1 drive fire vss vss sg13_lv_nmos w=4u l=0.13u ng=2

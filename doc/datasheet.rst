@@ -71,7 +71,8 @@ Read
   EN high and WE low at a rising edge of CLK start a read of row ADDR. The controller releases
   precharge and raises the wordline enable and sae_go on that edge. sae_go passes a copy of the
   row decoder's enable path into a replica wordline, which turns on k replica cells on a
-  replica bitline of the column's pitch and precharge. The replica bitline falls k times faster
+  replica bitline. The replica column lies beside the array's last column, on the same rows and
+  with the same precharge. The replica bitline falls k times faster
   than a read bitline, and when it reaches a detector's trip point sense enable (SAE) rises,
   cuts the amplifier from the bitlines and lets it resolve. DOUT changes within the read access
   time after the clock edge and then holds until the next read. The falling edge of CLK ends
@@ -146,8 +147,9 @@ Figures
 Every figure below comes from CI's sign-off run (``.ci/run``, which runs ``make test`` and with
 it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit febbf8a unless its row names
 another run. The column (16 bitcells, precharge, write driver, sense amplifier and output latch)
-is simulated as extracted from its layout, with capacitance only. Every other block, the
-replica column and sense timing among them, is its schematic with estimated wire loads, the
+is simulated as extracted from its layout, with capacitance only, and so is the array's last
+column with the replica column beside it. Every other block, the sense timing among them, is
+its schematic with estimated wire loads, the
 controller is its RTL in co-simulation with the flow's slow-corner delay, except in the sleep
 testbench, which holds the flow's netlist as kit cells at transistor level. "Worst" is over the
 five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff,

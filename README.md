@@ -34,15 +34,17 @@ bitlines.
 
 A read raises sae_go with the wordline enable. sae_go passes the row decoder's enable path into
 a replica wordline that turns on k of sixteen replica cells (k = 5, 4, 3 and 2 for codes 0 to 3)
-on a replica bitline of the column's own pitch and precharge, so the replica bitline falls k
-times faster than a read bitline. A detector at its trip point launches the SAE driver, so the
+on a replica bitline, so the replica bitline falls k times faster than a read bitline. The
+replica column is drawn beside the array's last column on the same rows and precharge, and the
+two are extracted together as the edge column. A detector at its trip point launches the SAE driver, so the
 split at SAE follows the cell current and the bitline load at every corner.
 
 ## Results
 
-The column is drawn (`layout/column.tcl`) and every testbench that holds it simulates its
-extraction, with capacitance only; the other blocks, the replica column among them, are their
-schematics with estimated wire loads. signoff labels such figures "on the schematic", because
+The column and the edge column (the array's last column with the replica column beside it) are
+drawn (`layout/column.tcl`), and every testbench that holds them simulates their extraction,
+with capacitance only; the other blocks, the sense timing among them, are their schematics with
+estimated wire loads. signoff labels such figures "on the schematic", because
 the testbench also holds schematic blocks. The runs are named by the command that made them;
 figures from CI's run are in `build/signoff/dahsen/report.json` after `make test`.
 
