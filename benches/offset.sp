@@ -33,7 +33,9 @@ rd d 0 1k
 rdb db 0 1k
 
 * sense enable from the sense timing at trim 2 and its replica column, with the other
-* columns' load; the replica precharge is released just before sae_go rises
+* columns' load; the replica precharge is released just before sae_go rises. The replica is its
+* schematic with estimated wire, not the drawn edge column, because the bitlines are held by
+* their sources and only the shape of the SAE edge matters here
 vgo go_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
 rgo go_src sae_go 1k
 vreplica_pre replica_pre_src 0 pwl(0 0 0.4n 0 0.5n {vdd})

@@ -286,11 +286,9 @@ Trim
 TRIM[1:0] sets how many replica cells pull the replica bitline, k = 5, 4, 3 and 2 for codes 0
 to 3, and so how much split the bitlines reach before SAE. A higher code gives more split. The
 table gives the split at SAE in mV and the read access in ns at each code and corner, from
-``make trims`` on commits 40bc5b5 and df69680 (the read testbench on the extracted column
+``make trims`` on commit 1f1962c (the read testbench on the extracted column and edge column
 through ``benches/trims.toml``, at each corner's own temperature and at slow_cold's process and
-supply at 85 C). The replica column is its schematic, with an estimated wire load on its
-bitline. The read at slow_cold and code 1 stopped in its operating point and has no figure. No
-run had a wrong bit.
+supply at 85 C). No run had a wrong bit.
 
 .. list-table::
    :header-rows: 1
@@ -304,45 +302,45 @@ run had a wrong bit.
      - code 3
    * - typical
      - 27 C
-     - 152.0 / 3.178
-     - 184.6 / 3.169
-     - 241.4 / 3.179
-     - 343.3 / 3.215
+     - 125.8 / 3.180
+     - 158.7 / 3.165
+     - 209.7 / 3.164
+     - 307.1 / 3.192
    * - slow_cold
      - 0 C
-     - 158.7 / 4.279
-     - no figure
-     - 243.8 / 4.288
-     - 343.8 / 4.358
+     - 136.1 / 4.285
+     - 166.7 / 4.256
+     - 217.2 / 4.262
+     - 313.7 / 4.320
    * - slow_cold
      - 85 C
-     - 136.5 / 4.301
-     - 167.9 / 4.277
-     - 219.5 / 4.286
-     - 315.2 / 4.343
+     - 115.1 / 4.318
+     - 144.9 / 4.276
+     - 194.4 / 4.267
+     - 285.2 / 4.307
    * - fast_hot
      - 85 C
-     - 131.1 / 2.663
-     - 162.9 / 2.660
-     - 221.0 / 2.668
-     - 322.5 / 2.695
+     - 102.9 / 2.662
+     - 135.6 / 2.655
+     - 187.2 / 2.657
+     - 282.1 / 2.678
    * - sf_cold
      - 0 C
-     - 134.4 / 3.653
-     - 162.5 / 3.645
-     - 212.5 / 3.663
-     - 301.6 / 3.720
+     - 114.4 / 3.655
+     - 141.1 / 3.636
+     - 187.2 / 3.643
+     - 273.0 / 3.688
    * - fs_hot
      - 85 C
-     - 163.8 / 2.943
-     - 199.8 / 2.936
-     - 262.5 / 2.945
-     - 372.8 / 2.972
+     - 132.7 / 2.943
+     - 166.9 / 2.932
+     - 225.9 / 2.931
+     - 330.0 / 2.953
 
-Every code splits at least 131 mV, so every code reads correctly with the offset's 45 mV bound.
-The default's split varies by a ratio of 1.24 over the five corners. Access changes by less
-than 80 ps from code to code, because the time lies in the controller, the wordline, the
-amplifier and the latches.
+Every code splits at least 102.9 mV, so every code reads correctly with the offset's 45 mV
+bound. The default splits 187.2 to 225.9 mV, a ratio of 1.21 over the five corners. Access
+changes by at most 64 ps from code to code, because the time lies in the controller, the
+wordline, the amplifier and the latches.
 
 .. figure:: access_trim.png
 
@@ -351,5 +349,4 @@ amplifier and the latches.
 
 The model's read access agrees with the extracted column within 2 percent at typical and
 code 2 (model bench in CI's run). At codes 0 and 3, at typical (``make model-trend``, commit
-df69680), it is +2.67 and +0.32 percent (2.9870 against 2.9095 ns, and 2.9540 against
-2.9447 ns).
+2c04b9c), it is +2.98 and +0.55 percent.

@@ -422,3 +422,30 @@ Initial conditions missed the column beside the replica
    them. The read testbench at slow_cold then stopped at 7.95 ns at 0 C and 7.96 ns at 85 C on a
    too small timestep at node vdd. ``benches/macro.tcl`` now names the edge column's nets with
    their ``xcolumn_`` prefix.
+
+Default code's split over 250 mV at fs_hot
+   With the mirrored column the default code split 262.5 mV at fs_hot, over the plan's ceiling
+   of 250 mV (``make trims``, commits 40bc5b5 and df69680). The detector is an inverter whose
+   trip point falls at fs, where the NMOS is fast and the PMOS slow, so SAE waits for a lower
+   replica bitline and more split than at the other corners. Its PMOS is now 3 um wide in place
+   of 2 um, which trips it higher at every corner. On the column testbench (commit 3fe45b9 for
+   2 um, the same with 3 um in a copy) the default code split 250.4 mV at fs_hot and 206.0 mV at
+   sf_cold before, 221.6 and 188.6 mV after.
+
+Rail sag on the edge of its row
+   With the drawn replica and the 3 um detector the read at slow_cold's process and supply and
+   85 C sagged 99.98 mV against the row's 100 mV (``make trims``, commit b071a40, default
+   code), where CI's run of febbf8a gave 99.63 mV. The SAE edge now comes earlier, while the
+   precharge of the replica bitline still draws from the rail. A thirteenth 18 x 18 um MIM
+   capacitor on VDDP gives 97.30 mV (``signoff sim signoff/dahsen.toml read --corner
+   slow_cold --at temp=85`` on a copy of b071a40 with the capacitor added).
+
+Trim-decode fault on a short testbench
+   The trim-decode fault ran the read testbench at five corners, over six minutes each at
+   slow_cold on a loaded machine, and with the controller fault took 452 s of CI's run of
+   febbf8a. It now runs on the column testbench of the column's configuration, whose split is
+   the same bitline differential at the rise of SAE on the edge column with the replica beside
+   it, at about a minute a corner. With the 2 um detector (commit 3fe45b9) the slip split 47.5
+   to 92.0 mV there and failed the row at two corners only; the read testbench had given 27.4 to
+   54.7 mV. With the 3 um detector (commit b071a40) it splits 27.2 to 67.9 mV and fails
+   ``column_split`` at all five.

@@ -112,31 +112,33 @@ The planted trim-decode fault split 27.4 to 54.7 mV at the five corners, against
 
 Each was made with the make target or command named, and is not part of CI's run.
 
-**Every trim code with the replica** (`make trims` on commits 40bc5b5 and df69680, whose cells
-and testbench are the same, through `benches/trims.toml` at each corner's own temperature and at
-slow_cold's process and supply at 85 C, with the extracted column and the replica column's
-schematic): split at SAE in mV and clock-to-DOUT access in ns. No run had a wrong bit or a
-precharge overlap. The read at slow_cold and trim 1 stopped in its operating point on a too small
-timestep, on the testbench with and without gmin stepping (commits 40bc5b5 and febbf8a), and has
-no figure.
+**Every trim code with the replica** (`make trims` on commit 1f1962c, through
+`benches/trims.toml` at each corner's own temperature and at slow_cold's process and supply at
+85 C, with the column and the edge column extracted, the replica column beside the last column):
+split at SAE in mV and clock-to-DOUT access in ns. Every run finished, and none had a wrong bit
+or a precharge overlap.
 
 | corner | temperature | trim 0 (k = 5) | trim 1 (k = 4) | trim 2 (k = 3, default) | trim 3 (k = 2) |
 |---|---|---|---|---|---|
-| typical | 27 C | 152.0 / 3.178 | 184.6 / 3.169 | 241.4 / 3.179 | 343.3 / 3.215 |
-| slow_cold | 0 C | 158.7 / 4.279 | stopped | 243.8 / 4.288 | 343.8 / 4.358 |
-| slow_cold | 85 C | 136.5 / 4.301 | 167.9 / 4.277 | 219.5 / 4.286 | 315.2 / 4.343 |
-| fast_hot | 85 C | 131.1 / 2.663 | 162.9 / 2.660 | 221.0 / 2.668 | 322.5 / 2.695 |
-| sf_cold | 0 C | 134.4 / 3.653 | 162.5 / 3.645 | 212.5 / 3.663 | 301.6 / 3.720 |
-| fs_hot | 85 C | 163.8 / 2.943 | 199.8 / 2.936 | 262.5 / 2.945 | 372.8 / 2.972 |
+| typical | 27 C | 125.8 / 3.180 | 158.7 / 3.165 | 209.7 / 3.164 | 307.1 / 3.192 |
+| slow_cold | 0 C | 136.1 / 4.285 | 166.7 / 4.256 | 217.2 / 4.262 | 313.7 / 4.320 |
+| slow_cold | 85 C | 115.1 / 4.318 | 144.9 / 4.276 | 194.4 / 4.267 | 285.2 / 4.307 |
+| fast_hot | 85 C | 102.9 / 2.662 | 135.6 / 2.655 | 187.2 / 2.657 | 282.1 / 2.678 |
+| sf_cold | 0 C | 114.4 / 3.655 | 141.1 / 3.636 | 187.2 / 3.643 | 273.0 / 3.688 |
+| fs_hot | 85 C | 132.7 / 2.943 | 166.9 / 2.932 | 225.9 / 2.931 | 330.0 / 2.953 |
 
-Every code that ran splits at least 131.1 mV (the plan asks for 100 mV at every code). The
-default splits 212.5 to 262.5 mV over the five corners, a ratio of 1.24 (the plan asks for 150 to
-250 mV and at most 1.5); fs_hot is 12.5 mV above the plan's ceiling, since the column was drawn
-again with mirrored wiring (245.4 mV before, on commit 11abf0e). Access hardly moves with the
-code, by 79 ps at most at slow_cold, because the time lies in the controller, the wordline and
-the amplifier and latches, not in the sense timing. At slow_cold and 85 C the rail sags 100.1 mV
-at trim 0, against 99.6 mV at the default code, which the rail sag row holds. Both misses are
-listed in `signoff/pending`.
+Every code splits at least 102.9 mV (the plan asks for 100 mV at every code). The default splits
+187.2 to 225.9 mV over the five corners, a ratio of 1.21 (the plan asks for 150 to 250 mV and at
+most 1.5). Access moves with the code by 64 ps at most, at slow_cold, because the time lies in
+the controller, the wordline and the amplifier and latches, not in the sense timing. At slow_cold
+and 85 C the rail sags 97.3 mV at most, at trim 0.
+
+Before the detector's PMOS went from 2 to 3 um and the header took its thirteenth capacitor, with
+the replica as its schematic and 25 fF of estimated wire (commits 40bc5b5 and df69680), the
+default split 212.5 to 262.5 mV, over the plan's ceiling at fs_hot, and the read at slow_cold and
+trim 1 stopped in its operating point. With the replica drawn and the 2 um detector (commit
+3fe45b9) the read at slow_cold's default code split 236.3 mV at 0 C and 213.1 mV at 85 C and read
+in 4.286 and 4.285 ns (`signoff sim signoff/dahsen.toml read --corner slow_cold --at temp=0,85`).
 
 On the branch of the replica, before the column was drawn again and before the output latch's
 interlock (commit 11abf0e, recorded in the design failures), the default code split 208.1 to
@@ -146,7 +148,9 @@ stopped at their time-out.
 
 **Trim-decode fault** (`tests/faults/trim_decode.patch` applied to a copy of commit 11abf0e,
 `signoff sim benches/trims.toml read --at trim=2`): with every replica cell on, the default code
-split 36.6 mV at slow_cold and 9.8 mV at fast_hot, against the row's 70 mV.
+split 36.6 mV at slow_cold and 9.8 mV at fast_hot, against the row's 70 mV. The fault now runs on
+the column testbench (`signoff run signoff/column.toml`, commit b071a40), where it split 27.2 to
+67.9 mV and failed `column_split` at all five corners.
 
 **Reset during an access** (`signoff sim signoff/dahsen.toml reset`): on the controller before
 its fix (the content of commit db5f1e2 with the controller of 558cf50), the highest unselected
@@ -201,13 +205,11 @@ on VDD and 26 on VDDP, in 29 and 194 cells.
 0.394 and 1.062 uA at 0, 27, 55 and 85 C, at the fast corner's process and 1.32 V, with no
 wrong bit.
 
-**Model against the transistors at trims 0 and 3** (`make model-trend`, commit df69680, with
-the extracted column and the replica's schematic): the model read 2.9870 ns against 2.9095 ns
-at trim 0 (+2.67 percent, split 107.7 mV against 110.4 mV on the transistors) and 2.9540
-against 2.9447 ns at trim 3 (+0.32 percent, 223.3 against 241.7 mV), each run about 305 CPU
-seconds. The trim 0 run had first stopped on a too small timestep at 3.5 ns in the transistor
-reference read, before the first clock edge (the failures note on the model reference read).
-With the delay chain (commit fd7b596) the trend was +7.47 and -0.92 percent.
+**Model against the transistors at trims 0 and 3** (`make model-trend`, commit 2c04b9c, with
+the column and the edge column extracted): the model's read access lay +2.98 percent from the
+transistors' at trim 0 and +0.55 percent at trim 3. On commit df69680, with the replica's
+schematic, the figures were +2.67 and +0.32 percent, and with the delay chain (commit fd7b596)
++7.47 and -0.92 percent.
 
 ### Run times
 
