@@ -411,16 +411,9 @@ if {$tolerance eq "bench" && $bench ne "sleep"} {
     puts "set xtrtol=7"
 }
 puts "option klu"
-if {$bench eq "macro" && $tolerance eq "bench"} {
-    puts "* bits, release and average power hold against the first cut's 1e-4 (README, run times)"
-    puts "option reltol=1e-3"
-}
-if {$bench eq "reset" && $tolerance eq "bench"} {
-    puts "* the macro testbench's settings"
-    puts "option reltol=1e-3"
-}
-if {$bench eq "sleep" && $tolerance eq "bench"} {
-    puts "* bits, release and the sleep currents hold against reltol 1e-4 (README, run times)"
+# the reset testbench keeps 1e-4: at 1e-3 it stopped at slow_cold on a too small timestep
+if {$bench in {macro sleep} && $tolerance eq "bench"} {
+    puts "* bits, release, average power and the sleep currents hold against reltol 1e-4 (README, run times)"
     puts "option reltol=1e-3"
 }
 puts "save [join $saved { }]"

@@ -410,9 +410,16 @@ Read testbench without gmin stepping
    stopped in the same way with gmin stepping (commit febbf8a), so the failure lies in the
    operating point at that code and corner, not in the option. In a copy of that run's deck with
    the transient operating point stepped at 10 ns for 1 us (``optran 1 1 1 10n 1u 0``) the
-   operating point was found; that run was stopped before its end, so it gave no figure. The
-   testbench keeps ngspice's defaults, and the trim 1 read at slow_cold is listed as open
-   (``trim_table_slow_cold``).
+   operating point was found; that run was stopped before its end, so it gave no figure. At
+   power-up SLEEP is high and the header off, so VDDP rests near 26 mV on leakage alone, and
+   at slow_cold and 0 C gmin and source stepping fail at every code; ngspice then falls back to
+   a transient operating point of 100 ns steps over 10 us, which at trim 1 stopped on a too
+   small timestep. With the replica drawn and the header's thirteenth capacitor (``make trims``,
+   commit 1f1962c) the same fallback found the operating point at every code, trim 1 included,
+   so the testbench keeps ngspice's defaults. On a copy of commit 751daf8 a transient operating
+   point stepped at 10 ns for 1 us got the trim 1 read through (188.862 mV, 4.2644 ns), and every
+   figure of the read testbench at typical and slow_cold, and at trims 0 and 3 at slow_cold, came
+   out the same with and without it.
 
 Initial conditions missed the column beside the replica
    Once the replica column was drawn beside the array's last column, that column became the
@@ -449,3 +456,14 @@ Trim-decode fault on a short testbench
    to 92.0 mV there and failed the row at two corners only; the read testbench had given 27.4 to
    54.7 mV. With the 3 um detector (commit b071a40) it splits 27.2 to 67.9 mV and fails
    ``column_split`` at all five.
+
+Reset testbench at the macro testbench's tolerance
+   The reset testbench ran at reltol 1e-3, the macro testbench's setting, with no comparison of
+   its own against 1e-4. With the drawn replica and the header's thirteenth capacitor it stopped
+   at slow_cold on a too small timestep at 80.6 ns, on the node vdd, at the falling clock edge
+   that ends the first write (CI's run of commit 86351b7). It now runs at the specification
+   benches' 1e-4 with xtrtol 7: the highest unselected wordline came to 2.95 to 6.92 mV over the
+   five corners, with no wrong bit, in 7.6 to 10.8 minutes a corner with five runs side by side
+   (``signoff sim signoff/dahsen.toml reset``, the content of commit 86351b7 with the change).
+   Its budget is 15 minutes. The sleep testbench took up to 8.9 minutes in that CI run, so its
+   budget went from 8 to 9 minutes, to keep its time-out three times its loaded time.
