@@ -123,7 +123,7 @@ edge (an input delay of 0 to 4 ns at 50 MHz).
      - 0 to 4 ns
      - controller flow, slow and fast Liberty, 5 percent derate
    * - CLK to DOUT on a read (read access)
-     - 4.29 ns at most
+     - 4.27 ns at most
      - see the table of figures
    * - SLEEP sampled high to ``clamp`` and ``iso``, READY low
      - next falling edge
@@ -132,7 +132,7 @@ edge (an input delay of 0 to 4 ns at 50 MHz).
      - second rising edge
      - controller
    * - release edge of CLK to periphery rail within 60 mV of VDD
-     - 8.14 ns at most
+     - 8.53 ns at most
      - see the table of figures
    * - release edge to READY high
      - next falling edge, 10 ns
@@ -145,12 +145,11 @@ Figures
 -------
 
 Every figure below comes from CI's sign-off run (``.ci/run``, which runs ``make test`` and with
-it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit febbf8a unless its row names
+it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit 757146a unless its row names
 another run. The column (16 bitcells, precharge, write driver, sense amplifier and output latch)
 is simulated as extracted from its layout, with capacitance only, and so is the array's last
 column with the replica column beside it. Every other block, the sense timing among them, is
-its schematic with estimated wire loads, the
-controller is its RTL in co-simulation with the flow's slow-corner delay, except in the sleep
+its schematic with estimated wire loads, and the controller is its RTL in co-simulation with the flow's slow-corner delay, except in the sleep
 testbench, which holds the flow's netlist as kit cells at transistor level. "Worst" is over the
 five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff,
 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.32 V, 85 C).
@@ -171,14 +170,14 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
      - extracted column
    * - bitline split at SAE, code 2
      - at least 70 mV
-     - 212.5 mV
-     - sf_cold; 241.4 typical, 243.8 slow_cold, 221.0 fast_hot, 262.5 fs_hot
-     - extracted column
+     - 187.2 mV
+     - fast_hot; 209.7 typical, 217.2 slow_cold, 187.2 sf_cold, 225.9 fs_hot
+     - extracted column and edge column
    * - CLK to DOUT on a read, code 2
      - 5 ns
-     - 4.29 ns
-     - slow_cold at 0 C; 4.29 ns at 85 C
-     - extracted column
+     - 4.27 ns
+     - slow_cold at 85 C; 4.26 ns at 0 C
+     - extracted column and edge column
    * - read static noise margin at 1.08 V, mean - 3 sigma, 30 samples
      - at least 120 mV
      - 142.0 mV
@@ -191,8 +190,8 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
      - schematic bitcell
    * - release edge of CLK to the rail within 60 mV of VDD
      - 10 ns
-     - 8.14 ns
-     - slow_cold (typical 6.32, fast_hot 5.07, sf_cold 6.37, fs_hot 6.29)
+     - 8.53 ns
+     - slow_cold (typical 6.59, fast_hot 5.27, sf_cold 6.65, fs_hot 6.56)
      - macro testbench
    * - wrong bits, whole macro, 1008 bits a corner
      - 0
@@ -211,27 +210,27 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
      - sleep testbench, controller as kit cells
    * - the same, periphery rail held at half supply
      - 2.0 uA
-     - 1.051 uA
+     - 1.050 uA
      - fast_hot
      - sleep testbench
    * - analog supply power, checkerboard write and read at 50 MHz
      - 0.3 mW
-     - 0.176 mW
+     - 0.177 mW
      - typical
      - macro testbench
    * - periphery rail sag during a read
      - 100 mV
-     - 99.6 mV
-     - slow_cold at 85 C; 93.9 at 0 C
+     - 97.3 mV
+     - slow_cold at 85 C; 92.1 at 0 C
      - read testbench
    * - highest unselected wordline while RESET_N falls in an access
      - 100 mV
-     - 7.0 mV
+     - 6.9 mV
      - fast_hot
      - reset testbench
    * - model read access against the transistors
      - within 15 percent
-     - +1.72 percent
+     - +2.05 percent
      - typical
      - model bench
    * - controller setup slack, slow and fast Liberty, 5 percent derate
@@ -251,9 +250,9 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
      - flow
 
 The stretch row for the offset (30 mV) is met with the same 17.7 mV. The stretch row for the
-power-down current (0.5 uA) is not met. At fast_hot the array draws 0.595 uA, the controller
-0.359 uA and the rest of the macro 0.145 uA (sleep testbench), so the array alone is over the
-stretch whether CLK runs or not. The figure grows with temperature, as leakage does (``make
+power-down current (0.5 uA) is not met. At fast_hot the array, with the replica cells, draws
+0.628 uA, the controller 0.359 uA and the rest of the macro 0.113 uA (sleep testbench), so the
+array alone is over the stretch whether CLK runs or not. The figure grows with temperature, as leakage does (``make
 sleep-temperature``, commit 44d3036, fast_hot process and supply, before the replica):
 
 .. list-table::
@@ -279,6 +278,36 @@ sleep-temperature``, commit 44d3036, fast_hot process and supply, before the rep
 .. figure:: offset_histogram.png
 
    Offset of the 150 samples of CI's run, stacked by corner, drawn by ``doc/plots.py``.
+
+Layout
+------
+
+The column and the edge column are drawn by ``layout/column.tcl`` in Magic from the kit's device
+generators. The edge column is the array's last column with the replica column beside it, on the
+same rows, with its precharge row at the height of the column's and the two columns' precharge,
+VDDP, VDD and ground joined. The other blocks are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20
+
+   * - cell
+     - size
+     - area
+   * - column (16 bitcells and their periphery)
+     - 18.02 by 198.03 um
+     - 3568.5 um2
+   * - edge column (column and replica column)
+     - 31.075 by 198.03 um
+     - 6153.8 um2
+
+Both pass the kit's KLayout DRC deck with no error and match their schematics in LVS (CI's run of
+757146a, ``signoff/column.toml``).
+
+.. figure:: column_layout.png
+
+   The edge column turned on its side, periphery on the left: the column above, the replica
+   column with its precharge row below, drawn by ``doc/column_layout.py``.
 
 Trim
 ----

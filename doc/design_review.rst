@@ -295,7 +295,7 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - ``counterpart_mismatch`` in the column's configuration (largest mismatch at most 3
        percent; 1.92 percent on commit 8f007d9, against 82.1 percent on the first drawn
        column); the offset testbench at every corner (``sense_offset``), whose \|mean\| must
-       stay within 3 mV (0.43 to 0.70 mV in CI's run of febbf8a); ``make offset-300`` at
+       stay within 3 mV (0.43 to 0.70 mV in CI's runs of febbf8a and 757146a); ``make offset-300`` at
        typical and slow_cold (1.11 and 0.96 mV), in the sense amplifier document.
    * - M2
      - The trim range was not centred: on the extracted column the chain's codes 0 and 1 split
@@ -357,11 +357,12 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - CI failed with three other simulations on the machine, because time-outs were twice an
        unloaded time, and the three faults took 613 s on the read testbench.
      - medium
-     - Every time-out is three times its testbench's time on a loaded machine. The amplifier
-       fault runs on the column testbench, and the trim-decode fault on the read testbench.
+     - Every time-out is three times its testbench's time on a loaded machine. The amplifier and
+       trim-decode faults run on the column testbench, a minute or two a corner.
      - CI's wall time and each testbench's time, recorded in the README. In CI's run of
-       febbf8a the faults took 564 s together, over the 4 minutes aimed at (``fault_time`` in
-       ``signoff/pending``).
+       757146a the faults took 160 s together (158 s on the column's configuration, 1 s for
+       the controller fault), within the 4 minutes aimed at; in the run of febbf8a, with the
+       trim-decode fault on the read testbench, 564 s.
    * - M9
      - RESET_N low during an access cleared the address at once while the selected wordline
        was still falling, so row 0 pulsed to 0.92 to 1.03 V.

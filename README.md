@@ -50,41 +50,42 @@ figures from CI's run are in `build/signoff/dahsen/report.json` after `make test
 
 All figures in this table come from one run: CI's sign-off run (`.ci/run`, which runs
 `make test`, and with it `signoff run signoff/dahsen.toml` and `signoff run signoff/column.toml`)
-in a fresh clone of commit febbf8a beside a copy of the project's shared folder, with an empty
+in a fresh clone of commit 757146a beside a copy of the project's shared folder, with an empty
 HOME, on 2026-12-26. Its last lines were SIGNOFF PASS for `signoff/dahsen.toml` (every row of
-the specification and of the project met, and the trim-decode and controller faults each
-failing its row) and SIGNOFF PASS for `signoff/column.toml` (zero DRC errors, an LVS match, the
-column's rows met, and the layout and amplifier faults caught). The commits after febbf8a change
-only the documents, the pending list and the plot script. The pending list printed the items
+the specification and of the project met, and the controller fault failing its row) and SIGNOFF
+PASS for `signoff/column.toml` (zero DRC errors and an LVS match for the column and the edge
+column, their rows met, and the layout, trim-decode and amplifier faults caught). The commits
+after 757146a change only the documents and the pending list. The pending list printed the items
 that are open beyond the table's rows; `signoff/pending` gives each with its figures.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | sense amplifier offset, \|mean\| + 3 sigma, 30 samples a corner | within 45 mV | 17.68 mV | fast_hot (typical 16.75, slow_cold 16.52, sf_cold 16.27, fs_hot 17.55); \|mean\| 0.43 to 0.70 mV, sigma 5.28 to 5.71 mV | met, extracted column |
-| bitline differential at SAE, default code | at least 70 mV | 212.5 mV | sf_cold (typical 241.4, slow_cold 243.8, fast_hot 221.0, fs_hot 262.5) | met, extracted column, replica schematic |
+| bitline differential at SAE, default code | at least 70 mV | 187.2 mV | fast_hot (typical 209.7, slow_cold 217.2, sf_cold 187.2, fs_hot 225.9) | met, extracted column and edge column |
 | read static noise margin at 1.08 V, mean - 3 sigma, 30 samples a corner | at least 120 mV | 142.0 mV | fast_hot (fs_hot 155.1, typical 203.4) | met, schematic bitcell |
-| clock to DOUT on a read | at most 5 ns | 4.288 ns | slow_cold at 0 C (4.286 ns at 85 C) | met, extracted column |
-| release CLK edge to rail within 60 mV | at most 10 ns | 8.143 ns | slow_cold (typical 6.325, fast_hot 5.073, sf_cold 6.371, fs_hot 6.288) | met |
+| clock to DOUT on a read | at most 5 ns | 4.267 ns | slow_cold at 85 C (4.262 ns at 0 C) | met, extracted column and edge column |
+| release CLK edge to rail within 60 mV | at most 10 ns | 8.533 ns | slow_cold (typical 6.593, fast_hot 5.269, sf_cold 6.653, fs_hot 6.555) | met |
 | wrong bits on the first read after wake | 0 | 0 | all five corners | met |
 | whole macro function, 1008 bits checked a corner | 0 wrong bits | 0 | typical, and at all five corners | met |
 | sleep supply current, controller as kit cells, CLK running | at most 2.0 uA | 1.100 uA | fast_hot (fs_hot 0.332, typical 0.021) | met |
-| active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.176 mW | typical | met |
-| model read access against the extracted column | within 15 % | +1.72 % | typical | met |
+| active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.177 mW | typical | met |
+| model read access against the extracted column | within 15 % | +2.05 % | typical | met |
 | failures of the logic bench around the model | 0 | 0 | | met |
 | outputs unknown after reset, RTL and flow netlist | 0 | 0 | | met |
 | flow: routing and antenna violations | 0 | 0 | | met |
 | flow: derate | at least 5 % | 5 % | | met |
 | flow: setup slack, slow and fast | at least 0 | 0.483 ns slow, 1.302 ns fast | | met |
 | flow: hold slack, slow and fast | at least 0 | 0.342 ns slow, 0.085 ns fast | | met |
-| sleep current with the rail at half supply (the project's own row) | at most 2.0 uA | 1.051 uA | fast_hot | met |
+| sleep current with the rail at half supply (the project's own row) | at most 2.0 uA | 1.050 uA | fast_hot | met |
 | write trip at 1.08 V, mean - 3 sigma, 30 samples a corner (the project's own row) | at least 100 mV | 265.6 mV | slow_cold (sf_cold 277.6, typical 333.7) | met, schematic bitcell |
 | wrong DOUT bits of the read testbench (the project's own row) | 0 | 0 | all five corners | met |
-| periphery rail sag during a read at slow_cold (the project's own row) | at most 100 mV | 99.6 mV | slow_cold at 85 C (93.9 at 0 C) | met |
+| periphery rail sag during a read at slow_cold (the project's own row) | at most 100 mV | 97.3 mV | slow_cold at 85 C (92.1 at 0 C) | met |
 | wrong bits of the sleep testbench, and at its wake read (the project's own rows) | 0 | 0 | all five corners | met |
-| highest unselected wordline while RESET_N falls during a write or a read (the project's own row) | at most 100 mV | 7.04 mV | fast_hot (typical 4.36, slow_cold 3.06, sf_cold 4.95, fs_hot 4.29) | met |
+| highest unselected wordline while RESET_N falls during a write or a read (the project's own row) | at most 100 mV | 6.92 mV | fast_hot (typical 4.17, slow_cold 2.95, sf_cold 4.81, fs_hot 4.07) | met |
 | spread of the controller's outputs to the decoder (the project's own row) | at most 96 ps | 81.4 ps | fast Liberty | met |
-| column alone: wrong bits and split (`signoff/column.toml`) | 0, at least 70 mV | 0 wrong bits; split 215.0 mV at sf_cold, 258.8 mV at most | | met, with zero DRC errors and an LVS match |
+| edge column alone: wrong bits and split (`signoff/column.toml`) | 0, at least 70 mV | 0 wrong bits; split 183.5 mV at fast_hot, 221.7 mV at most | | met, with zero DRC errors and an LVS match for both cells |
 | column alone: largest counterpart capacitance mismatch of out/outb and bl/blb (the project's own row) | at most 3 % | 1.92 % | extraction | met; column area 3568.5 um2 |
+| edge column: the same mismatch in the array's last column, beside the replica column (the project's own row) | at most 3 % | 1.92 % | extraction | met; edge column area 6153.8 um2 |
 
 The stretch row for the offset (within 30 mV) was met with the same 17.68 mV. The stretch row for
 the sleep current (0.5 uA) was missed with 1.100 uA at fast_hot. The array alone draws more than
@@ -92,21 +93,23 @@ the stretch allows, so CLK running is not the reason; the sleep testbench prints
 
 | corner | whole macro | array | controller | the rest |
 |---|---|---|---|---|
-| fast_hot | 1.0999 uA | 0.5951 uA | 0.3593 uA | 0.1454 uA |
-| fs_hot | 0.3320 uA | 0.2446 uA | 0.0602 uA | 0.0273 uA |
-| typical | 0.0206 uA | 0.0128 uA | 0.0086 uA | -0.0009 uA |
-| sf_cold | 0.0082 uA | 0.0025 uA | 0.0056 uA | 0.0001 uA |
-| slow_cold | -0.0010 uA | 0.0009 uA | 0.0021 uA | -0.0040 uA |
+| fast_hot | 1.1000 uA | 0.6280 uA | 0.3594 uA | 0.1126 uA |
+| fs_hot | 0.3320 uA | 0.2585 uA | 0.0603 uA | 0.0132 uA |
+| typical | 0.0208 uA | 0.0136 uA | 0.0088 uA | -0.0016 uA |
+| sf_cold | 0.0084 uA | 0.0027 uA | 0.0057 uA | 0.0000 uA |
+| slow_cold | -0.0008 uA | 0.0010 uA | 0.0022 uA | -0.0040 uA |
 
 Below a few nA the average over two clock periods is within the solver's error at the sleep
 testbench's reltol of 1e-3, so the cold figures and the small shares carry no meaning beyond
 being far below the row. The array retaining on a reduced voltage is later work.
 
-The release now counts from the CLK edge that samples SLEEP low, so it holds the controller's
-clock-to-header delay as well (about 1.1 ns at slow_cold); the same header gave 5.943 ns from
-its gate in CI's run of db99bae. The rail sag at slow_cold and 85 C is 0.4 mV inside its row.
-The planted trim-decode fault split 27.4 to 54.7 mV at the five corners, against the row's
-70 mV.
+The array's share holds the sixteen replica cells, which now sit on the array's supply beside
+its last column (0.595 uA at fast_hot in CI's run of febbf8a, with the replica on VDD among the
+rest). The release counts from the CLK edge that samples SLEEP low, so it holds the
+controller's clock-to-header delay as well (about 1.1 ns at slow_cold); the header's
+thirteenth capacitor lengthened it from 8.143 ns (CI's run of febbf8a) to 8.533 ns. The rail
+sag at slow_cold and 85 C is 2.7 mV inside its row. The planted trim-decode fault, now on the
+column testbench, split 27.2 to 67.9 mV at the five corners, against the row's 70 mV.
 
 ### Runs outside CI
 
@@ -213,33 +216,31 @@ schematic, the figures were +2.67 and +0.32 percent, and with the delay chain (c
 
 ### Run times
 
-CI's wall time in the run of febbf8a was 2762 s (46.0 minutes) on 8 cores, against the aim of
-30 minutes: 2058 s for the rows of the macro's configuration, 452 s for its two faults, and the
-rest for the build (the controller's flow, the column's layout), the tests and the column's
-configuration, whose two faults took 112 s. For its first six minutes one more read testbench
-ran beside it. Minutes per bench in that run, from each run folder's times; each ngspice run is
-one thread, and these are wall minutes, which equal CPU minutes only while no more than eight
-run at once:
+CI's wall time in the run of 757146a was 2594 s (43.2 minutes) on 8 cores, against the aim of
+30 minutes: 2290 s for the rows of the macro's configuration, 1 s for its controller fault, and
+the rest for the build (the controller's flow, the column's layout), the tests and the column's
+configuration, whose three faults took 158 s. Minutes per bench in that run, from each run
+folder's times; each ngspice run is one thread, and these are wall minutes, which equal CPU
+minutes only while no more than eight run at once:
 
 | bench | runs | minutes | each |
 |---|---|---|---|
-| macro | 5 | 105.4 | 20.8 to 21.3 |
-| read | 7 | 31.7 | 3.6 to 6.5 |
-| sleep | 5 | 36.7 | 7.1 to 7.7 |
-| reset | 5 | 28.9 | 5.5 to 5.9 |
-| offset | 150 | 33.7 | 13.5 s on average |
-| model | 1 | 4.8 | |
-| write | 150 | 1.6 | 0.6 s on average |
-| snm | 150 | 1.1 | 0.4 s on average |
-| logic, flow | 1 each | under 0.1 | |
-| faults: trim decode, controller | 6 | 7.5 wall | |
-| faults: layout, amplifier (column) | 6 | 1.9 wall | |
+| macro | 5 | 112.6 | 22.3 to 22.8 |
+| read | 7 | 31.4 | 3.5 to 6.8 |
+| sleep | 5 | 41.2 | 7.9 to 8.5 |
+| reset | 5 | 44.7 | 8.1 to 11.6 |
+| faults: controller | 1 | under 0.1 wall | |
+| faults: layout, trim decode, amplifier (column) | 15 | 2.6 wall | |
 
-The faults together took 564 s of wall time, over the 4 minutes aimed at, because the trim-decode
-fault reruns the read testbench, whose slow_cold run takes over 6 minutes on a loaded machine;
-this is listed in `signoff/pending` (`fault_time`). The time-outs are three times each
-testbench's time on a loaded machine (`patience = 3`). The model bench's 4.8 minutes include the
-offset's bisection with mismatch off and ten samples with it.
+The faults together took 160 s of wall time, within the 4 minutes aimed at, since the
+trim-decode fault runs on the column testbench; in CI's run of febbf8a, on the read testbench, it
+took most of 564 s. The reset testbench now runs at reltol 1e-4 (see its failures note), and
+it is the last to finish. The time-outs are three times each testbench's time on a loaded
+machine (`patience = 3`).
+
+In CI's run of febbf8a the wall time was 2762 s, with the macro's runs at 20.8 to 21.3 minutes,
+the sleep testbench's at 7.1 to 7.7 and the reset testbench's at 5.5 to 5.9 (reltol 1e-3); the
+offset testbench averaged 13.5 s a sample and the model bench took 4.8 minutes.
 
 In CI's run of db99bae the wall time was 2376 s, with the macro's runs at 19.7 to 20.8 minutes.
 In CI's run of commit 126daaa, with one more macro run beside it so that nine simulations
@@ -319,8 +320,8 @@ array's supply, so that the sleep testbench reads the array's share apart.
 
 | folder | contents |
 |---|---|
-| `cells/` | hand-written SPICE leaf cells, the column, the replica column and the sense timing |
-| `layout/` | the column's Magic script, the script that prints the extracted column's counterpart capacitances, and the rule script for LU.b and the wide-metal spacing rules |
+| `cells/` | hand-written SPICE leaf cells, the column, the replica column, the edge column (the last column with the replica beside it) and the sense timing |
+| `layout/` | the Magic script of the column and the edge column, the script that prints the extracted column's counterpart capacitances, and the rule script for LU.b and the wide-metal spacing rules |
 | `levels/` | the array and macro netlists, typed out by the Tcl scripts beside them, and the controller's d_cosim wrapper |
 | `rtl/` | the controller in synthesisable SystemVerilog |
 | `flow/` | the controller's stock OpenROAD flow, its timing bench and the converter of its netlist to kit cells at transistor level |
