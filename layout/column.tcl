@@ -687,10 +687,30 @@ draw_trunks $full
 well 0 [expr {$pmos_origin + $pmos_low - 0.6}] $bitcell_width $height
 save replica_bit
 
+# the cells of a column are placed as mirrored pairs from the array's bottom; returns the base of
+# a word's cell, its orientation and its wordline's height
+proc word_place {word} {
+    global array_bottom height wordline_y
+    if {$word % 2 == 0} {
+        set base [expr {$array_bottom + $word * $height}]
+        return [list $base {} [expr {$base + $wordline_y}]]
+    }
+    set base [expr {$array_bottom + ($word + 1) * $height}]
+    return [list $base v [expr {$base - $wordline_y}]]
+}
+
+proc place_words {cell} {
+    for {set word 0} {$word < 16} {incr word} {
+        lassign [word_place $word] base flip
+        box values 0 0 0 0
+        getcell $cell {*}$flip child 0 0 parent 0 [um $base]
+    }
+}
+
 # the replica column in the column's frame: the column's precharge row at its own height, and
 # sixteen replica cells on the column's rows, their bitlines rising from the precharge row
 proc draw_replica_strip {} {
-    global trunk_ends track_ends periphery_rows precharge_bottom array_bottom array_x height replica_tracks bitcell_width
+    global trunk_ends track_ends periphery_rows precharge_bottom array_bottom array_x replica_tracks bitcell_width
     load replica_strip
     set trunk_ends {}
     set track_ends {}
@@ -701,21 +721,14 @@ proc draw_replica_strip {} {
     set stretch {}
     foreach net {bl blb} { dict set stretch $net [list "" [expr {$array_bottom + 0.5}]] }
     draw_trunks $stretch
-    for {set word 0} {$word < 16} {incr word} {
-        box values 0 0 0 0
-        if {$word % 2 == 0} {
-            getcell replica_bit child 0 0 parent 0 [um [expr {$array_bottom + $word * $height}]]
-        } else {
-            getcell replica_bit v child 0 0 parent 0 [um [expr {$array_bottom + ($word + 1) * $height}]]
-        }
-    }
+    place_words replica_bit
     save replica_strip
 }
 
 # the strip abuts the column; precharge and vddp run on across on their tracks, vdd and vss on
 # metal5 straps over the array
 proc join_replica {} {
-    global width periphery_tracks replica_tracks array_x array_bottom height wordline_y
+    global width periphery_tracks replica_tracks array_x array_bottom height
     box values 0 0 0 0
     getcell replica_strip child 0 0 parent [um $width] 0
     foreach net {pre_n vddp} {
@@ -736,11 +749,7 @@ proc join_replica {} {
         label_port $port metal4 [expr {$x - 0.1}] [expr {$top - 1.0}] [expr {$x + 0.1}] [expr {$top - 0.4}]
     }
     for {set word 0} {$word < 16} {incr word} {
-        if {$word % 2 == 0} {
-            set y [expr {$array_bottom + $word * $height + $wordline_y}]
-        } else {
-            set y [expr {$array_bottom + ($word + 1) * $height - $wordline_y}]
-        }
+        set y [lindex [word_place $word] 2]
         label_port rwl$word metal3 [expr {$width + 0.1}] [expr {$y - 0.1}] [expr {$width + 0.6}] [expr {$y + 0.1}]
     }
 }
@@ -779,17 +788,9 @@ foreach cell {column edge_column} {
     set periphery_tracks $track_ends
 
     # sixteen bitcells as mirrored pairs
+    place_words bitcell
     for {set word 0} {$word < 16} {incr word} {
-        box values 0 0 0 0
-        if {$word % 2 == 0} {
-            set base [expr {$array_bottom + $word * $height}]
-            getcell bitcell child 0 0 parent 0 [um $base]
-            set y [expr {$base + $wordline_y}]
-        } else {
-            set base [expr {$array_bottom + ($word + 1) * $height}]
-            getcell bitcell v child 0 0 parent 0 [um $base]
-            set y [expr {$base - $wordline_y}]
-        }
+        set y [lindex [word_place $word] 2]
         label_port wl$word metal3 0.1 [expr {$y - 0.1}] 0.6 [expr {$y + 0.1}]
     }
 
