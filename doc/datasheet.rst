@@ -146,7 +146,8 @@ Figures
 
 Every figure below comes from CI's sign-off run (``.ci/run``, which runs ``make test`` and with
 it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit 757146a unless its row names
-another run. The column (16 bitcells, precharge, write driver, sense amplifier and output latch)
+another run. CI's run of commit 304025a, whose layout script draws the same GDS, gave the same
+values. The column (16 bitcells, precharge, write driver, sense amplifier and output latch)
 is simulated as extracted from its layout, with capacitance only, and so is the array's last
 column with the replica column beside it. Every other block, the sense timing among them, is
 its schematic with estimated wire loads, and the controller is its RTL in co-simulation with the flow's slow-corner delay, except in the sleep

@@ -54,8 +54,10 @@ in a fresh clone of commit 757146a beside a copy of the project's shared folder,
 HOME, on 2026-12-26. Its last lines were SIGNOFF PASS for `signoff/dahsen.toml` (every row of
 the specification and of the project met, and the controller fault failing its row) and SIGNOFF
 PASS for `signoff/column.toml` (zero DRC errors and an LVS match for the column and the edge
-column, their rows met, and the layout, trim-decode and amplifier faults caught). The commits
-after 757146a change only the documents and the pending list. The pending list printed the items
+column, their rows met, and the layout, trim-decode and amplifier faults caught). A second
+fresh-clone CI run, of commit 304025a, whose layout script places the words through one
+procedure with the GDS and both extractions unchanged, gave SIGNOFF PASS for both
+configurations with every value of both tables identical, in 2734 s of wall time. The pending list printed the items
 that are open beyond the table's rows; `signoff/pending` gives each with its figures.
 
 | row | limit | worst figure | where | status |
