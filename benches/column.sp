@@ -55,9 +55,10 @@ xrelease pre_in pre_n vddp 0 precharge_release
 xwrite wr_in wr vddp 0 ctrl_buffer
 xdata din d db vddp 0 data_buffer
 
-* the column under test, the array's last with the replica column beside it
+* the column under test, the array's last with the replica column beside it; the array's source
+* is at ground, as the footer holds it while the macro is awake
 xcolumn bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_n wr d db sae q vdd vddp 0 rbl rblb rwl_base rwl_base rwl_trim0 rwl_trim1 rwl_trim1 rwl_spare
++ pre_n wr d db sae q vdd 0 vddp 0 rbl rblb rwl_base rwl_base rwl_trim0 rwl_trim1 rwl_trim1 rwl_spare
 + rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare
 + edge_column
 

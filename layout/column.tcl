@@ -408,7 +408,8 @@ proc draw_row {row bottom trunks widths} {
 
     # in a symmetric row every track is the mirror image of its counterpart: a pair's two
     # halves take the union of their own extent and the other's mirrored, a lone net reaches
-    # as far on both sides of the axis
+    # as far on both sides of the axis. A net of fixed width keeps it, because the wordline spans
+    # the whole bitcell, which is not centred on the axis
     if {[llength $orders] > 0} {
         foreach {side halves} [list below $shared above $shared_above] {
             dict for {right left} $halves {
@@ -424,7 +425,7 @@ proc draw_row {row bottom trunks widths} {
         set halved [dict create below [concat {*}$shared] above [concat {*}$shared_above]]
         dict for {key extent} $extents {
             lassign $key side net
-            if {$net in [dict get $halved $side]} { continue }
+            if {$net in [dict get $halved $side] || [dict exists $widths $net]} { continue }
             lassign $extent x1 x2
             set x1 [expr {min($x1, [mirror $x2])}]
             dict set extents $key [list $x1 [mirror $x1]]
@@ -467,14 +468,19 @@ proc well {x1 y1 x2 y2} {
 
 # netlists of the rows
 # the bitcell and the amplifier's rows are mirror images about the axis, so that the two
-# sides of the bitlines and of the amplifier carry the same wire
+# sides of the bitlines and of the amplifier carry the same wire. The pull-downs' sources are on
+# vssa, which rises in sleep, while the tie and the bodies stay on vss; q and qb share a track so
+# that vssa's own track costs no height
 set bitcell_rows {
     {n vss {
         {0.15 0.13 bl wl q}
-        {0.8 0.13 q qb vss}
+        {0.8 0.13 q qb vssa}
         tie
-        {0.8 0.13 vss q qb}
+        {0.8 0.13 vssa q qb}
         {0.15 0.13 qb wl blb}
+    } {} {
+        below {{bl blb} {q qb} vss vssa}
+        above {wl qb q}
     }}
     {p vdd {
         {0.15 0.55 q qb vdd}
@@ -591,7 +597,9 @@ set xs [lsort -real [terminal_x $array_row q]]
 dict set array_x q [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
 set xs [lsort -real -decreasing [terminal_x $array_row qb]]
 dict set array_x qb [expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}]
+# vdd and vssa flank the ground trunk
 dict set array_x vdd [expr {$axis - $trunk_pitch}]
+dict set array_x vssa [expr {$axis + $trunk_pitch}]
 set bitcell_width 0
 foreach row $bitcell_rows {
     set bitcell_width [expr {max($bitcell_width, [row_width $row])}]
@@ -669,19 +677,24 @@ lassign [draw_row [lindex $bitcell_rows 0] 0 $array_x [dict create wl $bitcell_w
 lassign [draw_row [lindex $bitcell_rows 1] $middle $array_x {}] height pmos_origin pmos_low
 set wordline_y [lindex [dict get $track_ends wl] 1]
 set full {}
-foreach net {vss bl blb vdd} { dict set full $net [list 0.16 [expr {$height - 0.16}]] }
+foreach net {vss vssa bl blb vdd} { dict set full $net [list 0.16 [expr {$height - 0.16}]] }
 draw_trunks $full
 well 0 [expr {$pmos_origin + $pmos_low - 0.6}] $bitcell_width $height
 save bitcell
 
 # the replica's bitcell is the bitcell with qb tied to vdd, so that q holds a 0 and a raised
-# wordline discharges bl as a read of a 0 does
+# wordline discharges bl as a read of a 0 does. In its NMOS row vdd takes the trunk of qb,
+# because there vdd shares a track with q and must stay right of the axis
 set replica_rows [string map {qb vdd} $bitcell_rows]
+set replica_x [dict remove $array_x qb]
+dict lappend replica_x vdd [dict get $array_x qb]
 load replica_bit
 set trunk_ends {}
 set track_ends {}
-lassign [draw_row [lindex $replica_rows 0] 0 $array_x [dict create wl $bitcell_width]] middle
-lassign [draw_row [lindex $replica_rows 1] $middle $array_x {}] replica_top pmos_origin pmos_low
+lassign [draw_row [lindex $replica_rows 0] 0 [dict replace $replica_x vdd [dict get $array_x qb]] \
+    [dict create wl $bitcell_width]] middle
+lassign [draw_row [lindex $replica_rows 1] $middle $replica_x {}] replica_top pmos_origin pmos_low
+if {$replica_top > $height} { error "the replica is taller than the bitcell" }
 if {[lindex [dict get $track_ends wl] 1] != $wordline_y} { error "the replica's wordline is off the bitcell's" }
 draw_trunks $full
 well 0 [expr {$pmos_origin + $pmos_low - 0.6}] $bitcell_width $height
@@ -725,8 +738,8 @@ proc draw_replica_strip {} {
     save replica_strip
 }
 
-# the strip abuts the column; precharge and vddp run on across on their tracks, vdd and vss on
-# metal5 straps over the array
+# the strip abuts the column; precharge and vddp run on across on their tracks, vdd, vss and vssa
+# on metal5 straps over the array
 proc join_replica {} {
     global width periphery_tracks replica_tracks array_x array_bottom height
     box values 0 0 0 0
@@ -738,7 +751,7 @@ proc join_replica {} {
         rect metal3 $x2 [expr {$y - 0.1}] [expr {$width + $replica_x1}] [expr {$y + 0.1}]
     }
     set top [expr {$array_bottom + 16 * $height}]
-    foreach net {vdd vss} y [list [expr {$top - 2.0}] [expr {$top - 2.6}]] {
+    foreach net {vdd vss vssa} y [list [expr {$top - 2.0}] [expr {$top - 2.6}] [expr {$top - 3.2}]] {
         set x [dict get $array_x $net]
         via4 $x $y
         via4 [expr {$width + $x}] $y
@@ -796,7 +809,7 @@ foreach cell {column edge_column} {
 
     # ports
     set top [expr {$array_bottom + 16 * $height}]
-    foreach net {bl blb vss vdd} {
+    foreach net {bl blb vss vdd vssa} {
         set x [dict get $array_x $net]
         label_port $net metal4 [expr {$x - 0.1}] [expr {$top - 1.0}] [expr {$x + 0.1}] [expr {$top - 0.4}]
     }
