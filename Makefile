@@ -14,7 +14,7 @@ GENERATED := levels/array.sp levels/macro.sp levels/macro_cells.sp benches/macro
 
 .PHONY: all cosim generated check-generated test-model test-rtl test-measures flow controller-netlist reset-test controller-leakage signoff test \
         macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean layout layout-picture signoff-column rules \
-        sleep-temperature tolerance-sleep plots model model-trend model-parameters logic-bench logic print-controller-sources
+        sleep-temperature sleep-cycles tolerance-sleep plots model model-trend model-parameters logic-bench logic print-controller-sources
 
 all: cosim generated
 
@@ -202,6 +202,12 @@ tolerance-sleep: generated controller-netlist | $(BUILD)
 	for bench in sleep sleep_tight; do \
 	    signoff sim benches/tolerance.toml $$bench --corner typical --out $(BUILD)/tolerance/$$bench || exit 1; \
 	done
+
+# ten sleep and wake cycles of the checkerboard at the fast and slow corners, five a testbench
+sleep-cycles: cosim layout
+	tclsh benches/macro.tcl cycles -rows 0-4 > $(BUILD)/cycles_first.sp
+	tclsh benches/macro.tcl cycles -rows 5-9 > $(BUILD)/cycles_second.sp
+	signoff sim benches/cycles.toml cycles_first cycles_second -j $(JOBS) --out $(BUILD)/sleep_cycles
 
 # sleep current against temperature at the fast corner's process and supply
 sleep-temperature: generated controller-netlist

@@ -6,7 +6,7 @@ vcell vdd 0 {vdd}
 vwl wl 0 0
 vbl bl 0 0
 vblb blb 0 0
-xcell bl blb wl vdd 0 bitcell
+xcell bl blb wl vdd 0 0 bitcell
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
 * lone access devices at the full supply across them and the gate at 0 V: the cell's own

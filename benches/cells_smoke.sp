@@ -27,22 +27,22 @@ rwl_off wl_off 0 1k
 
 xprecharge bl blb pre_n vddp precharge
 xdriver bl blb wr d db 0 write_driver
-xcell0 bl blb wl vdd 0 bitcell
-xcell1 bl blb wl_off vdd 0 bitcell
-xcell2 bl blb wl_off vdd 0 bitcell
-xcell3 bl blb wl_off vdd 0 bitcell
-xcell4 bl blb wl_off vdd 0 bitcell
-xcell5 bl blb wl_off vdd 0 bitcell
-xcell6 bl blb wl_off vdd 0 bitcell
-xcell7 bl blb wl_off vdd 0 bitcell
-xcell8 bl blb wl_off vdd 0 bitcell
-xcell9 bl blb wl_off vdd 0 bitcell
-xcell10 bl blb wl_off vdd 0 bitcell
-xcell11 bl blb wl_off vdd 0 bitcell
-xcell12 bl blb wl_off vdd 0 bitcell
-xcell13 bl blb wl_off vdd 0 bitcell
-xcell14 bl blb wl_off vdd 0 bitcell
-xcell15 bl blb wl_off vdd 0 bitcell
+xcell0 bl blb wl vdd 0 0 bitcell
+xcell1 bl blb wl_off vdd 0 0 bitcell
+xcell2 bl blb wl_off vdd 0 0 bitcell
+xcell3 bl blb wl_off vdd 0 0 bitcell
+xcell4 bl blb wl_off vdd 0 0 bitcell
+xcell5 bl blb wl_off vdd 0 0 bitcell
+xcell6 bl blb wl_off vdd 0 0 bitcell
+xcell7 bl blb wl_off vdd 0 0 bitcell
+xcell8 bl blb wl_off vdd 0 0 bitcell
+xcell9 bl blb wl_off vdd 0 0 bitcell
+xcell10 bl blb wl_off vdd 0 0 bitcell
+xcell11 bl blb wl_off vdd 0 0 bitcell
+xcell12 bl blb wl_off vdd 0 0 bitcell
+xcell13 bl blb wl_off vdd 0 0 bitcell
+xcell14 bl blb wl_off vdd 0 0 bitcell
+xcell15 bl blb wl_off vdd 0 0 bitcell
 cwire_bl bl 0 20f
 cwire_blb blb 0 20f
 

@@ -92,7 +92,7 @@ xlc15 wlc15 bl wordline_load
 .subckt replica_load sae_go trim0 trim1 sae pre_n vdd vddp
 xtiming sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp 0 sense_timing
 xreplica rbl rblb rwl_base rwl_base rwl_trim0 rwl_trim1 rwl_trim1 rwl_spare rwl_spare rwl_spare
-+ rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare pre_n vdd vddp 0 replica_column
++ rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare pre_n vdd 0 vddp 0 replica_column
 cwire rbl 0 25f
 .ends
 xtiming0 go0 0 0 sae0 pre_n vdd vddp replica_load

@@ -1,20 +1,22 @@
 #!/usr/bin/env tclsh
 # tclsh benches/macro.tcl macro|read|sleep|reset > benches/BENCH.sp
-# the tolerance comparison decks go to build/ and are not committed:
+# the decks run outside CI go to build/ and are not committed:
+#   tclsh benches/macro.tcl cycles -rows 0-4|5-9 > build/cycles_first.sp|cycles_second.sp (the sleeps, by number)
 #   tclsh benches/macro.tcl macro -piece wake|power ?-rows 0-7? ?-tolerance first? > build/DECK.sp
 #   tclsh benches/macro.tcl sleep -tolerance tight > build/sleep_tight.sp
 
-set usage "usage: macro.tcl macro|read|sleep|reset ?-piece all|wake|power? ?-rows FIRST-LAST? ?-tolerance bench|first|tight?"
+set usage "usage: macro.tcl macro|read|sleep|reset|cycles ?-piece all|wake|power? ?-rows FIRST-LAST? ?-tolerance bench|first|tight?"
 set bench [lindex $argv 0]
 set options [dict merge {-piece all -rows 0-15 -tolerance bench} [lrange $argv 1 end]]
 set piece [dict get $options -piece]
 set tolerance [dict get $options -tolerance]
 lassign [split [dict get $options -rows] -] power_first power_last
-if {$bench ni {macro read sleep reset} || [dict size $options] != 3 || $piece ni {all wake power}
+if {$bench ni {macro read sleep reset cycles} || [dict size $options] != 3 || $piece ni {all wake power}
     || $tolerance ni {bench first tight} || ($bench ne "macro" && $piece ne "all")
     || ($tolerance eq "tight" && $bench ne "sleep")
     || ![string is integer -strict $power_first] || ![string is integer -strict $power_last]
-    || $power_first < 0 || $power_last >= 16 || $power_first > $power_last} {
+    || $power_first < 0 || $power_last >= 16 || $power_first > $power_last
+    || ($bench eq "cycles" && $power_last >= 10)} {
     puts stderr $usage
     exit 2
 }
@@ -58,6 +60,8 @@ set reset_wake_edge [cycle]
 
 set wake_read -1
 set power_from -1
+set restores {}
+set releases {}
 # each read follows a write of the opposite word to the next row, so that an amplifier that
 # repeats the last write cannot pass
 if {$bench eq "read"} {
@@ -113,7 +117,9 @@ if {($bench eq "macro" && $piece in {all wake}) || $bench eq "sleep"} {
     set mid_off [expr {$mid_from + 2 * $period}]
     set discharge_on [expr {$mid_off + 1}]
     set discharge_off [expr {$discharge_on + 30}]
-    set quiet_from [expr {$discharge_off + 5}]
+    # the array's current settles for about 80 ns once its source and bitlines are put back;
+    # the window closes before SLEEP falls, which reopens the controller's clock
+    set quiet_from [expr {$discharge_off + 50}]
     set quiet_to [expr {$quiet_from + 2 * $period}]
     set release_edge [expr {int(ceil(($discharge_off + 100 - $first_edge) / $period))}]
     while {[llength $cycles] < $release_edge} { cycle sleep 1 }
@@ -121,6 +127,7 @@ if {($bench eq "macro" && $piece in {all wake}) || $bench eq "sleep"} {
     set force_on [expr {$discharge_off + 2}]
     set force_off [expr {$release + 15}]
     set force_check [expr {$release + $period - 1.5}]
+    lappend restores $discharge_on $discharge_off
 
     # the read on the release edge must be refused
     cycle en 1 we 0 addr 0
@@ -135,6 +142,23 @@ if {($bench eq "macro" && $piece in {all wake}) || $bench eq "sleep"} {
     } else {
         set wake_read [read_row 3 $wake_word]
         read_row 15 [checker 15]
+    }
+}
+
+# sleeps of the checkerboard, each woken into reads of two rows, so that ten sleeps read every
+# row; the array's source is put back to its sampled level in each sleep, after the header has
+# turned off
+if {$bench eq "cycles"} {
+    for {set row 0} {$row < $rows} {incr row} { write_row $row [checker $row] }
+    for {set wake $power_first} {$wake <= $power_last} {incr wake} {
+        set sleep_edge [cycle sleep 1]
+        for {set k 0} {$k < 3} {incr k} { cycle sleep 1 }
+        set header_off [edge_time [expr {$sleep_edge + 1}]]
+        lappend restores [expr {$header_off + 20}] [expr {$header_off + 50}]
+        lappend releases [edge_time [cycle en 1 we 0 addr 0]]
+        foreach row [list [expr {2 * $wake % $rows}] [expr {(2 * $wake + 1) % $rows}]] {
+            read_row $row [checker $row]
+        }
     }
 }
 
@@ -195,6 +219,7 @@ set stop [edge_time [llength $cycles]]
 set title [dict get {macro "whole macro: checkerboard, sleep, wake and inverse on every row"
                      read "read path: split at sense enable and clock to data out"
                      sleep "sleep: the controller's cells at transistor level, sleep current and wake"
+                     cycles "sleeps of the checkerboard, each woken into reads of two rows"
                      reset "reset during an access: unselected wordlines and the stored ones of row 0"} $bench]
 
 puts $title
@@ -203,8 +228,8 @@ set cells [expr {$bench eq "sleep"}]
 puts ".include ../[expr {$cells ? "build/flow/controller.sp" : "levels/controller_cosim.sp"}]"
 puts ".include ../levels/array.sp"
 puts ".include ../levels/[expr {$cells ? "macro_cells.sp" : "macro.sp"}]"
-foreach cell {bitcell precharge write_driver sense_amp output_latch column edge_column row_decoder replica_column sense_timing
-              header wordline_clamp bitline_clamp ctrl_buffer precharge_release data_buffer iso_and dout_hold} {
+foreach cell {bitcell retention precharge write_driver sense_amp output_latch column edge_column row_decoder replica_column sense_timing
+              header wordline_clamp ctrl_buffer precharge_release data_buffer iso_and dout_hold} {
     puts ".include ../cells/$cell.sp"
 }
 puts ""
@@ -277,10 +302,11 @@ for {set b 0} {$b < $bits} {incr b} {
 puts "cready ready 0 10f"
 puts ""
 puts "* power-up state: without it the operating point leaves every identical latch at its"
-puts "* metastable point, and all of them resolve together in the first nanoseconds"
+puts "* metastable point, and all of them resolve together in the first nanoseconds. The cells"
+puts "* are set on their high side, since the low side sits on the array's raised source"
 for {set c 0} {$c < $bits} {incr c} {
     set line ".ic"
-    for {set r 0} {$r < $rows} {incr r} { append line " v([column_net $c xcell$r.q])=0" }
+    for {set r 0} {$r < $rows} {incr r} { append line " v([column_net $c xcell$r.qb])={vdd}" }
     puts $line
 }
 set line ".ic"
@@ -295,7 +321,7 @@ if {$wake_read >= 0} {
     puts "* periphery rail held at mid-supply by a bench source, then discharged"
     puts "vmid mid 0 {vdd/2}"
     puts "vmidgate mgate 0 pwl(0 0 [pwl_pulse $mid_on $mid_off])"
-    puts "xmid vddp mgate mid 0 sg13_lv_nmos w=4u l=0.13u ng=2"
+    puts "xmid vddp mgate mid 0 sg13_lv_nmos w=16u l=0.13u ng=8"
     puts "vdischarge dgate 0 pwl(0 0 [pwl_pulse $discharge_on $discharge_off])"
     puts "xdischarge vddp dgate 0 0 sg13_lv_nmos w=4u l=0.13u ng=2"
     puts ""
@@ -306,6 +332,23 @@ if {$wake_read >= 0} {
     for {set b 0} {$b < $bits} {incr b} {
         set node [expr {(($wake_word >> $b) & 1) ? "hold" : "hold_n"}]
         puts "xforce$b [column_net $b xlatch.$node] fgate 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1"
+    }
+}
+
+if {[llength $restores] > 0} {
+    puts ""
+    puts "* the array's source and the floating bitlines settle over microseconds in sleep, longer"
+    puts "* than the testbench, so their levels at the operating point, where the macro starts asleep,"
+    puts "* are held on bench capacitors and put back in each sleep once the header is off"
+    set points "0 {vdd} 5.000n {vdd} 5.100n 0"
+    foreach {on off} $restores { append points " [pwl_pulse $on $off]" }
+    puts "vsamplegate sgate 0 pwl($points)"
+    set sampled {xmacro.vssa xmacro.rbl xmacro.xarray.rblb}
+    for {set c 0} {$c < $bits} {incr c} { lappend sampled xmacro.xarray.bl$c xmacro.xarray.blb$c }
+    foreach node $sampled {
+        set name [string map {xmacro. "" xarray. "" . _} $node]
+        puts "csample_$name sample_$name 0 1n"
+        puts "xsample_$name $node sgate sample_$name 0 sg13_lv_nmos w=4u l=0.13u ng=2"
     }
 }
 
@@ -364,6 +407,7 @@ if {$tolerance ne "first"} {
         lappend windows [expr {[edge_time $index] + 1.0}] 3.0 [expr {$reset_at + 1.2}] 2.0
     }
     if {$wake_read >= 0} { lappend windows [expr {$release + 1.0}] 8.0 }
+    foreach edge $releases { lappend windows [expr {$edge + 1.0}] 8.0 }
     # the sleep testbench also steps finely where the clamps let go, half a period after
     # release: with its array and controller sense sources it stopped there at typical
     if {$bench eq "sleep"} { lappend windows [expr {$release + $period / 2 + 0.5}] 4.0 }
@@ -384,13 +428,13 @@ set wordlines {}
 for {set r 0} {$r < $rows} {incr r} { lappend wordlines xmacro.xarray.wl$r }
 set qs {}
 for {set b 0} {$b < $bits} {incr b} { lappend qs xmacro.q$b }
-if {$bench in {macro sleep reset}} {
+if {$bench in {macro sleep reset cycles}} {
     # the bench's own settings add breakpoints where latches resolve (vpace); only the first
     # cut's settings keep 2 ns
     set ceiling [expr {$tolerance eq "first" ? " 0 2n" : ($bench eq "sleep" ? " 0 0.5n" : " 0 1n")}]
     puts ".tran 0.2n [format %.1fn $stop]$ceiling"
     set current [expr {$bench eq "sleep" ? "vsense#branch" : "vsupply#branch"}]
-    set saved [concat $douts $qs $wordlines [list vddp xmacro.header_n xmacro.hold_en xmacro.pre_n_p clk $current]]
+    set saved [concat $douts $qs $wordlines [list vddp xmacro.vssa xmacro.header_n xmacro.hold_en xmacro.pre_n_p clk $current]]
     if {$bench eq "sleep"} { lappend saved vsense_array#branch vsense_control#branch }
     if {$bench eq "reset"} {
         set ones {}
@@ -412,7 +456,7 @@ if {$tolerance eq "bench" && $bench ne "sleep"} {
 }
 puts "option klu"
 # the reset testbench keeps 1e-4: at 1e-3 it stopped at slow_cold on a too small timestep
-if {$bench in {macro sleep} && $tolerance eq "bench"} {
+if {$bench in {macro sleep cycles} && $tolerance eq "bench"} {
     puts "* bits, release, average power and the sleep currents hold against reltol 1e-4 (README, run times)"
     puts "option reltol=1e-3"
 }
@@ -471,7 +515,7 @@ puts "  end"
 puts "  let i = i + 1"
 puts "end"
 
-if {$bench in {macro sleep reset}} {
+if {$bench in {macro sleep reset cycles}} {
     set figures {errors bits_checked}
 }
 if {$wake_read >= 0} {
@@ -519,6 +563,7 @@ if {$wake_read >= 0} {
     puts ""
     puts "* release, from the clock edge that samples sleep low"
     release_lines clk vddp [ns [expr {$release - 1}]]
+    source_lines xmacro.vssa
 
     puts ""
     puts "* sleep current"
@@ -526,7 +571,19 @@ if {$wake_read >= 0} {
     puts "let held = 1"
     puts "meas tran quiet avg $current from=[ns $quiet_from] to=[ns $quiet_to]"
     puts "meas tran held avg $current from=[ns $mid_from] to=[ns $mid_off]"
-    lappend figures wake_errors forced_bits rail_at_release_v release_ns
+    lappend figures wake_errors forced_bits rail_at_release_v release_ns source_ns
+
+    puts ""
+    puts "* retention voltage across the cells, and the source's drift over the quiet window"
+    puts "let source_v = 0"
+    puts "let source_from = 0"
+    puts "let source_to = 0"
+    puts "meas tran source_v avg v(xmacro.vssa) from=[ns $quiet_from] to=[ns $quiet_to]"
+    puts "meas tran source_from find v(xmacro.vssa) at=[ns $quiet_from]"
+    puts "meas tran source_to find v(xmacro.vssa) at=[ns $quiet_to]"
+    puts "let retention_mv = (vdd_level - source_v) * 1e3"
+    puts "let source_drift_mv = (source_to - source_from) * 1e3"
+    lappend figures retention_mv source_drift_mv
     if {$bench eq "sleep"} {
         puts "let sleep_current_ua = quiet * 1e6"
         puts "let sleep_mid_ua = held * 1e6"
@@ -557,7 +614,7 @@ if {$bench eq "reset"} {
     }
     window_lines $windows [lreplace $wordlines 5 5] $ones
     lappend figures unselected_wordline_mv stored_one_min_mv
-} elseif {$bench in {macro sleep}} {
+} elseif {$bench in {macro sleep cycles}} {
     lappend figures overlap_ns
 } else {
     set t_edge [ns [edge_time $access_read]]

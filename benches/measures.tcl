@@ -24,6 +24,22 @@ proc release_lines {clock rail after} {
     puts "let release_ns = (rail_up - release_edge) * 1e9"
 }
 
+# the array's source back within 60 mV of ground after the release edge; release_ns becomes
+# the later of the rail and the source
+proc source_lines {source} {
+    puts "let source_at_edge = 1"
+    puts "meas tran source_at_edge find v($source) at=\$&release_edge"
+    puts "let source_down = release_edge"
+    puts "if source_at_edge gt 0.06"
+    puts "  let source_down = 1"
+    puts "  meas tran source_down when v($source)=0.06 fall=1 td=\$&release_edge"
+    puts "end"
+    puts "let source_ns = (source_down - release_edge) * 1e9"
+    puts "if source_ns gt release_ns"
+    puts "  let release_ns = source_ns"
+    puts "end"
+}
+
 # sleep current of the array and the controller, and the rest of the whole (quiet, its average)
 proc share_lines {array control from to} {
     puts "let array_quiet = 1"

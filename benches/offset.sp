@@ -44,11 +44,11 @@ rtrim1 vddp trim1 1k
 rtrim0 trim0 0 1k
 xtiming sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp 0 sense_timing
 xreplica rbl rblb rwl_base rwl_base rwl_trim0 rwl_trim1 rwl_trim1 rwl_spare rwl_spare rwl_spare
-+ rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare replica_pre_n vdd vddp 0 replica_column
++ rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare replica_pre_n vdd 0 vddp 0 replica_column
 crbl rbl 0 25f
 csae sae 0 200f
 
-xcolumn bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre_n wr d db sae q vdd vddp 0 column
+xcolumn bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre_n wr d db sae q vdd 0 vddp 0 column
 .tran 20p 4n
 
 .control

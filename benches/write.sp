@@ -14,7 +14,7 @@ bblb blbdrive 0 v = {vdd} - max(0, {vdd} - abs(v(sweep))) - max(0, {vdd} - abs(v
 rbl bldrive bl 100
 rblb blbdrive blb 100
 
-xcell bl blb wl vdd 0 bitcell
+xcell bl blb wl vdd 0 0 bitcell
 
 .dc vsweep 0 {4 * vdd} 1m
 

@@ -318,9 +318,14 @@ the row of ``signoff/pending`` that waits for it is named instead.
      - medium
      - The macro netlist with the controller's cells brings the array's supply out on a pin of
        its own, and the sleep testbench reads the array, the controller and the rest through
-       zero-volt sources. Retention on a reduced array voltage is later work.
+       zero-volt sources. The array retains on a raised source in sleep: the cells' pull-downs
+       sit on ``vssa``, which a footer holds at ground while the header is on and which a
+       clamp of two diodes bounds near 0.5 V in sleep, and the bitlines float. The hold
+       margin at that source is a row of the project's own.
      - sleep testbench at every corner (``sleep_array_ua``, ``sleep_controller_ua``,
-       ``sleep_rest_ua``), recorded in the README.
+       ``sleep_rest_ua``, ``retention_mv``, ``release_ns`` with the source's return), recorded
+       in the README; ``hold_snm`` on the snm testbench at every corner, with the retention
+       fault; ``make sleep-cycles`` and ``make sleep-temperature``, outside CI.
    * - M4
      - The model's offset was the offset script's bound, with no signed mean, so splits of 18
        to 25 mV passed in the model that the transistors may not resolve.

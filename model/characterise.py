@@ -66,7 +66,7 @@ def sense_timing(suffix=""):
 def replica_host(suffix=""):
     # the array's last column, which holds the replica column in its extraction, with its own
     # column idle: no wordline, no sense enable and no write. Its replica wordlines are wired as
-    # the array level wires them, and its replica bitlines are clamped as there
+    # the array level wires them
     lines = []
     for line in open(ARRAY_LEVEL).read().splitlines():
         if line.startswith("+") and lines:
@@ -79,8 +79,7 @@ def replica_host(suffix=""):
     replica = [net + suffix for net in hosts[0][-19:-1]]
     idle = " ".join(["0"] * 16)
     return (f"xreplica_host{suffix} idle_bl{suffix} idle_blb{suffix} {idle} pre_n_p 0 0 0 0 idle_q{suffix} "
-            f"vdd vddp 0 {' '.join(replica)} edge_column\n"
-            f"xreplica_clamp{suffix} {replica[0]} {replica[1]} header_n 0 bitline_clamp\n")
+            f"vdd 0 vddp 0 {' '.join(replica)} edge_column\n")
 
 
 def stdcells():
@@ -162,9 +161,8 @@ xdata0 d0 d_p0 db_p0 vddp 0 data_buffer
 {sense_timing()}{replica_host()}xdecoder a0 a1 a2 a3 wl_en {rows} vddp 0 row_decoder
 xclamp {rows} clamp 0 wordline_clamp
 
-* one column, with its bitline clamp and hold latch
-xcolumn bl blb {rows} pre_n_p wr_p d_p0 db_p0 sae q vdd vddp 0 column
-xblclamp bl blb header_n 0 bitline_clamp
+* one column and its hold latch, with the array's source at ground as the footer holds it awake
+xcolumn bl blb {rows} pre_n_p wr_p d_p0 db_p0 sae q vdd 0 vddp 0 column
 xisolate sae iso hold_en vdd 0 iso_and
 xhold q hold_en dout vdd 0 dout_hold
 

@@ -47,6 +47,10 @@ source_line flat {0 0}
 source_line release_clock {0 0 50 0 50.1 1.2}
 source_line rail {0 0 20 0 21 1.2 30 1.2 31 0 50 0 60 1.2}
 source_line low_rail {0 0 50 0 60 1.1}
+# array source: back below 60 mV at 51.76 ns, at 67.6 ns, or never raised
+source_line source {0 0.5 50 0.5 52 0}
+source_line slow_source {0 0.5 50 0.5 70 0}
+source_line low_source {0 0.01}
 
 # sleep shares: 1.0 uA array, 0.5 uA controller, 0.25 uA rest
 puts "vsupply supply 0 1.2"
@@ -88,6 +92,16 @@ release_lines release_clock rail 49n
 show release release_ns
 release_lines release_clock low_rail 49n
 show release_low release_ns
+release_lines release_clock rail 49n
+source_lines source
+show release_source release_ns
+show source_return source_ns
+release_lines release_clock rail 49n
+source_lines slow_source
+show release_slow_source release_ns
+release_lines release_clock rail 49n
+source_lines low_source
+show source_low source_ns
 
 puts "let quiet = 1"
 puts "meas tran quiet avg vsense#branch from=10n to=490n"
@@ -148,6 +162,10 @@ expect access_flat {$value > 1e6}
 expect access_missing {$value > 1e6}
 expect release {[near $value 9.45 0.002]}
 expect release_low {$value > 1e6}
+expect release_source {[near $value 9.45 0.002]}
+expect source_return {[near $value 1.71 0.002]}
+expect release_slow_source {[near $value 17.55 0.002]}
+expect source_low {[near $value 0 0.001]}
 expect whole_ua {[near $value 1.75 0.002]}
 expect array_ua {[near $value 1.0 0.002]}
 expect controller_ua {[near $value 0.5 0.002]}
