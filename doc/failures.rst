@@ -467,3 +467,34 @@ Reset testbench at the macro testbench's tolerance
    (``signoff sim signoff/dahsen.toml reset``, the content of commit 86351b7 with the change).
    Its budget is 15 minutes. The sleep testbench took up to 8.9 minutes in that CI run, so its
    budget went from 8 to 9 minutes, to keep its time-out three times its loaded time.
+
+Bitlines on the raised source
+   The first retention scheme clamped the bitlines to the array's raised source in sleep, so
+   that the access devices of the stored ones would see a negative gate voltage. The bitlines
+   also reach the periphery through the precharge devices and the amplifier's isolating pair,
+   whose gates fall with the rail, so the periphery held the source at ground: 2 uV, with the
+   array at 0.64 uA. Clamping the bitlines to ground instead let the source rise to 0.26 V on
+   one diode, but the access devices of the stored ones then leaked into the bitlines at a gate
+   voltage of zero, and the array drew 0.33 uA. With the bitline clamps removed the bitlines
+   float near 40 mV, held there by the periphery's precharge devices, and one diode gave 0.28 V
+   and 0.22 uA; two diodes in series give 0.50 V and 0.13 uA. Each figure is the operating point
+   at fast_hot of a copy of the sleep testbench with the macro asleep from the start, stopped
+   3 ns after it, on the schematic column (the working tree before commit 0b8e548). The bitline
+   clamps were removed.
+
+Sleep current read before the array had settled
+   The array's source and the floating bitlines settle over microseconds in sleep. The sleep
+   testbench first put back only the source, at the discharge of the rail, and read the current
+   5 ns later: the array's share came to 0.267 uA at fast_hot on the extracted column, where the
+   operating point with the macro asleep gives 0.130 uA. Its current was still decaying from
+   the source's return, and the bitlines had been pulled towards ground by the collapsing rail.
+   The testbench now samples the source and every bitline at the operating point and puts them
+   back together, and the quiet window starts 50 ns after the discharge. It closes before SLEEP
+   falls, since a window reaching past that edge read the controller's reopened clock
+   (4.08 uA).
+
+Mid-rail window before the rail had settled
+   With the bitlines floating, the rail fell more slowly to the bench's half-supply source, and
+   the window of ``sleep_current_midrail`` saw it still at 0.81 V, while the bitlines' fall
+   coupled into the array: 2.50 uA at fast_hot against the row's 2.0 uA. The source's device
+   went from 4 to 16 um, so that the rail is at half supply through the window (0.586 uA).
