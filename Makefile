@@ -135,7 +135,7 @@ clean:
 
 # block testbenches outside the sign-off run, one folder each under build/blocks
 BLOCKS := benches/blocks.toml
-BLOCK_BENCHES := cells_smoke decoder_chain header_release bitcell_leakage cosim_smoke clock_gate
+BLOCK_BENCHES := cells_smoke decoder_chain header_release bitcell_leakage cosim_smoke clock_gate rest_leakage
 CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
 CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 JOBS ?= 2

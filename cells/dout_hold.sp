@@ -6,16 +6,18 @@ xen_bar_n en_n en en_bar_foot vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xen_bar_n2 en_bar_foot en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * clocked input, because d floats in sleep and en then cuts both stacks
-* d sits at 0 V in sleep, so in_pen is the one that leaks and takes the longer length; both are
-* widened to keep the rise of store, which sets the later falling edge of DOUT
-xin_p in_top d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xin_pen store en_n in_top vdd sg13_lv_pmos w=1u l=0.18u ng=1
+* d sits at 0 V in sleep, so in_pen is the one that leaks; at 0.15 um it leaks about 40 percent
+* less for the same pull-up, which sets the later falling edge of DOUT
+* in_p stays at 0.6 um, because q is on the periphery rail: at 1 um the read's sag at slow_cold
+* and 85 C grew by 0.3 mV
+xin_p in_top d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xin_pen store en_n in_top vdd sg13_lv_pmos w=0.7u l=0.15u ng=1
 xin_nen store en in_foot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xin_n in_foot d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * pin driver, kit buffer and 10 fF
 * out_p is off while DOUT is low and leaks about a fifth as much at 0.24 um; the rising edge,
-* about 0.3 ns ahead of the falling one at slow_cold, takes the slower pull-up
+* which came about 0.35 ns before the falling one at slow_cold, takes the slower pull-up
 xout_p dout store vdd vdd sg13_lv_pmos w=0.4u l=0.24u ng=1
 xout_n dout store vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 
