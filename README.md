@@ -206,6 +206,30 @@ at fast_hot with CLK running at 50 MHz, averaged over two clock periods, drew 0.
 (0.017 uA held), and the controller's own clock gate alone 0.040 uA (0.035 uA). Seven flops sit
 on VDD and 26 on VDDP, in 29 and 194 cells.
 
+**Sleep leakage of the hold latches, the isolation gate and the header** (`signoff sim
+benches/blocks.toml rest_leakage` at the five corners, commit e9b29d1, and on a copy with the
+cells of 8d81662): the operating point with the periphery's nets at 0 V, each cell on its own
+supply. At fast_hot, in nA:
+
+| circuit | 8d81662 | e9b29d1 |
+|---|---|---|
+| hold latch, DOUT low | 4.897 | 1.042 |
+| hold latch, DOUT high | 4.851 | 2.925 |
+| isolation gate, iso high | 9.340 | 3.425 |
+| header, rail at 0 V | 30.686 | 30.686 |
+| the three, sixteen latches with DOUT low | 118.4 | 50.8 |
+| the three, sixteen latches with DOUT high | 117.6 | 80.9 |
+
+The cut comes from longer PMOS devices where they are off in sleep and from stacks of two in
+the latch's keeper and enable inverter. The header was left as it is, because the read's rail
+sag has 2.7 mV left. At the other corners the three cells drew at most 13.9 nA before and
+11.3 nA after (fs_hot). On e9b29d1 the sleep testbench at fast_hot gave 0.0450 uA for the rest
+(1.0324 uA in all) with no wrong bit and no wake error, and the read testbench at slow_cold and
+85 C gave 4.270 ns of access, a rail sag of 97.29 mV and a split of 194.4 mV (4.267 ns, 97.30 mV
+and 194.4 mV on 8d81662), and at 0 C 4.261 ns, 92.03 mV and 213.6 mV. In `cells_smoke` the
+latch's falling edge moved by 2 to 6 ps at the five corners and its rising edge by 45 to 57 ps,
+which the read absorbs, since DOUT rises about 0.3 ns before it falls.
+
 **Sleep current against temperature** (`make sleep-temperature`, commit 44d3036): 0.084, 0.165,
 0.394 and 1.062 uA at 0, 27, 55 and 85 C, at the fast corner's process and 1.32 V, with no
 wrong bit.
@@ -364,7 +388,7 @@ Runs outside the sign-off, each into its own folder under `build/`:
 
 | command | what it runs |
 |---|---|
-| `make blocks` | the block testbenches (`cells_smoke`, `decoder_chain`, `header_release`, `bitcell_leakage`, `cosim_smoke`, `clock_gate`) at the five corners, with `benches/blocks.toml` |
+| `make blocks` | the block testbenches (`cells_smoke`, `decoder_chain`, `header_release`, `bitcell_leakage`, `cosim_smoke`, `clock_gate`, `rest_leakage`) at the five corners, with `benches/blocks.toml` |
 | `make crossings` | the first four of these at the crossings of the specification's ranges |
 | `make trims` | the read testbench at every trim code and corner, and at slow_cold's process and supply at 85 C, a folder a corner |
 | `make offset-300` | the offset testbench with 300 samples at typical and slow_cold |
