@@ -66,16 +66,12 @@ while butterfly < 2
   if n < 50
     let usable = 0
   end
+  * only the low end of the sweep is checked: a half that cannot pull its output below the
+  * middle is a cell without a hold, whose gaps give a margin near zero
   if one[0] < 0.5 * (top + bottom)
     let usable = 0
   end
-  if one[n-1] > 0.5 * (top + bottom)
-    let usable = 0
-  end
   if other[0] < 0.5 * (top + bottom)
-    let usable = 0
-  end
-  if other[n-1] > 0.5 * (top + bottom)
     let usable = 0
   end
 

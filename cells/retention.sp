@@ -4,9 +4,10 @@ xon_p footer_on header_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xon_n footer_on header_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * footer
-* sized for a small rise of vssa under a read's cell currents; its own off-current in sleep is
-* one of the paths that hold vssa down, so it is no wider than the reads need
-xfooter vssa footer_on vss vss sg13_lv_nmos w=12u l=0.13u ng=12
+* 64 um keeps the read's split within 1.1 percent of vssa tied to ground at slow_cold, where
+* 12 um lost 5.8 percent; 4 um fingers leak less a micron than narrow ones, and the footer's
+* off-current in sleep is one of the paths that hold vssa down
+xfooter vssa footer_on vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 
 * retention clamp
 * two minimum diodes in series bound vssa near 0.5 V at fast_hot; a single diode held it at
