@@ -3,7 +3,8 @@ Dahsen 256-bit SRAM macro
 
 Dahsen is a single-port static RAM of 16 words of 16 bits on IHP SG13G2, built from sg13_lv
 devices and clocked at 50 MHz. The 6T array stays on VDD and keeps its data while a PMOS header
-switches the periphery rail (VDDP) off. An always-on controller of kit standard cells sequences
+switches the periphery rail (VDDP) off. In sleep the cells' pull-downs sit on a raised source,
+so the array retains on a reduced voltage. An always-on controller of kit standard cells sequences
 every access and the sleep handshake. A read is timed by a replica bitline whose strength is
 set by a 2-bit static trim, and resolved by a 7T latch sense amplifier whose output passes an
 always-on hold latch, so DOUT keeps the last read through writes, sleep and wake.
@@ -90,9 +91,17 @@ Sleep
   READY falls, and on the next rising edge the header turns off. The controller then stops its
   own clock. CLK may keep running.
 
+Retention
+  The header's gate also turns off the array's footer, an NMOS between the cells' source
+  (``vssa``) and VSS. The source then rises on the cells' own leakage until a clamp of two
+  diodes in series holds it, and the cells keep their data on VDD less that source, the
+  retention voltage. The bitlines are left floating and settle near 40 mV. The source and the
+  bitlines take microseconds to settle, so the current falls to the figure below over that
+  time.
+
 Wake
-  The rising edge that samples SLEEP low is the release edge. The header turns on there, and an
-  access requested on that edge is refused. The clamps and isolation are released on the
+  The rising edge that samples SLEEP low is the release edge. The header and the footer turn on
+  there, and an access requested on that edge is refused. The clamps and isolation are released on the
   following falling edge, 10 ns later, and READY rises. An access on the next rising edge, the
   first access edge after release, is carried out and reads correctly.
 
@@ -131,7 +140,7 @@ edge (an input delay of 0 to 4 ns at 50 MHz).
    * - SLEEP sampled high to header off
      - second rising edge
      - controller
-   * - release edge of CLK to periphery rail within 60 mV of VDD
+   * - release edge of CLK to the rail within 60 mV of VDD and the array's source within 60 mV of VSS
      - 8.53 ns at most
      - see the table of figures
    * - release edge to READY high
@@ -189,7 +198,7 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
      - 265.6 mV
      - slow_cold; 277.6 sf_cold, 333.7 typical
      - schematic bitcell
-   * - release edge of CLK to the rail within 60 mV of VDD
+   * - release edge of CLK to the rail within 60 mV of VDD and the array's source within 60 mV of VSS
      - 10 ns
      - 8.53 ns
      - slow_cold (typical 6.59, fast_hot 5.27, sf_cold 6.65, fs_hot 6.56)

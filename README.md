@@ -24,8 +24,8 @@ bitlines.
         |                   |                                | SAE
  +------v-------------------v--------------------------------v------+
  | 16 columns: 16 bitcells, precharge, write driver, 7T sense       |
- | amplifier, output latch; wordline clamps on every row, bitline   |
- | clamps on every column (both hold at ground while asleep)        |
+ | amplifier, output latch; wordline clamps on every row (ground    |
+ | while asleep); the cells' source vssa on a footer and a clamp    |
  +-------------------------------+----------------------------------+
                                  | q[15:0]
                   isolation gate (SAE and not iso), DOUT hold latches
@@ -38,6 +38,13 @@ on a replica bitline, so the replica bitline falls k times faster than a read bi
 replica column is drawn beside the array's last column on the same rows and precharge, and the
 two are extracted together as the edge column. A detector at its trip point launches the SAE driver, so the
 split at SAE follows the cell current and the bitline load at every corner.
+
+In sleep the array retains on a raised source. The cells' pull-downs sit on `vssa`, apart from
+the substrate, and a 64 um footer (`cells/retention.sp`) holds it at ground while the header is
+on. The header's gate turns the footer off as well, and `vssa` rises on the cells' leakage until
+a clamp of two diodes in series holds it, near 0.4 V at fast_hot. The wordlines stay clamped to
+ground and the bitlines float, so every access device sees a gate below its source. The
+release ends when both the rail and `vssa` are back within 60 mV of their levels.
 
 ## Results
 
@@ -396,6 +403,7 @@ Runs outside the sign-off, each into its own folder under `build/`:
 | `make tolerance` | the read testbench and the macro sequence in pieces at the first cut's tolerances and at the benches' own, at typical (`benches/tolerance.toml`) |
 | `make tolerance-sleep` | the sleep testbench at its own reltol of 1e-3 and at 1e-4, at typical |
 | `make sleep-temperature` | the sleep testbench at the fast corner's process and supply at 0, 27, 55 and 85 C |
+| `make sleep-cycles` | ten sleeps of the checkerboard, each woken into reads of two rows, at fast_hot and slow_cold, five a testbench, with `benches/cycles.toml` |
 | `make model-trend` | the model bench at trims 0 and 3, at typical |
 | `make model-parameters` | the model's parameters at typical for the logic bench (`model/typical.svh`) |
 | `make controller-leakage` | the controller's netlist asleep at fast_hot, beside a lone lgcp_1 and the clock gate alone |
