@@ -20,10 +20,13 @@ export TNS_END_PERCENT = 100
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
-# the tree starts behind the clock gate, because every buffer ahead of it would
-# switch through sleep; the liberty's fanout limit of 8 binds the tree too
-export CTS_ARGS = -clk_nets gated_clk -sink_clustering_enable -repair_clock_nets \
+# the tree starts behind the access clock's buffer on the periphery rail, because every
+# buffer ahead of the gate would switch through sleep and every one on vdd would leak
+# through it; the liberty's fanout limit of 8 binds the tree too
+export CTS_ARGS = -clk_nets access_clk -sink_clustering_enable -repair_clock_nets \
                   -sink_clustering_size 8 -distance_between_buffers 100
+
+export PRE_GLOBAL_PLACE_TCL = $(CONTROLLER_HOME)/flow/place.tcl
 
 export MAKE_TRACKS = $(CONTROLLER_HOME)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(CONTROLLER_HOME)/flow/fastroute.tcl

@@ -20,31 +20,60 @@ module controller (
     output logic        ready
 );
 
-  logic       gated_clk;
-  logic       falling_clk;
+  logic       gated_clk, falling_clk, access_clk;
   logic       close_request;
   logic       reopen_n;
   logic       clock_closed, clock_open;
   logic [1:0] reset_sync;
+  logic       sync_late;
   logic       rst_n;
-  logic       sleep_seen;
+  logic       sleep_late, sleep_n;
+  logic       awake;
+  logic       released;
+  logic       disarmed, armed, disarmed_next;
+  logic       sleep_or_reset;
   logic       clamp_state;
-  logic       header_off;
-  logic       clear_armed;
+  logic       tie_high;
+
+  // the always-on cells are kit cells placed by hand, each chosen for its leakage in
+  // the asleep state, where every flop and latch but the synchroniser's and the gate's
+  // holds 0. a kit flop that holds 0 leaks about a fifth less than one that holds 1.
+  sg13g2_tiehi tie (
+      .L_HI(tie_high)
+  );
+
+  // sleep may change at once after a rising edge, and the sampling flops see that edge
+  // through the clock gate, so sleep passes a delay cell first for their hold time
+  sg13g2_dlygate4sd3_1 sleep_delay (
+      .X(sleep_late),
+      .A(sleep)
+  );
+
+  sg13g2_inv_1 sleep_invert (
+      .Y(sleep_n),
+      .A(sleep_late)
+  );
 
   // clock gate
   // clk and a flop that only the gated clock's falling edge can close, so the gate
   // closes while clk is low and then holds every node still. the flop's reset reopens
   // it, and clk high holds that off, so it opens only while clk is low too. sleep
   // falling late in a low phase would clip the next edge, so sleep must change soon
-  // after a rising edge, as a synchronous soc drives it. an edge clipped by reset_n
-  // reaches only flops that reset_n already holds.
-  assign close_request = sleep & header_off & rst_n;
+  // after a rising edge, as a synchronous soc drives it. the synchronised reset
+  // reopens the gate as sleep low does, so the clock runs until the synchroniser lets
+  // go. with sleep high in reset the flop may take a close request on a falling edge
+  // that its reset undoes in the same low phase, while clk holds the and gate low.
+  sg13g2_nor3_1 gate_request (
+      .Y(close_request),
+      .A(sleep_n),
+      .B(disarmed),
+      .C(awake)
+  );
 
   sg13g2_a21o_1 gate_reopen (
       .X (reopen_n),
       .A1(sleep),
-      .A2(reset_n),
+      .A2(rst_n),
       .B1(clk)
   );
 
@@ -67,39 +96,97 @@ module controller (
       .B(clock_open)
   );
 
+  // the access registers' clock tree starts at a copy of the and gate, which lands on
+  // the periphery rail with the tree, so that no tree buffer sits on vdd and the tree
+  // is no deeper than behind the gate itself. clk keeps toggling its input while the
+  // rail is off, which the clock driver supplies and vdd does not.
+  sg13g2_and2_1 access_gate (
+      .X(access_clk),
+      .A(clk),
+      .B(clock_open)
+  );
+
   // reset synchroniser
+  // the second stage takes the first through an or gate with its inputs joined, as a
+  // delay for the hold time of the flop-to-flop path
   always_ff @(posedge gated_clk or negedge reset_n)
     if (!reset_n) reset_sync <= 2'b00;
-    else          reset_sync <= {reset_sync[0], 1'b1};
+    else          reset_sync <= {sync_late, 1'b1};
+
+  sg13g2_or2_1 sync_delay (
+      .X(sync_late),
+      .A(reset_sync[0]),
+      .B(reset_sync[0])
+  );
 
   assign rst_n = reset_sync[1];
 
   // sleep handshake
+  // awake samples sleep on the rising edge, and released follows it on the falling
+  // edge, so the clamp rises on the falling edge after the sleep edge and falls on the
+  // one after the release edge
   always_ff @(posedge gated_clk or negedge rst_n)
-    if (!rst_n) begin
-      sleep_seen <= 1'b1;
-      header_off <= 1'b1;
-    end else begin
-      sleep_seen <= sleep;
-      header_off <= sleep & clamp_state;
-    end
+    if (!rst_n) awake <= 1'b0;
+    else        awake <= sleep_n;
 
-  // access clear
-  // this flop stays out of the reset, so that a reset arms the clear on the next rising
-  // edge, as sleep does, and never at once. the clamp drops the wordline enable at once,
-  // and the address then holds for at least half a period while the wordline falls.
-  // the gated clock keeps running in reset, since the gate cannot close while rst_n is low.
-  always_ff @(posedge gated_clk)
-    clear_armed <= clamp_state;
+  // released takes its reset from reset_n, because awake holds its input low until
+  // the synchroniser lets go; that keeps its removal time off the synchronised reset
+  sg13g2_dllrq_1 release_latch (
+      .Q      (released),
+      .D      (awake),
+      .GATE_N (gated_clk),
+      .RESET_B(reset_n)
+  );
 
-  always_ff @(negedge gated_clk or negedge rst_n)
-    if (!rst_n) clamp_state <= 1'b1;
-    else        clamp_state <= sleep_seen;
+  sg13g2_inv_1 clamp_invert (
+      .Y(clamp_state),
+      .A(released)
+  );
 
-  assign clamp    = clamp_state;
-  assign iso      = clamp_state;
-  assign ready    = ~clamp_state;
-  assign header_n = header_off;
+  sg13g2_inv_1 iso_invert (
+      .Y(iso),
+      .A(released)
+  );
+
+  assign clamp = clamp_state;
+  assign ready = released;
+
+  // access clear and header
+  // disarmed samples released on each rising edge, so the clear is armed on the
+  // rising edge after the clamp, after sleep or reset, and never at once. it holds
+  // through a rising edge that sees sleep low while it is set, so that a single-edge
+  // sleep, which never turns the header off, changes one header input per edge. the
+  // header is on while any of awake, released and disarmed (out of reset) is set:
+  // it goes off with the clear, one edge after the clamp, and on at the release edge.
+  sg13g2_nand2_1 sleep_or_reset_gate (
+      .Y(sleep_or_reset),
+      .A(sleep_n),
+      .B(rst_n)
+  );
+
+  sg13g2_o21ai_1 disarm (
+      .Y (disarmed_next),
+      .A1(sleep_or_reset),
+      .A2(armed),
+      .B1(clamp_state)
+  );
+
+  sg13g2_dfrbp_1 clear_state (
+      .Q      (disarmed),
+      .Q_N    (armed),
+      .CLK    (gated_clk),
+      .D      (disarmed_next),
+      .RESET_B(tie_high)
+  );
+
+  sg13g2_a221oi_1 header_gate (
+      .Y (header_n),
+      .A1(disarmed),
+      .A2(rst_n),
+      .B1(awake),
+      .B2(awake),
+      .C1(released)
+  );
 
   // access registers on the periphery rail
   // they are cleared from the rising edge after the clamp until the clamp lets go,
@@ -107,8 +194,8 @@ module controller (
   // clamp edge itself, after sleep or reset, would move the address while the last
   // wordline still falls.
   controller_access access (
-      .clk   (gated_clk),
-      .clear (clamp_state & clear_armed),
+      .clk   (access_clk),
+      .clear (clamp_state & armed),
       .hold  (clamp_state),
       .en    (en),
       .we    (we),

@@ -319,7 +319,7 @@ module controller_tb;
     edges_before = gated_edges;
     repeat (50) @(posedge clk);
     check(gated_edges == edges_before, "gated clock stops in sleep");
-    check(dut.sleep_seen === 1'b1 && dut.clamp_state === 1'b1, "internal state holds in sleep");
+    check(dut.awake === 1'b0 && dut.released === 1'b0, "internal state holds in sleep");
     expect_asleep("after 50 cycles asleep with en high");
 
     // wake with en held high: the release edge refuses the read
