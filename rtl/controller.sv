@@ -25,7 +25,7 @@ module controller (
   logic       reopen_n;
   logic       clock_closed, clock_open;
   logic [1:0] reset_sync;
-  logic       sync_late;
+  logic       sync_stage, sync_late;
   logic       rst_n;
   logic       sleep_late, sleep_n;
   logic       awake;
@@ -38,6 +38,9 @@ module controller (
   // the always-on cells are kit cells placed by hand, each chosen for its leakage in
   // the asleep state, where every flop and latch but the synchroniser's and the gate's
   // holds 0. a kit flop that holds 0 leaks about a fifth less than one that holds 1.
+  // an inverter whose input is 1 asleep is a nor3 with its inputs joined, and one whose
+  // input is 0 a nand2 with its inputs joined, because the stacked off devices leak a
+  // third to a sixth of an inverter's.
   sg13g2_tiehi tie (
       .L_HI(tie_high)
   );
@@ -49,9 +52,11 @@ module controller (
       .A(sleep)
   );
 
-  sg13g2_inv_1 sleep_invert (
+  sg13g2_nor3_1 sleep_invert (
       .Y(sleep_n),
-      .A(sleep_late)
+      .A(sleep_late),
+      .B(sleep_late),
+      .C(sleep_late)
   );
 
   // clock gate
@@ -77,17 +82,24 @@ module controller (
       .B1(clk)
   );
 
-  sg13g2_inv_1 gate_invert (
+  sg13g2_nand2_1 gate_invert (
       .Y(falling_clk),
-      .A(gated_clk)
+      .A(gated_clk),
+      .B(gated_clk)
   );
 
-  sg13g2_dfrbp_1 gate_state (
+  sg13g2_dfrbpq_1 gate_state (
       .Q      (clock_closed),
-      .Q_N    (clock_open),
       .CLK    (falling_clk),
       .D      (close_request),
       .RESET_B(reopen_n)
+  );
+
+  sg13g2_nor3_1 gate_open (
+      .Y(clock_open),
+      .A(clock_closed),
+      .B(clock_closed),
+      .C(clock_closed)
   );
 
   sg13g2_and2_1 gate_and (
@@ -107,16 +119,24 @@ module controller (
   );
 
   // reset synchroniser
-  // the second stage takes the first through an or gate with its inputs joined, as a
-  // delay for the hold time of the flop-to-flop path
+  // the second stage takes the first through two joined gates, as a delay for the
+  // hold time of the flop-to-flop path
   always_ff @(posedge gated_clk or negedge reset_n)
     if (!reset_n) reset_sync <= 2'b00;
-    else          reset_sync <= {sync_late, 1'b1};
+    else          reset_sync <= {sync_late, reset_n};
 
-  sg13g2_or2_1 sync_delay (
-      .X(sync_late),
+  sg13g2_nor3_1 sync_delay_first (
+      .Y(sync_stage),
       .A(reset_sync[0]),
-      .B(reset_sync[0])
+      .B(reset_sync[0]),
+      .C(reset_sync[0])
+  );
+
+  sg13g2_nand3_1 sync_delay_second (
+      .Y(sync_late),
+      .A(sync_stage),
+      .B(sync_stage),
+      .C(sync_stage)
   );
 
   assign rst_n = reset_sync[1];
@@ -138,14 +158,16 @@ module controller (
       .RESET_B(reset_n)
   );
 
-  sg13g2_inv_1 clamp_invert (
+  sg13g2_nand2_1 clamp_invert (
       .Y(clamp_state),
-      .A(released)
+      .A(released),
+      .B(released)
   );
 
-  sg13g2_inv_1 iso_invert (
+  sg13g2_nand2_1 iso_invert (
       .Y(iso),
-      .A(released)
+      .A(released),
+      .B(released)
   );
 
   assign clamp = clamp_state;
@@ -171,12 +193,17 @@ module controller (
       .B1(clamp_state)
   );
 
-  sg13g2_dfrbp_1 clear_state (
+  sg13g2_dfrbpq_1 clear_state (
       .Q      (disarmed),
-      .Q_N    (armed),
       .CLK    (gated_clk),
       .D      (disarmed_next),
       .RESET_B(tie_high)
+  );
+
+  sg13g2_nand2_1 arm_invert (
+      .Y(armed),
+      .A(disarmed),
+      .B(disarmed)
   );
 
   sg13g2_a221oi_1 header_gate (
