@@ -85,10 +85,14 @@ $(BUILD):
 flow:
 	tclsh flow/controller.tcl
 
-# the flow's final netlist as kit cells at transistor level, on vdd and vddp
+# the flow's final netlist as kit cells at transistor level, on vdd and vddp, and a copy with a
+# sense source on each cell of vdd
 controller-netlist: $(BUILD)/flow/controller.sp
 
 $(BUILD)/flow/controller.sp: flow/netlist.tcl $(BUILD)/flow/results/ihp-sg13g2/controller/base/6_final.v
+	tclsh flow/netlist.tcl
+
+$(BUILD)/flow/controller_cells.sp: $(BUILD)/flow/controller.sp
 	tclsh flow/netlist.tcl
 
 # icarus can't take an edge-sensitive ifnone path, so each is dropped with its path line;
@@ -145,8 +149,9 @@ blocks: cosim
 	    signoff sim $(BLOCKS) $$bench --corner $(CORNERS) -j $(JOBS) --out $(BUILD)/blocks/$$bench || exit 1; \
 	done
 
-# the controller netlist asleep with clk running, beside a lone lgcp_1 and the new gate, at fast_hot
-controller-leakage: controller-netlist
+# the controller netlist asleep with clk running, beside a lone lgcp_1 and the new gate, at fast_hot,
+# with the current of each of its cells on vdd
+controller-leakage: controller-netlist $(BUILD)/flow/controller_cells.sp
 	signoff sim $(BLOCKS) controller_leakage --corner fast_hot -j 1 --out $(BUILD)/blocks/controller_leakage
 
 # each block's shortest testbench at the crossings of the specification's ranges

@@ -1,5 +1,4 @@
 controller current asleep with clk running, beside a lone lgcp_1 and a lone new clock gate
-.include ../build/flow/controller.sp
 
 * supplies, one measured branch for each circuit
 vsupply supply 0 {vdd}
@@ -94,4 +93,8 @@ echo "clamp_v = $&clamp_v"
 echo "header_n_v = $&header_n_v"
 echo "ready_v = $&ready_v"
 .endc
+
+* the flow's netlist with a sense source for each cell on vdd, and their averages in a
+* control section that runs after this one
+.include ../build/flow/controller_cells.sp
 .end
