@@ -467,3 +467,106 @@ Reset testbench at the macro testbench's tolerance
    (``signoff sim signoff/dahsen.toml reset``, the content of commit 86351b7 with the change).
    Its budget is 15 minutes. The sleep testbench took up to 8.9 minutes in that CI run, so its
    budget went from 8 to 9 minutes, to keep its time-out three times its loaded time.
+
+Always-on controller above its share of the sleep current
+   The sleep current budget at fast_hot leaves the controller's always-on cells 0.2 uA. CI's
+   run of 757146a gave 0.359 uA (``sleep_controller_ua``), and the controller's leakage
+   testbench gave 0.350 uA on the netlist of commit 8d81662, which a sense source on each
+   cell of VDD split as below (``make controller-leakage`` as it is now, fast_hot, CLK
+   running at 50 MHz). The flow had put three clock tree buffers and three hold buffers on
+   VDD, and port buffers on the six always-on ports, 131 nA together. The seven flops took
+   172 nA.
+
+   ============================================  =====  =====
+   cells on VDD, commit 8d81662                  count  nA
+   ============================================  =====  =====
+   dfrbp_1, clock gate, holding 1                1      32.1
+   dfrbpq_1 holding 1 (synchroniser, clear arm)  3      78.8
+   dfrbpq_1 holding 0 (sleep, clamp, header)     3      60.9
+   buf_4, clock tree                             3      62.9
+   dlygate4sd3_1, hold buffers                   3      36.3
+   buf_1, port buffers                           6      32.2
+   and3_1, nand2_1, a21o_1, and2_1               4      28.5
+   inv_1, inv_4, tiehi                           7      18.3
+   total                                         30     350.0
+   ============================================  =====  =====
+
+   The kit's fast Liberty is characterised at -40 C, so the cells were compared alone at
+   fast_hot, each in the states it can hold asleep, by ``signoff sim`` of a deck of lone cells
+   with the blocks' corners (the deck is not kept in the project). Leakage depends on the
+   state far more than the typical Liberty's cell figures, at 1.2 V and 25 C, suggest. A flop
+   that holds 1 leaks about a quarter more than one that holds 0, and a flop whose input
+   differs from its output more again. An inverter leaks 4.7 nA with a high input and 1.4 nA
+   with a low one, while a nor3 with its inputs joined and a high input leaks 0.8 nA, and a
+   nand2 with its inputs joined and a low input 0.5 nA, because their off devices are
+   stacked. The delay cells' minimum delays are from the fast Liberty at 3 fF.
+
+   =============  ========================  ===========  ================
+   cell           state asleep              nA           Liberty typ (pW)
+   =============  ========================  ===========  ================
+   dfrbpq_1       holds 0, D 0, CLK 0 / 1   20.8 / 19.8  510.5
+   dfrbpq_1       holds 1, D 1, CLK 0 / 1   26.3 / 27.0
+   dfrbpq_1       D differs from Q          30.3
+   dfrbpq_1       held in reset             21.8
+   dfrbp_1        holds 0 / holds 1, CLK 0  22.2 / 31.2  567.0
+   dllrq_1        holds 0, open / shut      17.2 / 14.7  397.2
+   dllrq_1        holds 1, open / shut      21.0 / 20.2
+   dlhq_1         holds 0 / holds 1, shut   15.0 / 16.6  368.5
+   inv_1          input 0 / 1               1.4 / 4.7    63.0
+   inv_4          input 0 / 1               5.7 / 18.6   251.9
+   buf_1          input 0 / 1               5.9 / 5.1    110.3
+   nand2_1        inputs 00 / 11            0.5 / 9.3    81.2
+   nand3_1        inputs 000 / 111          0.5 / 14.0   87.2
+   nor2_1         inputs 00 / 11            2.9 / 1.3    82.9
+   nor3_1         inputs 000 / 111          4.5 / 0.8    95.1
+   and3_1         inputs 111                12.6         146.7
+   or2_1          inputs 00 / 11            6.9 / 2.5    114.9
+   a21o_1         A1 A2 11, B1 0 / 1        8.6 / 3.3    158.3
+   o21ai_1        inputs 111                3.3          126.6
+   dlygate4sd1_1  input 1, delay 0.092 ns   8.8          186.8
+   dlygate4sd2_1  input 1, delay 0.131 ns   6.4          188.6
+   dlygate4sd3_1  input 1, delay 0.258 ns   11.9         399.9
+   tiehi                                    0.4          58.1
+   =============  ========================  ===========  ================
+
+   The always-on part is now drawn in the RTL from kit cells, which the flow keeps as drawn
+   and does not buffer. Every flop and latch of the handshake holds 0 asleep, and each gate
+   is chosen for its state asleep, inverters included. The clear's arming flop also drives
+   the header through an a221oi, so six storage cells stay on VDD in place of seven, and the
+   clamp's half-cycle stage is a latch. The access registers' tree starts at a copy of the
+   clock gate's and gate on VDDP. SLEEP passes a dlygate4sd3_1 for the hold time of the flops
+   that sample it, because the gate's delay, the clock's uncertainty and the flow's hold
+   margin ask for 0.22 ns there at the fast corner. The synchroniser's second stage takes the
+   first through a joined nor3 and nand3 for the same reason. A single-edge sleep, which
+   never turns the header off, no longer clears the access registers. On commit 09f9fc3 the
+   leakage testbench gave 0.181 uA in five minutes:
+
+   ==========================================  =====  =====
+   cells on VDD, commit 09f9fc3                count  nA
+   ==========================================  =====  =====
+   dfrbpq_1, clock gate, holding 1             1      28.3
+   dfrbpq_1 holding 1, synchroniser            2      53.2
+   dfrbpq_1 holding 0, awake and clear arm     2      41.5
+   dllrq_1 holding 0, clamp release            1      16.8
+   dlygate4sd3_1, hold delay on SLEEP          1      12.5
+   a21o_1, nor3_1, o21ai_1, a221oi_1, and2_1   5      17.7
+   joined nand2, nand3 and nor3, nand2, tiehi  10     10.6
+   total                                       22     180.6
+   ==========================================  =====  =====
+
+   The synchroniser and the clock gate's flop hold 1 asleep by their nature, and they and
+   the delay cell are 94 nA of the 181. The sleep testbench at fast_hot (``signoff sim
+   signoff/dahsen.toml sleep --corner fast_hot``, commit c076dcb) gave 0.188 uA for the
+   controller, 0.198 uA on commit 93a44bd before the joined gates, so the share is met with
+   6 percent to spare. It gave 0.929 uA for the whole macro, no wrong bit and no wake error,
+   and a release of 5.218 ns. The read testbench at slow_cold (``signoff sim
+   signoff/dahsen.toml read --corner slow_cold``, commit c076dcb) gave the same access and
+   split as before, 4.262 ns and 217.16 mV at 0 C and 4.267 ns and 194.44 mV at 85 C, with
+   no wrong bit.
+
+   The flow bench gave no violation, setup slack 0.278 ns slow and 1.234 ns fast, hold slack
+   0.305 and 0.074 ns, and a skew of 91.1 ps among the decoder's inputs, against 81.4 ps on
+   commit 8d81662 and 82.9 ps on 93a44bd, from a different placement. The access outputs'
+   clock-to-output delay from the rising edge fell from 1.42 to 1.35 ns at the slow corner.
+   The largest clock-to-output figure, 1.76 ns, is now the clear's release from the falling
+   edge to the address outputs, which are held at zero then and do not move.

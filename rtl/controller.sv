@@ -35,12 +35,12 @@ module controller (
   logic       clamp_state;
   logic       tie_high;
 
-  // the always-on cells are kit cells placed by hand, each chosen for its leakage in
-  // the asleep state, where every flop and latch but the synchroniser's and the gate's
-  // holds 0. a kit flop that holds 0 leaks about a fifth less than one that holds 1.
-  // an inverter whose input is 1 asleep is a nor3 with its inputs joined, and one whose
-  // input is 0 a nand2 with its inputs joined, because the stacked off devices leak a
-  // third to a sixth of an inverter's.
+  // the always-on cells are kit cells instantiated by hand, each chosen for its leakage
+  // in the asleep state, where every flop and latch but the synchroniser's and the
+  // gate's holds 0. a kit flop that holds 0 leaks about a fifth less than one that holds
+  // 1. an inverter whose input is 1 asleep is a nor3 with its inputs joined, and one
+  // whose input is 0 a nand2 with its inputs joined, because their stacked off devices
+  // leak a sixth and a third of an inverter's.
   sg13g2_tiehi tie (
       .L_HI(tie_high)
   );
