@@ -20,14 +20,14 @@ module controller (
     output logic        ready
 );
 
-  logic       gated_clk, falling_clk, access_clk, sample_clk;
+  logic       gated_clk, falling_clk, access_clk;
   logic       close_request;
   logic       reopen_n;
   logic       clock_closed, clock_open;
   logic [1:0] reset_sync;
   logic       sync_stage, sync_late;
   logic       rst_n;
-  logic       sleep_late, sleep_turn, sleep_back, sleep_n;
+  logic       sleep_late, sleep_n;
   logic       awake;
   logic       released;
   logic       disarmed, armed, disarmed_next;
@@ -45,35 +45,18 @@ module controller (
       .L_HI(tie_high)
   );
 
-  // sleep may change at once after a rising edge, and the flops that sample it see that
-  // edge through the clock gate, so sleep passes a delay cell and three joined gates for
-  // their hold time. awake, the closest of them, has a copy of the and gate that it
-  // shares with the release latch alone, which brings its clock early and keeps the
-  // delay short.
-  sg13g2_dlygate4sd2_1 sleep_delay (
+  // sleep may change at once after a rising edge, and the sampling flops see that edge
+  // through the clock gate, so sleep passes a delay cell first for their hold time
+  sg13g2_dlygate4sd3_1 sleep_delay (
       .X(sleep_late),
       .A(sleep)
   );
 
-  sg13g2_nor3_1 sleep_delay_first (
-      .Y(sleep_turn),
+  sg13g2_nor3_1 sleep_invert (
+      .Y(sleep_n),
       .A(sleep_late),
       .B(sleep_late),
       .C(sleep_late)
-  );
-
-  sg13g2_nand3_1 sleep_delay_second (
-      .Y(sleep_back),
-      .A(sleep_turn),
-      .B(sleep_turn),
-      .C(sleep_turn)
-  );
-
-  sg13g2_nor3_1 sleep_invert (
-      .Y(sleep_n),
-      .A(sleep_back),
-      .B(sleep_back),
-      .C(sleep_back)
   );
 
   // clock gate
@@ -125,12 +108,6 @@ module controller (
       .B(clock_open)
   );
 
-  sg13g2_and2_1 sample_gate (
-      .X(sample_clk),
-      .A(clk),
-      .B(clock_open)
-  );
-
   // the access registers' clock tree starts at a copy of the and gate, which lands on
   // the periphery rail with the tree, so that no tree buffer sits on vdd and the tree
   // is no deeper than behind the gate itself. clk keeps toggling its input while the
@@ -168,7 +145,7 @@ module controller (
   // awake samples sleep on the rising edge, and released follows it on the falling
   // edge, so the clamp rises on the falling edge after the sleep edge and falls on the
   // one after the release edge
-  always_ff @(posedge sample_clk or negedge rst_n)
+  always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) awake <= 1'b0;
     else        awake <= sleep_n;
 
@@ -177,7 +154,7 @@ module controller (
   sg13g2_dllrq_1 release_latch (
       .Q      (released),
       .D      (awake),
-      .GATE_N (sample_clk),
+      .GATE_N (gated_clk),
       .RESET_B(reset_n)
   );
 
