@@ -564,6 +564,14 @@ Always-on controller above its share of the sleep current
    split as before, 4.262 ns and 217.16 mV at 0 C and 4.267 ns and 194.44 mV at 85 C, with
    no wrong bit.
 
+   A copy of the and gate that clocked only awake and the release latch brought their clock
+   about 40 ps earlier, so that a dlygate4sd2_1 and three joined gates could stand for the
+   dlygate4sd3_1 (commit 7f11bb4, reverted). The leakage testbench fell to 0.1765 uA, but the
+   sleep testbench gave 0.1878 uA, so in the macro the second gate on CLK costs about what
+   the shorter delay saves. The leakage testbench puts the and gate that takes CLK at
+   -0.6 nA, and the sleep testbench gives 7 to 11 nA more than the leakage testbench on
+   every netlist here, so the leakage testbench's figures for the cells on CLK are low.
+
    The flow bench gave no violation, setup slack 0.278 ns slow and 1.234 ns fast, hold slack
    0.305 and 0.074 ns, and a skew of 91.1 ps among the decoder's inputs, against 81.4 ps on
    commit 8d81662 and 82.9 ps on 93a44bd, from a different placement. The access outputs'
