@@ -149,8 +149,8 @@ module controller (
     if (!rst_n) awake <= 1'b0;
     else        awake <= sleep_n;
 
-  // released takes its reset from reset_n, because awake holds its input low until
-  // the synchroniser lets go; that keeps its removal time off the synchronised reset
+  // released takes its reset from reset_n, which keeps its removal time off the
+  // synchronised reset, since awake holds its input low until the synchroniser lets go
   sg13g2_dllrq_1 release_latch (
       .Q      (released),
       .D      (awake),
@@ -178,7 +178,7 @@ module controller (
   // rising edge after the clamp, after sleep or reset, and never at once. it holds
   // through a rising edge that sees sleep low while it is set, so that a single-edge
   // sleep, which never turns the header off, changes one header input per edge. the
-  // header is on while any of awake, released and disarmed (out of reset) is set:
+  // header is on while any of awake, released and disarmed (out of reset) is set, so
   // it goes off with the clear, one edge after the clamp, and on at the release edge.
   sg13g2_nand2_1 sleep_or_reset_gate (
       .Y(sleep_or_reset),
