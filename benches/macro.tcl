@@ -455,6 +455,11 @@ if {$tolerance eq "bench" && $bench ne "sleep"} {
     puts "set xtrtol=7"
 }
 puts "option klu"
+if {$bench eq "sleep"} {
+    puts "* at slow_cold the operating point falls back to a transient one, which failed on a too small"
+    puts "* timestep in 100 ns steps with the array's source and bitlines floating; 10 ns steps get through"
+    puts "optran 1 1 1 10n 10u 0"
+}
 # the reset testbench keeps 1e-4: at 1e-3 it stopped at slow_cold on a too small timestep
 if {$bench in {macro sleep cycles} && $tolerance eq "bench"} {
     puts "* bits, release, average power and the sleep currents hold against reltol 1e-4 (README, run times)"

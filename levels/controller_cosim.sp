@@ -13,8 +13,10 @@ ainputs [ %vd(clk vss) %vd(reset_n vss) %vd(en vss) %vd(we vss) %vd(addr0 vss) %
 .model pin_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * controller rtl in icarus
-* outputs leave 1.42 ns after the clock edge, the longest clock-to-output of the routed
-* controller at the flow's slow corner (1.08 v, 125 c, 5% derate), as the flow bench prints it.
+* outputs leave 1.42 ns after the clock edge, above the routed controller's 1.35 ns from the
+* rising edge to the access outputs at the flow's slow corner (1.08 v, 125 c, 5% derate). The
+* flow bench prints 1.76 ns as its longest, on the clear's release from the falling edge to the
+* addresses, which are already zero then.
 * every output takes the longest path, so the addresses leave with wl_en rather than ahead of it.
 * the model is found in the run folder, where each deck links it before the run, because
 * ngspice lower-cases a path given on an element line
