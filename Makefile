@@ -14,7 +14,7 @@ GENERATED := levels/array.sp levels/macro.sp levels/macro_cells.sp benches/macro
 
 .PHONY: all cosim generated check-generated test-model test-rtl test-measures flow controller-netlist reset-test controller-leakage signoff test \
         macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean layout layout-picture signoff-column rules \
-        sleep-temperature sleep-cycles tolerance-sleep plots model model-trend model-parameters logic-bench logic print-controller-sources
+        sleep-temperature sleep-cycles tolerance-sleep plots plot-sleep model model-trend model-parameters logic-bench logic print-controller-sources
 
 all: cosim generated
 
@@ -228,6 +228,10 @@ $(PLOT_PYTHON):
 
 plots: $(PLOT_PYTHON)
 	$(PLOT_PYTHON) doc/plots.py $(BUILD)/trims $(OFFSET_RUN) $(BUILD)/sleep_temperature
+
+# the sleep curve alone, after make sleep-temperature
+plot-sleep: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/plots.py - - $(BUILD)/sleep_temperature
 
 # the controller with the kit cells it needs, for the model's own compilations
 CONTROLLER_SOURCES := rtl/controller.sv $(KIT_CELLS)

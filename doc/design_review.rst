@@ -248,9 +248,10 @@ the row of ``signoff/pending`` that waits for it is named instead.
        the rest of the macro exceeds the sleep current row.
      - high
      - Only the sleep handshake, the reset synchroniser and the clock gate's flop stay on VDD
-       (7 flops). The access registers sit on VDDP and are cleared while clamped, and the clock
-       gate is an AND of CLK and a flop that closes on a falling edge, so no node moves while
-       it is closed.
+       (six storage cells, written as kit cells in the RTL, each holding 0 asleep where it can,
+       with no buffers of the flow on VDD). The access registers sit on VDDP and are cleared
+       while clamped, and the clock gate is an AND of CLK and a flop that closes on a falling
+       edge, so no node moves while it is closed.
      - sleep testbench at fast_hot (``sleep_current``); the controller's leakage testbench
        (``make controller-leakage``), recorded in the README.
    * - L17

@@ -99,8 +99,9 @@ def sleep_plot(folder):
     save(figure, axes, "sleep_temperature.png")
 
 
+# a folder given as - leaves its curve as it is
 if len(sys.argv) != 4:
-    sys.exit("usage: plots.py TRIMS_DIR OFFSET_DIR SLEEP_DIR")
-access_plot(sys.argv[1])
-offset_plot(sys.argv[2])
-sleep_plot(sys.argv[3])
+    sys.exit("usage: plots.py TRIMS_DIR|- OFFSET_DIR|- SLEEP_DIR|-")
+for plot, folder in zip([access_plot, offset_plot, sleep_plot], sys.argv[1:]):
+    if folder != "-":
+        plot(folder)

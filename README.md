@@ -207,11 +207,13 @@ with the full header in CI's run), with no wrong bit over 1008 and no wake error
 testbench on that copy (`signoff sim benches/blocks.toml header_release`) 22.8 ns at slow_cold
 and 16.2 ns at typical.
 
-**Controller leakage** (`make controller-leakage`, commit e51ac46): the flow's netlist asleep
-at fast_hot with CLK running at 50 MHz, averaged over two clock periods, drew 0.344 uA
-(0.318 uA with CLK held low). A lone kit lgcp_1, closed, drew 0.703 uA with CLK running
-(0.017 uA held), and the controller's own clock gate alone 0.040 uA (0.035 uA). Seven flops sit
-on VDD and 26 on VDDP, in 29 and 194 cells.
+**Controller leakage** (`make controller-leakage`, commit 09f9fc3): the flow's netlist asleep
+at fast_hot with CLK running at 50 MHz, averaged over two clock periods, drew 0.181 uA in its
+22 cells on VDD, against 0.350 uA in 30 cells on the netlist of commit 8d81662. Six storage
+cells sit on VDD and 26 flops on VDDP. The breakdown by cell, and the kit cells' leakage by
+state beside their Liberty figures, are in the design failures (always-on controller). On
+commit e51ac46 a lone kit lgcp_1, closed, drew 0.703 uA with CLK running (0.017 uA held), and
+the controller's own clock gate alone 0.040 uA (0.035 uA).
 
 **Sleep leakage of the hold latches, the isolation gate and the header** (`signoff sim
 benches/blocks.toml rest_leakage` at the five corners, commit e9b29d1, and on a copy with the
@@ -403,6 +405,7 @@ Runs outside the sign-off, each into its own folder under `build/`:
 | `make tolerance` | the read testbench and the macro sequence in pieces at the first cut's tolerances and at the benches' own, at typical (`benches/tolerance.toml`) |
 | `make tolerance-sleep` | the sleep testbench at its own reltol of 1e-3 and at 1e-4, at typical |
 | `make sleep-temperature` | the sleep testbench at the fast corner's process and supply at 0, 27, 55 and 85 C |
+| `make plot-sleep` | the datasheet's sleep curve alone, from the folder of `make sleep-temperature` |
 | `make sleep-cycles` | ten sleeps of the checkerboard, each woken into reads of two rows, at fast_hot and slow_cold, five a testbench, with `benches/cycles.toml` |
 | `make model-trend` | the model bench at trims 0 and 3, at typical |
 | `make model-parameters` | the model's parameters at typical for the logic bench (`model/typical.svh`) |
