@@ -456,9 +456,10 @@ if {$tolerance eq "bench" && $bench ne "sleep"} {
 }
 puts "option klu"
 if {$bench eq "sleep"} {
-    puts "* at slow_cold the operating point falls back to a transient one, which failed on a too small"
-    puts "* timestep in 100 ns steps with the array's source and bitlines floating; 10 ns steps get through"
-    puts "optran 1 1 1 10n 10u 0"
+    puts "* the operating point is a transient one in 10 ns steps over 10 us: at slow_cold, with the"
+    puts "* array's source and bitlines floating, gmin and source stepping fail, and the transient"
+    puts "* operating point that follows them failed on a too small timestep"
+    puts "optran 0 0 0 10n 10u 0"
 }
 # the reset testbench keeps 1e-4: at 1e-3 it stopped at slow_cold on a too small timestep
 if {$bench in {macro sleep cycles} && $tolerance eq "bench"} {

@@ -45,7 +45,7 @@ if {$variant eq "cells"} {
     puts "+ controller_cosim"
 }
 puts ""
-puts "* periphery supply"
+puts "* periphery supply, and the array's footer and retention clamp"
 puts "xheader header_n vdd vddp vss header"
 puts "xretention header_n vssa vdd vss retention"
 puts ""
