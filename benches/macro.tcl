@@ -456,10 +456,10 @@ if {$tolerance eq "bench" && $bench ne "sleep"} {
 }
 puts "option klu"
 if {$bench eq "sleep"} {
-    puts "* the operating point is a transient one in 10 ns steps over 10 us: at slow_cold, with the"
-    puts "* array's source and bitlines floating, gmin and source stepping fail, and the transient"
-    puts "* operating point that follows them failed on a too small timestep"
-    puts "optran 0 0 0 10n 10u 0"
+    puts "* at slow_cold, with the array's source and bitlines floating, gmin and source stepping"
+    puts "* fail, and the transient operating point that follows them failed on a too small timestep"
+    puts "* in its default 100 ns steps over 10 us; 10 ns steps over 1 us get through"
+    puts "optran 1 1 1 10n 1u 0"
 }
 # the reset testbench keeps 1e-4: at 1e-3 it stopped at slow_cold on a too small timestep
 if {$bench in {macro sleep cycles} && $tolerance eq "bench"} {

@@ -609,3 +609,16 @@ Always-on controller above its share of the sleep current
    clock-to-output delay from the rising edge fell from 1.42 to 1.35 ns at the slow corner.
    The largest clock-to-output figure, 1.76 ns, is now the clear's release from the falling
    edge to the address outputs, which are held at zero then and do not move.
+
+Sleep testbench's operating point at slow_cold
+   With the array's source and the bitlines floating, the sleep testbench at slow_cold stopped
+   in its operating point: gmin and source stepping failed on the controller's unpowered
+   flops, as before, and the transient operating point that ngspice falls back to then failed
+   on a too small timestep in its default 100 ns steps over 10 us (commit 96783e3). The same
+   fallback in 10 ns steps over 10 us failed as well, and 10 ns steps over 1 us
+   (``optran 1 1 1 10n 1u 0``, as for the read at trim 1 above) got through (content of
+   commit 64fa1a3 with the change). A transient operating point from the start
+   (``optran 0 0 0 10n 10u 0``) got through too, but at fast_hot it left the array's source
+   at 9 mV, where the operating point gives 0.41 V, and the array's share at 0.224 uA against
+   0.104 uA; it was not kept. The option changes only the fallback, so wherever gmin stepping
+   finds the operating point, at fast_hot among them, every figure is the same as without it.
