@@ -322,7 +322,10 @@ if {$wake_read >= 0} {
     puts "vmid mid 0 {vdd/2}"
     puts "vmidgate mgate 0 pwl(0 0 [pwl_pulse $mid_on $mid_off])"
     puts "xmid vddp mgate mid 0 sg13_lv_nmos w=16u l=0.13u ng=8"
-    puts "vdischarge dgate 0 pwl(0 0 [pwl_pulse $discharge_on $discharge_off])"
+    # the sleep testbench also holds the rail at ground through its operating point, where the
+    # controller's unpowered flops on it left gmin stepping without a solution at slow_cold
+    set held [expr {$bench eq "sleep" ? "0 {vdd} 5.000n {vdd} 5.100n 0" : "0 0"}]
+    puts "vdischarge dgate 0 pwl($held [pwl_pulse $discharge_on $discharge_off])"
     puts "xdischarge vddp dgate 0 0 sg13_lv_nmos w=4u l=0.13u ng=2"
     puts ""
     puts "* output latches forced to the opposite of the wake word while the rail returns: one inner"
@@ -401,12 +404,15 @@ proc bit_errors {got want {indent ""}} {
 if {$tolerance ne "first"} {
     set windows {}
     foreach read $reads { lappend windows [expr {[edge_time [lindex $read 0]] + 1.5}] 3.0 }
-    lappend windows [expr {[edge_time $reset_wake_edge] + 1.0}] 8.0
+    # the transistor-level controller's rail still rises at slow_cold when the 8 ns end, and
+    # the sleep testbench stopped on a too small timestep there, so its windows are longer
+    set rail_span [expr {$bench eq "sleep" ? 12.0 : 8.0}]
+    lappend windows [expr {[edge_time $reset_wake_edge] + 1.0}] $rail_span
     foreach index $reset_cases {
         set reset_at [expr {[edge_time $index] + [dict get [lindex $cycles $index] reset_at]}]
         lappend windows [expr {[edge_time $index] + 1.0}] 3.0 [expr {$reset_at + 1.2}] 2.0
     }
-    if {$wake_read >= 0} { lappend windows [expr {$release + 1.0}] 8.0 }
+    if {$wake_read >= 0} { lappend windows [expr {$release + 1.0}] $rail_span }
     foreach edge $releases { lappend windows [expr {$edge + 1.0}] 8.0 }
     # the sleep testbench also steps finely where the clamps let go, half a period after
     # release: with its array and controller sense sources it stopped there at typical

@@ -622,3 +622,14 @@ Sleep testbench's operating point at slow_cold
    at 9 mV, where the operating point gives 0.41 V, and the array's share at 0.224 uA against
    0.104 uA; it was not kept. The option changes only the fallback, so wherever gmin stepping
    finds the operating point, at fast_hot among them, every figure is the same as without it.
+
+Sleep testbench's rail at slow_cold
+   The sleep testbench at slow_cold then stopped on a too small timestep at 79.59 ns, on the
+   node vdd, at reltol 1e-3 and at 1e-4 alike. The header had turned on at 70 ns, and with the
+   transistor-level controller the rail was still at 1.02 V when the 8 ns of 50 ps breakpoints
+   after the wake edge ended at 79 ns. Its operating point, with gmin and source stepping
+   failing and the transient fallback taking over, had also been fragile: the same deck found
+   it with one controller netlist and not with the other. The sleep testbench now holds the rail
+   at ground through its operating point with the bench's discharge device, so that gmin
+   stepping finds it at slow_cold, and its breakpoint windows after the wake edge and the
+   release are 12 ns long. The other testbenches are unchanged.
