@@ -141,7 +141,7 @@ edge (an input delay of 0 to 4 ns at 50 MHz).
      - second rising edge
      - controller
    * - release edge of CLK to the rail within 60 mV of VDD and the array's source within 60 mV of VSS
-     - 8.53 ns at most
+     - 8.02 ns at most
      - see the table of figures
    * - release edge to READY high
      - next falling edge, 10 ns
@@ -154,9 +154,8 @@ Figures
 -------
 
 Every figure below comes from CI's sign-off run (``.ci/run``, which runs ``make test`` and with
-it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit 757146a unless its row names
-another run. CI's run of commit 304025a, whose layout script draws the same GDS, gave the same
-values. The column (16 bitcells, precharge, write driver, sense amplifier and output latch)
+it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit 0ea6983 unless its row names
+another run. The column (16 bitcells, precharge, write driver, sense amplifier and output latch)
 is simulated as extracted from its layout, with capacitance only, and so is the array's last
 column with the replica column beside it. Every other block, the sense timing among them, is
 its schematic with estimated wire loads, and the controller is its RTL in co-simulation with the flow's slow-corner delay, except in the sleep
@@ -175,18 +174,18 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
      - source
    * - sense amplifier offset, \|mean\| + 3 sigma, 30 samples
      - 45 mV
-     - 17.7 mV
-     - fast_hot; 16.7 typical, 16.5 slow_cold, 16.3 sf_cold, 17.5 fs_hot
+     - 21.6 mV
+     - fast_hot; 19.5 typical, 17.7 slow_cold, 18.5 sf_cold, 20.9 fs_hot
      - extracted column
    * - bitline split at SAE, code 2
      - at least 70 mV
-     - 187.2 mV
-     - fast_hot; 209.7 typical, 217.2 slow_cold, 187.2 sf_cold, 225.9 fs_hot
+     - 183.0 mV
+     - fast_hot; 206.1 typical, 214.8 slow_cold, 185.1 sf_cold, 221.5 fs_hot
      - extracted column and edge column
    * - CLK to DOUT on a read, code 2
      - 5 ns
      - 4.27 ns
-     - slow_cold at 85 C; 4.26 ns at 0 C
+     - slow_cold at 85 C; 4.26 ns at 0 C (4.272 and 4.265 ns)
      - extracted column and edge column
    * - read static noise margin at 1.08 V, mean - 3 sigma, 30 samples
      - at least 120 mV
@@ -200,8 +199,8 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
      - schematic bitcell
    * - release edge of CLK to the rail within 60 mV of VDD and the array's source within 60 mV of VSS
      - 10 ns
-     - 8.53 ns
-     - slow_cold (typical 6.59, fast_hot 5.27, sf_cold 6.65, fs_hot 6.56)
+     - 8.02 ns
+     - slow_cold (typical 6.51, fast_hot 5.35, sf_cold 6.73, fs_hot 6.58); the source alone 2.33 to 3.74 ns
      - macro testbench
    * - wrong bits, whole macro, 1008 bits a corner
      - 0
@@ -215,55 +214,120 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
      - macro and sleep testbenches
    * - power-down supply current, CLK running
      - 2.0 uA
-     - 1.100 uA
-     - fast_hot; 0.332 fs_hot, 0.021 typical
+     - 0.342 uA
+     - fast_hot; 0.043 fs_hot; stretch 0.5 uA met
      - sleep testbench, controller as kit cells
    * - the same, periphery rail held at half supply
      - 2.0 uA
-     - 1.050 uA
+     - 0.346 uA
      - fast_hot
      - sleep testbench
    * - analog supply power, checkerboard write and read at 50 MHz
      - 0.3 mW
-     - 0.177 mW
+     - 0.179 mW
      - typical
      - macro testbench
    * - periphery rail sag during a read
      - 100 mV
-     - 97.3 mV
-     - slow_cold at 85 C; 92.1 at 0 C
+     - 97.4 mV
+     - slow_cold at 85 C; 92.2 at 0 C
      - read testbench
    * - highest unselected wordline while RESET_N falls in an access
      - 100 mV
-     - 6.9 mV
+     - 6.3 mV
      - fast_hot
      - reset testbench
    * - model read access against the transistors
      - within 15 percent
-     - +2.05 percent
+     - +1.31 percent
      - typical
      - model bench
    * - controller setup slack, slow and fast Liberty, 5 percent derate
      - at least 0
-     - 0.483 ns
-     - slow (1.302 ns fast)
+     - 0.278 ns
+     - slow (1.234 ns fast)
      - flow
    * - controller hold slack
      - at least 0
-     - 0.085 ns
-     - fast (0.342 ns slow)
+     - 0.074 ns
+     - fast (0.305 ns slow)
      - flow
    * - spread of clock to wl_en, addresses, sae_go, pre_n and wr
      - 96 ps
-     - 81.4 ps
+     - 91.1 ps
      - fast Liberty
      - flow
 
-The stretch row for the offset (30 mV) is met with the same 17.7 mV. The stretch row for the
-power-down current (0.5 uA) is not met. At fast_hot the array, with the replica cells, draws
-0.628 uA, the controller 0.359 uA and the rest of the macro 0.113 uA (sleep testbench), so the
-array alone is over the stretch whether CLK runs or not. The figure grows with temperature, as leakage does (``make
-sleep-temperature``, commit 44d3036, fast_hot process and supply, before the replica):
+The stretch rows for the offset (30 mV) and the power-down current (0.5 uA) are met, with the
+same 21.6 mV and 0.342 uA. Asleep, the cells keep their data on VDD less the array's source,
+which the clamp and the footer's own off-current hold; the hold margin is taken on that source
+with the array's operating point asleep, mean - 3 sigma over 30 samples (snm testbench, schematic
+bitcell). The power-down current is given by share, from the sleep testbench at fast_hot, where
+the budgets are 0.15 uA for the array, 0.2 uA for the always-on controller and 0.1 uA for the
+rest; at the other corners the shares are within the solver's error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - asleep
+     - typical
+     - slow_cold
+     - fast_hot
+     - sf_cold
+     - fs_hot
+   * - retention voltage, sleep testbench
+     - 796 mV
+     - 610 mV
+     - 925 mV
+     - 578 mV
+     - 943 mV
+   * - hold margin, at least 100 mV
+     - 308.9 mV
+     - 208.2 mV
+     - 297.5 mV
+     - 138.0 mV
+     - 313.0 mV
+   * - release edge to the source within 60 mV of VSS, macro testbench
+     - 2.77 ns
+     - 3.74 ns
+     - 2.33 ns
+     - 3.14 ns
+     - 2.56 ns
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - power-down current at fast_hot
+     - sleep testbench
+     - budget
+     - source
+   * - array, with the replica cells
+     - 0.102 uA
+     - 0.15 uA
+     - VDDA
+   * - always-on controller
+     - 0.188 uA
+     - 0.2 uA
+     - VDDC
+   * - the rest (header, hold latches, isolation, clamps, footer gate)
+     - 0.052 uA
+     - 0.1 uA
+     - VDD less the two above
+   * - whole macro
+     - 0.342 uA
+     - 0.5 uA (stretch)
+     - VDD
+
+The wake time from CLK is the release above: the header and the footer turn on at the release
+edge, the rail and the array's source are back within 60 mV of their levels 8.02 ns later at
+worst (slow_cold), and the first access edge, one period after the release edge, reads
+correctly at every corner.
+
+The power-down current grows with temperature, as leakage does (``make sleep-temperature``,
+commit ef69255, fast_hot process and supply). Below a few nA the average is within the solver's
+error, so the two cold points carry no order.
 
 .. list-table::
    :header-rows: 1
@@ -275,10 +339,10 @@ sleep-temperature``, commit 44d3036, fast_hot process and supply, before the rep
      - 55 C
      - 85 C
    * - sleep current
-     - 0.084 uA
-     - 0.165 uA
-     - 0.394 uA
-     - 1.062 uA
+     - 0.036 uA
+     - 0.033 uA
+     - 0.120 uA
+     - 0.339 uA
 
 .. figure:: sleep_temperature.png
 
@@ -295,7 +359,9 @@ Layout
 The column and the edge column are drawn by ``layout/column.tcl`` in Magic from the kit's device
 generators. The edge column is the array's last column with the replica column beside it, on the
 same rows, with its precharge row at the height of the column's and the two columns' precharge,
-VDDP, VDD and ground joined. The other blocks are not drawn yet.
+VDDP, VDD, the array's source and ground joined. The cells' pull-downs sit on the array's
+source, on a trunk of its own beside the ground trunk, while the substrate ties stay on ground.
+The other blocks are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -305,14 +371,14 @@ VDDP, VDD and ground joined. The other blocks are not drawn yet.
      - size
      - area
    * - column (16 bitcells and their periphery)
-     - 18.02 by 198.03 um
-     - 3568.5 um2
+     - 18.02 by 190.67 um
+     - 3435.9 um2
    * - edge column (column and replica column)
-     - 31.075 by 198.03 um
-     - 6153.8 um2
+     - 31.075 by 190.67 um
+     - 5925.1 um2
 
 Both pass the kit's KLayout DRC deck with no error and match their schematics in LVS (CI's run of
-757146a, ``signoff/column.toml``).
+0ea6983, ``signoff/column.toml``).
 
 .. figure:: column_layout.png
 

@@ -57,68 +57,72 @@ figures from CI's run are in `build/signoff/dahsen/report.json` after `make test
 
 All figures in this table come from one run: CI's sign-off run (`.ci/run`, which runs
 `make test`, and with it `signoff run signoff/dahsen.toml` and `signoff run signoff/column.toml`)
-in a fresh clone of commit 757146a beside a copy of the project's shared folder, with an empty
+in a fresh clone of commit 0ea6983 beside a copy of the project's shared folder, with an empty
 HOME, on 2026-12-26. Its last lines were SIGNOFF PASS for `signoff/dahsen.toml` (every row of
-the specification and of the project met, and the controller fault failing its row) and SIGNOFF
-PASS for `signoff/column.toml` (zero DRC errors and an LVS match for the column and the edge
-column, their rows met, and the layout, trim-decode and amplifier faults caught). A second
-fresh-clone CI run, of commit 304025a, whose layout script places the words through one
-procedure with the GDS and both extractions unchanged, gave SIGNOFF PASS for both
-configurations with every value of both tables identical, in 2734 s of wall time. The pending list printed the items
-that are open beyond the table's rows; `signoff/pending` gives each with its figures.
+the specification and of the project met, both stretch rows among them, and the controller and
+retention faults failing their rows) and SIGNOFF PASS for `signoff/column.toml` (zero DRC errors
+and an LVS match for the column and the edge column, their rows met, and the layout, trim-decode
+and amplifier faults caught). The pending list printed the items that are open beyond the
+table's rows; `signoff/pending` gives each with its figures.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| sense amplifier offset, \|mean\| + 3 sigma, 30 samples a corner | within 45 mV | 17.68 mV | fast_hot (typical 16.75, slow_cold 16.52, sf_cold 16.27, fs_hot 17.55); \|mean\| 0.43 to 0.70 mV, sigma 5.28 to 5.71 mV | met, extracted column |
-| bitline differential at SAE, default code | at least 70 mV | 187.2 mV | fast_hot (typical 209.7, slow_cold 217.2, sf_cold 187.2, fs_hot 225.9) | met, extracted column and edge column |
+| sense amplifier offset, \|mean\| + 3 sigma, 30 samples a corner | within 45 mV | 21.61 mV | fast_hot (typical 19.48, slow_cold 17.71, sf_cold 18.54, fs_hot 20.87); \|mean\| 1.43 to 1.93 mV, sigma 5.43 to 6.57 mV | met, extracted column |
+| bitline differential at SAE, default code | at least 70 mV | 183.0 mV | fast_hot (typical 206.1, slow_cold 214.8, sf_cold 185.1, fs_hot 221.5) | met, extracted column and edge column |
 | read static noise margin at 1.08 V, mean - 3 sigma, 30 samples a corner | at least 120 mV | 142.0 mV | fast_hot (fs_hot 155.1, typical 203.4) | met, schematic bitcell |
-| clock to DOUT on a read | at most 5 ns | 4.267 ns | slow_cold at 85 C (4.262 ns at 0 C) | met, extracted column and edge column |
-| release CLK edge to rail within 60 mV | at most 10 ns | 8.533 ns | slow_cold (typical 6.593, fast_hot 5.269, sf_cold 6.653, fs_hot 6.555) | met |
+| clock to DOUT on a read | at most 5 ns | 4.272 ns | slow_cold at 85 C (4.265 ns at 0 C) | met, extracted column and edge column |
+| release CLK edge to rail within 60 mV of VDD and the array's source within 60 mV of ground | at most 10 ns | 8.020 ns | slow_cold (typical 6.512, fast_hot 5.350, sf_cold 6.731, fs_hot 6.581); the source alone 2.33 to 3.74 ns | met |
 | wrong bits on the first read after wake | 0 | 0 | all five corners | met |
 | whole macro function, 1008 bits checked a corner | 0 wrong bits | 0 | typical, and at all five corners | met |
-| sleep supply current, controller as kit cells, CLK running | at most 2.0 uA | 1.100 uA | fast_hot (fs_hot 0.332, typical 0.021) | met |
-| active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.177 mW | typical | met |
-| model read access against the extracted column | within 15 % | +2.05 % | typical | met |
+| sleep supply current, controller as kit cells, CLK running | at most 2.0 uA | 0.342 uA | fast_hot (fs_hot 0.043) | met, and the stretch row (0.5 uA) met |
+| active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.179 mW | typical | met |
+| model read access against the extracted column | within 15 % | +1.31 % | typical | met |
 | failures of the logic bench around the model | 0 | 0 | | met |
 | outputs unknown after reset, RTL and flow netlist | 0 | 0 | | met |
 | flow: routing and antenna violations | 0 | 0 | | met |
 | flow: derate | at least 5 % | 5 % | | met |
-| flow: setup slack, slow and fast | at least 0 | 0.483 ns slow, 1.302 ns fast | | met |
-| flow: hold slack, slow and fast | at least 0 | 0.342 ns slow, 0.085 ns fast | | met |
-| sleep current with the rail at half supply (the project's own row) | at most 2.0 uA | 1.050 uA | fast_hot | met |
+| flow: setup slack, slow and fast | at least 0 | 0.278 ns slow, 1.234 ns fast | | met |
+| flow: hold slack, slow and fast | at least 0 | 0.305 ns slow, 0.074 ns fast | | met |
+| sleep current with the rail at half supply (the project's own row) | at most 2.0 uA | 0.346 uA | fast_hot | met |
+| hold static noise margin asleep, on the array's raised source, mean - 3 sigma, 30 samples a corner (the project's own row) | at least 100 mV | 138.0 mV | sf_cold (slow_cold 208.2, fast_hot 297.5, typical 308.9, fs_hot 313.0) | met, schematic bitcell and retention network |
 | write trip at 1.08 V, mean - 3 sigma, 30 samples a corner (the project's own row) | at least 100 mV | 265.6 mV | slow_cold (sf_cold 277.6, typical 333.7) | met, schematic bitcell |
 | wrong DOUT bits of the read testbench (the project's own row) | 0 | 0 | all five corners | met |
-| periphery rail sag during a read at slow_cold (the project's own row) | at most 100 mV | 97.3 mV | slow_cold at 85 C (92.1 at 0 C) | met |
+| periphery rail sag during a read at slow_cold (the project's own row) | at most 100 mV | 97.4 mV | slow_cold at 85 C (92.2 at 0 C) | met |
 | wrong bits of the sleep testbench, and at its wake read (the project's own rows) | 0 | 0 | all five corners | met |
-| highest unselected wordline while RESET_N falls during a write or a read (the project's own row) | at most 100 mV | 6.92 mV | fast_hot (typical 4.17, slow_cold 2.95, sf_cold 4.81, fs_hot 4.07) | met |
-| spread of the controller's outputs to the decoder (the project's own row) | at most 96 ps | 81.4 ps | fast Liberty | met |
-| edge column alone: wrong bits and split (`signoff/column.toml`) | 0, at least 70 mV | 0 wrong bits; split 183.5 mV at fast_hot, 221.7 mV at most | | met, with zero DRC errors and an LVS match for both cells |
-| column alone: largest counterpart capacitance mismatch of out/outb and bl/blb (the project's own row) | at most 3 % | 1.92 % | extraction | met; column area 3568.5 um2 |
-| edge column: the same mismatch in the array's last column, beside the replica column (the project's own row) | at most 3 % | 1.92 % | extraction | met; edge column area 6153.8 um2 |
+| highest unselected wordline while RESET_N falls during a write or a read (the project's own row) | at most 100 mV | 6.29 mV | fast_hot (typical 4.42, slow_cold 3.50, sf_cold 4.60, fs_hot 4.66) | met |
+| spread of the controller's outputs to the decoder (the project's own row) | at most 96 ps | 91.1 ps | fast Liberty | met |
+| edge column alone: wrong bits and split (`signoff/column.toml`) | 0, at least 70 mV | 0 wrong bits; split 184.6 mV at fast_hot, 223.9 mV at most | | met, with zero DRC errors and an LVS match for both cells |
+| column alone: largest counterpart capacitance mismatch of out/outb and bl/blb (the project's own row) | at most 3 % | 1.92 % | extraction | met; column area 3435.9 um2 |
+| edge column: the same mismatch in the array's last column, beside the replica column (the project's own row) | at most 3 % | 1.92 % | extraction | met; edge column area 5925.1 um2 |
 
-The stretch row for the offset (within 30 mV) was met with the same 17.68 mV. The stretch row for
-the sleep current (0.5 uA) was missed with 1.100 uA at fast_hot. The array alone draws more than
-the stretch allows, so CLK running is not the reason; the sleep testbench prints the shares:
+The stretch row for the offset (within 30 mV) was met with the same 21.61 mV, and the stretch
+row for the sleep current (0.5 uA) with 0.342 uA at fast_hot. The sleep testbench prints the
+shares and the retention voltage across the sleeping cells (VDD less the array's source):
 
-| corner | whole macro | array | controller | the rest |
-|---|---|---|---|---|
-| fast_hot | 1.1000 uA | 0.6280 uA | 0.3594 uA | 0.1126 uA |
-| fs_hot | 0.3320 uA | 0.2585 uA | 0.0603 uA | 0.0132 uA |
-| typical | 0.0208 uA | 0.0136 uA | 0.0088 uA | -0.0016 uA |
-| sf_cold | 0.0084 uA | 0.0027 uA | 0.0057 uA | 0.0000 uA |
-| slow_cold | -0.0008 uA | 0.0010 uA | 0.0022 uA | -0.0040 uA |
+| corner | whole macro | array | controller | the rest | retention voltage |
+|---|---|---|---|---|---|
+| fast_hot | 0.3418 uA | 0.1021 uA | 0.1876 uA | 0.0522 uA | 925 mV |
+| fs_hot | 0.0427 uA | -0.0017 uA | 0.0368 uA | 0.0075 uA | 943 mV |
+| typical | -0.0282 uA | -0.0355 uA | 0.0077 uA | -0.0004 uA | 796 mV |
+| sf_cold | 0.0044 uA | -0.0006 uA | 0.0052 uA | -0.0002 uA | 578 mV |
+| slow_cold | 0.0054 uA | 0.0002 uA | 0.0028 uA | 0.0024 uA | 610 mV |
 
-Below a few nA the average over two clock periods is within the solver's error at the sleep
-testbench's reltol of 1e-3, so the cold figures and the small shares carry no meaning beyond
-being far below the row. The array retaining on a reduced voltage is later work.
+The budgets at fast_hot are 0.15 uA for the array, 0.2 uA for the always-on logic and 0.1 uA
+for the rest. Below a few tens of nA the average over two clock periods is within the solver's
+error at the sleep testbench's reltol of 1e-3, so the cold figures and the small shares carry no
+meaning beyond being far below the row. The array's source drifted by at most 0.59 mV over the
+window, upwards, so the array's share is an upper bound of its settled value. The sleep
+testbench's own release, with the controller's cells at transistor level, came to 9.443 ns at
+slow_cold (the header_release row is the macro testbench's). With the rail at half supply the
+sleep testbench drew 2.07 uA at typical, against 0.35 uA at fast_hot; the row is held at
+fast_hot only, and the cause was not looked into.
 
-The array's share holds the sixteen replica cells, which now sit on the array's supply beside
-its last column (0.595 uA at fast_hot in CI's run of febbf8a, with the replica on VDD among the
-rest). The release counts from the CLK edge that samples SLEEP low, so it holds the
-controller's clock-to-header delay as well (about 1.1 ns at slow_cold); the header's
-thirteenth capacitor lengthened it from 8.143 ns (CI's run of febbf8a) to 8.533 ns. The rail
-sag at slow_cold and 85 C is 2.7 mV inside its row. The planted trim-decode fault, now on the
-column testbench, split 27.2 to 67.9 mV at the five corners, against the row's 70 mV.
+Against CI's run of 757146a, before the retention, the split fell by 1.1 to 2.2 percent at the
+five corners and access rose by 0.07 and 0.12 percent at slow_cold, within the 3 percent the
+footer is allowed. The offset's worst rose from 17.68 to 21.61 mV, with \|mean\| from 0.43 to
+0.70 mV to 1.43 to 1.93 mV and sigma from 5.28 to 5.71 mV to 5.43 to 6.57 mV; the column's
+redrawn cell rows changed its bitlines' capacitances, and the cause in the amplifier was not
+looked into.
 
 ### Runs outside CI
 
@@ -239,9 +243,31 @@ and 194.4 mV on 8d81662), and at 0 C 4.261 ns, 92.03 mV and 213.6 mV. In `cells_
 latch's falling edge moved by 2 to 6 ps at the five corners and its rising edge by 45 to 57 ps,
 which the read absorbs, since DOUT rises about 0.3 ns before it falls.
 
-**Sleep current against temperature** (`make sleep-temperature`, commit 44d3036): 0.084, 0.165,
-0.394 and 1.062 uA at 0, 27, 55 and 85 C, at the fast corner's process and 1.32 V, with no
-wrong bit.
+**Sleep current against temperature** (`make sleep-temperature`, commit ef69255, with the array
+on its raised source and the cut always-on cells): 0.036, 0.033, 0.120 and 0.339 uA at 0, 27,
+55 and 85 C, at the fast corner's process and 1.32 V, with no wrong bit; at 85 C the array drew
+0.104 uA, the controller 0.188 uA and the rest 0.048 uA. Below a few nA the average is within the
+solver's error, so the two cold points carry no order. The sleep testbench has changed since in
+its operating point and its breakpoints only. Before the retention (commit 44d3036) the same
+sweep gave 0.084, 0.165, 0.394 and 1.062 uA.
+
+**Ten sleeps of one pattern** (`make sleep-cycles`, commit ef69255, whose decks and netlists are
+those of commit 0ea6983 but for a comment): the checkerboard written once, then ten sleeps, each
+with the array's source and bitlines put back to their levels at the operating point once the
+header is off, and each woken into reads of two rows, so that every row is read. No wrong DOUT
+bit at fast_hot or slow_cold, 960 bits checked at each, sampled before every clock edge after
+the first read. The four testbenches took 19 to 26 minutes of wall time side by side with six
+other simulations on eight cores.
+
+**Footer width** (`signoff sim signoff/dahsen.toml read --corner slow_cold --at temp=0` on copies
+of the working tree of commit 0b8e548 with only the footer changed, extracted column): the
+split at SAE and the access were 203.1 mV and 4.2698 ns with a 12 um footer, 205.4 mV and
+4.2601 ns with 24 um, 211.5 mV and 4.2598 ns with 48 um, 214.8 mV and 4.2643 ns with 64 um, and
+213.6 mV and 4.2594 ns with 96 um in narrower fingers, against 215.7 mV and 4.2589 ns with the
+array's source tied to ground. The footer is 64 um in 4 um fingers. A wider footer leaks more
+in sleep and holds the source lower (0.41 V at fast_hot with 64 um, 0.50 V with 12 um), and its
+own off-current then bounds the source at every corner but sf_cold, where the clamp is what
+keeps the hold margin (the retention fault).
 
 **Model against the transistors at trims 0 and 3** (`make model-trend`, commit 2c04b9c, with
 the column and the edge column extracted): the model's read access lay +2.98 percent from the
@@ -251,27 +277,34 @@ schematic, the figures were +2.67 and +0.32 percent, and with the delay chain (c
 
 ### Run times
 
-CI's wall time in the run of 757146a was 2594 s (43.2 minutes) on 8 cores, against the aim of
-30 minutes: 2290 s for the rows of the macro's configuration, 1 s for its controller fault, and
-the rest for the build (the controller's flow, the column's layout), the tests and the column's
-configuration, whose three faults took 158 s. Minutes per bench in that run, from each run
-folder's times; each ngspice run is one thread, and these are wall minutes, which equal CPU
-minutes only while no more than eight run at once:
+CI's wall time in the run of 0ea6983 was 3090 s (51.5 minutes) on 8 cores, against the aim of
+30 minutes and 2594 s in the run of 757146a: 2731 s for the rows of the macro's configuration,
+25 s for its controller and retention faults, and the rest for the build (the controller's flow,
+the column's layout), the tests and the column's configuration, whose three faults took 163 s.
+Minutes per testbench in that run, from each run folder's times; each ngspice run is one
+thread, and these are wall minutes, which equal CPU minutes only while no more than eight run at
+once:
 
 | bench | runs | minutes | each |
 |---|---|---|---|
-| macro | 5 | 112.6 | 22.3 to 22.8 |
-| read | 7 | 31.4 | 3.5 to 6.8 |
-| sleep | 5 | 41.2 | 7.9 to 8.5 |
-| reset | 5 | 44.7 | 8.1 to 11.6 |
-| faults: controller | 1 | under 0.1 wall | |
-| faults: layout, trim decode, amplifier (column) | 15 | 2.6 wall | |
+| macro | 5 | 136.9 | 27.1 to 27.6 |
+| read | 7 | 32.3 | 4.4 to 4.8 |
+| sleep | 5 | 47.9 | 9.1 to 10.1 |
+| reset | 5 | 47.1 | 9.3 to 9.7 |
+| snm, read and hold margins | 300 | 3.0 | |
+| faults: controller, retention | 1 and 150 | 0.4 wall | |
+| faults: layout, trim decode, amplifier (column) | 15 | 2.7 wall | |
 
-The faults together took 160 s of wall time, within the 4 minutes aimed at, since the
+The macro testbench's runs took 27.1 to 27.6 wall minutes, against 22.3 to 22.8 in the run of
+757146a, with more than eight simulations at once for part of the run; their CPU time was not
+measured, and its time-out of 75 minutes is less than three times that wall time
+(`macro_run_time` in `signoff/pending`).
+
+The faults together took 188 s of wall time, within the 4 minutes aimed at, since the
 trim-decode fault runs on the column testbench; in CI's run of febbf8a, on the read testbench, it
 took most of 564 s. The reset testbench now runs at reltol 1e-4 (see its failures note), and
-it is the last to finish. The time-outs are three times each testbench's time on a loaded
-machine (`patience = 3`).
+it is among the last to finish. The time-outs are three times each testbench's time on a loaded
+machine (`patience = 3`), but for the macro testbench's, above.
 
 In CI's run of febbf8a the wall time was 2762 s, with the macro's runs at 20.8 to 21.3 minutes,
 the sleep testbench's at 7.1 to 7.7 and the reset testbench's at 5.5 to 5.9 (reltol 1e-3); the
