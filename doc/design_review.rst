@@ -321,7 +321,8 @@ the row of ``signoff/pending`` that waits for it is named instead.
        its own, and the sleep testbench reads the array, the controller and the rest through
        zero-volt sources. The array retains on a raised source in sleep: the cells' pull-downs
        sit on ``vssa``, which a footer holds at ground while the header is on and which a
-       clamp of two diodes bounds near 0.5 V in sleep, and the bitlines float. The hold
+       clamp of two diodes bounds at 0.38 to 0.50 V in sleep over the five corners (CI of
+       0ea6983), and the bitlines float. The hold
        margin at that source is a row of the project's own.
      - sleep testbench at every corner (``sleep_array_ua``, ``sleep_controller_ua``,
        ``sleep_rest_ua``, ``retention_mv``, ``release_ns`` with the source's return), recorded
