@@ -9,12 +9,12 @@ KIT_CELLS := $(BUILD)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
 
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-GENERATED := levels/array.sp levels/macro.sp levels/macro_cells.sp benches/macro.sp benches/read.sp benches/sleep.sp \
-             benches/reset.sp
+GENERATED := levels/array.sp levels/array_slice.sp levels/macro.sp levels/macro_cells.sp benches/macro.sp benches/read.sp benches/sleep.sp \
+             benches/sense.sp benches/reset.sp
 
 .PHONY: all cosim generated check-generated test-model test-rtl test-measures flow controller-netlist reset-test controller-leakage signoff test \
         macro-typical fit blocks crossings offset-300 trims tolerance header-quarter clean layout layout-picture signoff-column rules \
-        sleep-temperature sleep-cycles tolerance-sleep plots plot-sleep model model-trend model-parameters logic-bench logic print-controller-sources
+        sleep-temperature sleep-cycles tolerance-sleep tolerance-sense plots plot-sleep model model-trend model-parameters logic-bench logic print-controller-sources
 
 all: cosim generated
 
@@ -24,6 +24,9 @@ generated: $(GENERATED)
 
 levels/array.sp: levels/array.tcl
 	tclsh $< > $@
+
+levels/array_slice.sp: levels/array.tcl
+	tclsh $< slice > $@
 
 levels/macro.sp: levels/macro.tcl
 	tclsh $< > $@
@@ -40,17 +43,22 @@ benches/read.sp: benches/macro.tcl
 benches/sleep.sp: benches/macro.tcl
 	tclsh $< sleep > $@
 
+benches/sense.sp: benches/macro.tcl
+	tclsh $< sense > $@
+
 benches/reset.sp: benches/macro.tcl
 	tclsh $< reset > $@
 
 # the committed netlists and decks must be what their scripts type out
 check-generated: | $(BUILD)
 	tclsh levels/array.tcl > $(BUILD)/array.sp && cmp $(BUILD)/array.sp levels/array.sp
+	tclsh levels/array.tcl slice > $(BUILD)/array_slice.sp && cmp $(BUILD)/array_slice.sp levels/array_slice.sp
 	tclsh levels/macro.tcl > $(BUILD)/macro.sp && cmp $(BUILD)/macro.sp levels/macro.sp
 	tclsh levels/macro.tcl cells > $(BUILD)/macro_cells.sp && cmp $(BUILD)/macro_cells.sp levels/macro_cells.sp
 	tclsh benches/macro.tcl macro > $(BUILD)/macro_bench.sp && cmp $(BUILD)/macro_bench.sp benches/macro.sp
 	tclsh benches/macro.tcl read > $(BUILD)/read_bench.sp && cmp $(BUILD)/read_bench.sp benches/read.sp
 	tclsh benches/macro.tcl sleep > $(BUILD)/sleep_bench.sp && cmp $(BUILD)/sleep_bench.sp benches/sleep.sp
+	tclsh benches/macro.tcl sense > $(BUILD)/sense_bench.sp && cmp $(BUILD)/sense_bench.sp benches/sense.sp
 	tclsh benches/macro.tcl reset > $(BUILD)/reset_bench.sp && cmp $(BUILD)/reset_bench.sp benches/reset.sp
 
 test-model:
@@ -134,8 +142,8 @@ $(BUILD)/reset_netlist.vvp: tests/reset_tb.sv $(FLOW_NETLIST) $(KIT_CELLS)
 clean:
 	rm -f $(BUILD)/sg13g2_stdcell.v $(BUILD)/controller_cosim.vvp $(BUILD)/controller_tb.vvp
 	rm -f $(BUILD)/reset_rtl.vvp $(BUILD)/reset_netlist.vvp $(BUILD)/reset_rtl.log $(BUILD)/reset_netlist.log
-	rm -f $(BUILD)/array.sp $(BUILD)/macro.sp $(BUILD)/macro_cells.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp
-	rm -f $(BUILD)/sleep_bench.sp $(BUILD)/reset_bench.sp $(BUILD)/signoff.log $(BUILD)/logic_tb.vvp $(BUILD)/logic_bench.log
+	rm -f $(BUILD)/array.sp $(BUILD)/array_slice.sp $(BUILD)/macro.sp $(BUILD)/macro_cells.sp $(BUILD)/macro_bench.sp $(BUILD)/read_bench.sp
+	rm -f $(BUILD)/sleep_bench.sp $(BUILD)/sense_bench.sp $(BUILD)/reset_bench.sp $(BUILD)/signoff.log $(BUILD)/logic_tb.vvp $(BUILD)/logic_bench.log
 
 # block testbenches outside the sign-off run, one folder each under build/blocks
 BLOCKS := benches/blocks.toml
@@ -207,6 +215,16 @@ tolerance-sleep: generated controller-netlist | $(BUILD)
 	for bench in sleep sleep_tight; do \
 	    signoff sim benches/tolerance.toml $$bench --corner typical --out $(BUILD)/tolerance/$$bench || exit 1; \
 	done
+
+# the sense testbench's code 0 at fast_hot, at its own reltol of 1e-3 and at 1e-4 on the array's
+# slice, and at 1e-4 on the whole array
+SENSE_PIECES := sense_slice sense_slice_tight sense_whole_tight
+
+tolerance-sense: generated controller-netlist layout | $(BUILD)
+	tclsh benches/macro.tcl sense -codes 0-0 > $(BUILD)/sense_slice.sp
+	tclsh benches/macro.tcl sense -codes 0-0 -tolerance tight > $(BUILD)/sense_slice_tight.sp
+	tclsh benches/macro.tcl sense -codes 0-0 -array whole -tolerance tight > $(BUILD)/sense_whole_tight.sp
+	signoff sim benches/tolerance.toml $(SENSE_PIECES) --corner fast_hot -j $(JOBS) --out $(BUILD)/tolerance_sense
 
 # ten sleep and wake cycles of the checkerboard at the fast and slow corners, five a testbench
 sleep-cycles: cosim layout

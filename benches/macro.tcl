@@ -1,19 +1,26 @@
 #!/usr/bin/env tclsh
-# tclsh benches/macro.tcl macro|read|sleep|reset > benches/BENCH.sp
+# tclsh benches/macro.tcl macro|read|sleep|sense|reset > benches/BENCH.sp
 # the decks run outside CI go to build/ and are not committed:
 #   tclsh benches/macro.tcl cycles -rows 0-4|5-9 > build/cycles_first.sp|cycles_second.sp (the sleeps, by number)
 #   tclsh benches/macro.tcl macro -piece wake|power ?-rows 0-7? ?-tolerance first? > build/DECK.sp
 #   tclsh benches/macro.tcl sleep -tolerance tight > build/sleep_tight.sp
+#   tclsh benches/macro.tcl sense -codes 0-0 ?-array whole? ?-tolerance tight? > build/DECK.sp
 
-set usage "usage: macro.tcl macro|read|sleep|reset|cycles ?-piece all|wake|power? ?-rows FIRST-LAST? ?-tolerance bench|first|tight?"
+set usage "usage: macro.tcl macro|read|sleep|sense|reset|cycles ?-piece all|wake|power? ?-rows FIRST-LAST? ?-codes FIRST-LAST? ?-array slice|whole? ?-tolerance bench|first|tight?"
 set bench [lindex $argv 0]
-set options [dict merge {-piece all -rows 0-15 -tolerance bench} [lrange $argv 1 end]]
+set options [dict merge {-piece all -rows 0-15 -codes 0-3 -array slice -tolerance bench} [lrange $argv 1 end]]
 set piece [dict get $options -piece]
 set tolerance [dict get $options -tolerance]
 lassign [split [dict get $options -rows] -] power_first power_last
-if {$bench ni {macro read sleep reset cycles} || [dict size $options] != 3 || $piece ni {all wake power}
+lassign [split [dict get $options -codes] -] code_first code_last
+set array [dict get $options -array]
+if {$bench ni {macro read sleep sense reset cycles} || [dict size $options] != 5 || $piece ni {all wake power}
     || $tolerance ni {bench first tight} || ($bench ne "macro" && $piece ne "all")
-    || ($tolerance eq "tight" && $bench ne "sleep")
+    || ($tolerance eq "tight" && $bench ni {sleep sense}) || ($tolerance eq "first" && $bench eq "sense")
+    || $array ni {slice whole} || ($array eq "whole" && $bench ne "sense")
+    || ![string is integer -strict $code_first] || ![string is integer -strict $code_last]
+    || $code_first < 0 || $code_last > 3 || $code_first > $code_last
+    || ($bench ne "sense" && [dict get $options -codes] ne "0-3")
     || ![string is integer -strict $power_first] || ![string is integer -strict $power_last]
     || $power_first < 0 || $power_last >= 16 || $power_first > $power_last
     || ($bench eq "cycles" && $power_last >= 10)} {
@@ -29,13 +36,21 @@ set edge_ns 0.1
 set sample_ns 0.5
 set bits 16
 set rows 16
+# the sense testbench holds the first and last columns of the array and the loads of the rest,
+# so only their bits are checked
+set columns {}
+for {set c 0} {$c < $bits} {incr c} { lappend columns $c }
+if {$bench eq "sense" && $array eq "slice"} { set columns [list 0 [expr {$bits - 1}]] }
+set mask 0
+foreach c $columns { set mask [expr {$mask | (1 << $c)}] }
 
 # stimulus as one list of cycles; each cycle is a dict of pin levels, sampled at its rising edge
 set cycles {}
 set reads {}
+set default_trim 2
 proc cycle {args} {
-    global cycles
-    set defaults {reset_n 1 en 0 we 0 addr 0 din 0 sleep 0}
+    global cycles default_trim
+    set defaults [list reset_n 1 en 0 we 0 addr 0 din 0 sleep 0 trim $default_trim]
     lappend cycles [dict merge $defaults $args]
     return [expr {[llength $cycles] - 1}]
 }
@@ -51,6 +66,10 @@ proc edge_time {index} {
     global period first_edge
     expr {$first_edge + $index * $period}
 }
+
+set codes {}
+for {set code $code_first} {$code <= $code_last} {incr code} { lappend codes $code }
+if {$bench eq "sense"} { set default_trim $code_first }
 
 # reset, then a wake from the asleep state
 cycle reset_n 0 sleep 1
@@ -71,6 +90,22 @@ if {$bench eq "read"} {
     write_row 5 0xAAAA
     write_row 6 0x5555
     set access_read [read_row 5 0xAAAA]
+}
+
+# reads in all four directions of the controller's two toggles at each trim code. The wordline
+# toggle moves on every access and the sense toggle on reads alone, so reads in a row take two of
+# the four directions in turn, and a write between two runs of reads gives the other two. Each
+# code reads rows 0 and 5 in both runs, and every read returns the opposite of the word before
+set trim_reads {}
+if {$bench eq "sense"} {
+    write_row 0 0x5555
+    foreach run {0 1} {
+        write_row 5 0xAAAA [list trim $code_first]
+        foreach trim $codes {
+            lappend trim_reads $trim [read_row 0 0x5555 [list trim $trim]]
+            lappend trim_reads $trim [read_row 5 0xAAAA [list trim $trim]]
+        }
+    }
 }
 
 # reset falling while row 5 is written with zeros or read: just after the launching edge, with
@@ -184,10 +219,12 @@ proc waveform {pin {bit -1}} {
     set points [list 0 $previous]
     set index 0
     set early {}
+    # the trim code moves in the middle of precharge, once the replica wordlines are down
+    set lead [expr {$pin eq "trim" ? $period / 4 : $period / 2}]
     foreach c $cycles {
         set value [level $c $pin $bit]
         if {$value != $previous} {
-            set t [expr {[edge_time $index] - $period / 2}]
+            set t [expr {[edge_time $index] - $lead}]
             if {$early ne ""} { set t $early }
             lappend points [format %.3fn $t] $previous [format %.3fn [expr {$t + $edge_ns}]] $value
             set previous $value
@@ -219,14 +256,20 @@ set stop [edge_time [llength $cycles]]
 set title [dict get {macro "whole macro: checkerboard, sleep, wake and inverse on every row"
                      read "read path: split at sense enable and clock to data out"
                      sleep "sleep: the controller's cells at transistor level, sleep current and wake"
+                     sense "sense timing: the controller's cells at transistor level, split at every trim code"
                      cycles "sleeps of the checkerboard, each woken into reads of two rows"
                      reset "reset during an access: unselected wordlines and the stored ones of row 0"} $bench]
 
 puts $title
 puts "* generated by benches/macro.tcl; do not edit"
-set cells [expr {$bench eq "sleep"}]
+set cells [expr {$bench in {sleep sense}}]
 puts ".include ../[expr {$cells ? "build/flow/controller.sp" : "levels/controller_cosim.sp"}]"
-puts ".include ../levels/array.sp"
+if {$bench eq "sense" && $array eq "slice"} {
+    puts ".include ../levels/array_slice.sp"
+    puts ".include ../benches/column_load.sp"
+} else {
+    puts ".include ../levels/array.sp"
+}
 puts ".include ../levels/[expr {$cells ? "macro_cells.sp" : "macro.sp"}]"
 foreach cell {bitcell retention precharge write_driver sense_amp output_latch column edge_column row_decoder replica_column sense_timing
               header wordline_clamp ctrl_buffer precharge_release data_buffer iso_and dout_hold} {
@@ -273,10 +316,15 @@ puts "vclk clk_src 0 pulse(0 {vdd} [ns [expr {$first_edge - $edge_ns / 2}]] ${ed
 puts "rclk clk_src clk 1k"
 puts ""
 puts "* trim code"
-puts ".param trim=2"
-puts "vtrim1 trim1_src 0 {vdd * floor(trim / 2)}"
+if {$bench eq "sense"} {
+    set trim_sources [list "pwl([waveform trim 1])" "pwl([waveform trim 0])"]
+} else {
+    puts ".param trim=2"
+    set trim_sources {"{vdd * floor(trim / 2)}" "{vdd * (trim - 2 * floor(trim / 2))}"}
+}
+puts "vtrim1 trim1_src 0 [lindex $trim_sources 0]"
 puts "rtrim1 trim1_src trim1 1k"
-puts "vtrim0 trim0_src 0 {vdd * (trim - 2 * floor(trim / 2))}"
+puts "vtrim0 trim0_src 0 [lindex $trim_sources 1]"
 puts "rtrim0 trim0_src trim0 1k"
 puts ""
 set douts {}
@@ -288,6 +336,8 @@ for {set b 0} {$b < $bits} {incr b} {
 puts "xmacro clk reset_n en we addr0 addr1 addr2 addr3 $dins"
 if {$bench eq "sleep"} {
     puts "+ sleep trim0 trim1 $douts ready vdd_macro vdd_control vdd_array vddp 0 macro_cells"
+} elseif {$bench eq "sense"} {
+    puts "+ sleep trim0 trim1 $douts ready vdd vdd vdd vddp 0 macro_cells"
 } else {
     puts "+ sleep trim0 trim1 $douts ready vdd vddc vddp 0 macro"
 }
@@ -304,13 +354,13 @@ puts ""
 puts "* power-up state: without it the operating point leaves every identical latch at its"
 puts "* metastable point, and all of them resolve together in the first nanoseconds. The cells"
 puts "* are set on their high side, since the low side sits on the array's raised source"
-for {set c 0} {$c < $bits} {incr c} {
+foreach c $columns {
     set line ".ic"
     for {set r 0} {$r < $rows} {incr r} { append line " v([column_net $c xcell$r.qb])={vdd}" }
     puts $line
 }
 set line ".ic"
-for {set b 0} {$b < $bits} {incr b} { append line " v([column_net $b xlatch.hold])=0" }
+foreach b $columns { append line " v([column_net $b xlatch.hold])=0" }
 puts $line
 set line ".ic"
 for {set b 0} {$b < $bits} {incr b} { append line " v(dout$b)=0" }
@@ -336,6 +386,13 @@ if {$wake_read >= 0} {
         set node [expr {(($wake_word >> $b) & 1) ? "hold" : "hold_n"}]
         puts "xforce$b [column_net $b xlatch.$node] fgate 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1"
     }
+}
+
+if {$bench eq "sense"} {
+    puts ""
+    puts "* the rail held at ground through the operating point, as in the sleep testbench"
+    puts "vdischarge dgate 0 pwl(0 {vdd} 5.000n {vdd} 5.100n 0)"
+    puts "xdischarge vddp dgate 0 0 sg13_lv_nmos w=4u l=0.13u ng=2"
 }
 
 if {[llength $restores] > 0} {
@@ -369,7 +426,7 @@ for {set index 0} {$index <= [llength $cycles]} {incr index} {
     }
     if {$current < 0} continue
     lappend samples [ns [expr {[edge_time $index] - $sample_ns}]]
-    lappend expects $current
+    lappend expects [expr {$current & $mask}]
     lappend wake_flags [expr {$wake_read >= 0 && $last_read == $wake_read && $index == $wake_read + 1}]
 }
 set accesses {}
@@ -383,6 +440,10 @@ proc word_vector {name nodes} {
     set terms {}
     set weight 1
     foreach node $nodes {
+        if {$node eq ""} {
+            set weight [expr {$weight * 2}]
+            continue
+        }
         lappend terms "$weight * (v($node) gt half)"
         set weight [expr {$weight * 2}]
     }
@@ -406,7 +467,7 @@ if {$tolerance ne "first"} {
     foreach read $reads { lappend windows [expr {[edge_time [lindex $read 0]] + 1.5}] 3.0 }
     # the transistor-level controller's rail still rises at slow_cold when the 8 ns end, and
     # the sleep testbench stopped on a too small timestep there, so its windows are longer
-    set rail_span [expr {$bench eq "sleep" ? 12.0 : 8.0}]
+    set rail_span [expr {$cells ? 12.0 : 8.0}]
     lappend windows [expr {[edge_time $reset_wake_edge] + 1.0}] $rail_span
     foreach index $reset_cases {
         set reset_at [expr {[edge_time $index] + [dict get [lindex $cycles $index] reset_at]}]
@@ -447,6 +508,16 @@ if {$bench in {macro sleep reset cycles}} {
         for {set c 0} {$c < $bits} {incr c} { lappend ones [column_net $c xcell0.q] }
         set saved [concat $douts $wordlines $ones [list xmacro.wl_en xmacro.pre_n_p clk]]
     }
+} elseif {$bench eq "sense"} {
+    # with a 1 ns ceiling it stopped on a too small timestep at a write's clock edge
+    puts ".tran 0.2n [format %.1fn $stop] 0 0.5n"
+    set pairs {}
+    set checked_douts {}
+    foreach c $columns {
+        lappend pairs xmacro.xarray.bl$c xmacro.xarray.blb$c
+        lappend checked_douts dout$c
+    }
+    set saved [concat $checked_douts $wordlines $pairs {vddp xmacro.sae xmacro.sae_go xmacro.wl_en xmacro.pre_n_p clk}]
 } else {
     # the first cut had no step ceiling, so the print step bounded it
     set ceiling [expr {$tolerance eq "first" ? "" : " 0 1n"}]
@@ -456,28 +527,32 @@ if {$bench in {macro sleep reset cycles}} {
 }
 puts ".control"
 puts "set noaskquit"
-if {$tolerance eq "bench" && $bench ne "sleep"} {
+if {$tolerance eq "bench" && !$cells} {
     puts "* xspice devices cut trtol to 1 unless xtrtol is set"
     puts "set xtrtol=7"
 }
 puts "option klu"
-if {$bench eq "sleep"} {
+if {$cells} {
     puts "* at slow_cold, with the array's source and bitlines floating, gmin and source stepping"
     puts "* fail, and the transient operating point that follows them failed on a too small timestep"
     puts "* in its default 100 ns steps over 10 us; 10 ns steps over 1 us get through"
     puts "optran 1 1 1 10n 1u 0"
 }
 # the reset testbench keeps 1e-4: at 1e-3 it stopped at slow_cold on a too small timestep
-if {$bench in {macro sleep cycles} && $tolerance eq "bench"} {
-    puts "* bits, release, average power and the sleep currents hold against reltol 1e-4 (README, run times)"
+if {$bench in {macro sleep sense cycles} && $tolerance eq "bench"} {
+    if {$bench eq "sense"} {
+        puts "* the bits, split and access hold against reltol 1e-4 and the whole array (README, run times)"
+    } else {
+        puts "* bits, release, average power and the sleep currents hold against reltol 1e-4 (README, run times)"
+    }
     puts "option reltol=1e-3"
 }
 puts "save [join $saved { }]"
-if {$bench ne "sleep"} {
+if {!$cells} {
     puts "shell ln -sf \"\$ROOT/build/controller_cosim.vvp\" controller_cosim.vvp"
 }
 puts "run"
-if {$bench eq "sleep"} {
+if {$cells} {
     puts "echo \"run with method \$method, reltol \$reltol\""
 } elseif {$tolerance eq "bench"} {
     puts "echo \"run with method \$method, reltol \$reltol, xtrtol \$xtrtol\""
@@ -492,7 +567,7 @@ puts "let bits_checked = 0"
 
 puts ""
 puts "* dout at every sample"
-word_vector dout_word $douts
+word_vector dout_word [lmap dout $douts { expr {[string range $dout 4 end] in $columns ? $dout : ""} }]
 puts "compose sample_at values [join $samples { }]"
 puts "compose sample_word values [join $expects { }]"
 puts "compose sample_wake values [join $wake_flags { }]"
@@ -505,7 +580,7 @@ puts "  let want = sample_word\[i\]"
 bit_errors got want "  "
 puts "  let errors = errors + wrong"
 puts "  let wake_errors = wake_errors + wrong * sample_wake\[i\]"
-puts "  let bits_checked = bits_checked + $bits"
+puts "  let bits_checked = bits_checked + [llength $columns]"
 puts "  let i = i + 1"
 puts "end"
 
@@ -627,6 +702,57 @@ if {$bench eq "reset"} {
     window_lines $windows [lreplace $wordlines 5 5] $ones
     lappend figures unselected_wordline_mv stored_one_min_mv
 } elseif {$bench in {macro sleep cycles}} {
+    lappend figures overlap_ns
+} elseif {$bench eq "sense"} {
+    puts ""
+    puts "* split at sense enable and clock to dout, the worst of each trim code's four reads"
+    set figures {errors bits_checked split_mv access_ns}
+    # each read's access runs to the last of the bits that it moves, from 0 after the power-up
+    set moving [dict create]
+    set last 0
+    foreach read $reads {
+        lassign $read index word
+        dict set moving [ns [edge_time $index]] [lmap c $columns {
+            expr {(($word ^ $last) >> $c) & 1 ? "dout$c" : [continue]}
+        }]
+        set last $word
+    }
+    foreach trim $codes {
+        set windows {}
+        foreach {code index} $trim_reads {
+            if {$code != $trim} continue
+            set word [lindex [lsearch -inline -index 0 $reads $index] 1]
+            set pair_word 0
+            set pair 0
+            foreach c $columns {
+                set pair_word [expr {$pair_word | ((($word >> $c) & 1) << $pair)}]
+                incr pair
+            }
+            lappend windows [ns [edge_time $index]] [ns [expr {[edge_time $index] + $period / 2}]] $pair_word
+        }
+        split_lines split_trim${trim}_mv xmacro.sae $pairs $windows
+        puts "let access_trim${trim}_ns = 0"
+        foreach {from - -} $windows {
+            set edge [string trimright $from n]
+            puts "let clock_edge = 0"
+            puts "meas tran clock_edge when v(clk)=half rise=1 td=[ns [expr {$edge - 1}]]"
+            access_lines [dict get $moving $from] $from [ns [expr {$edge + $period - $sample_ns}]]
+            puts "if access_ns gt access_trim${trim}_ns"
+            puts "  let access_trim${trim}_ns = access_ns"
+            puts "end"
+        }
+        lappend figures split_trim${trim}_mv access_trim${trim}_ns
+    }
+    puts "let split_mv = 1e6"
+    puts "let access_ns = 0"
+    foreach trim $codes {
+        puts "if split_trim${trim}_mv lt split_mv"
+        puts "  let split_mv = split_trim${trim}_mv"
+        puts "end"
+        puts "if access_trim${trim}_ns gt access_ns"
+        puts "  let access_ns = access_trim${trim}_ns"
+        puts "end"
+    }
     lappend figures overlap_ns
 } else {
     set t_edge [ns [edge_time $access_read]]

@@ -72,3 +72,29 @@ proc window_lines {windows wordlines ones} {
         }
     }
 }
+
+# worst split at sense enable over reads and bitline pairs, signed towards the bit that each
+# pair reads, so that a split the wrong way is negative; each read is the window in which its
+# sense enable must rise, and its word
+proc split_lines {name sense pairs reads} {
+    puts "let $name = 1e6"
+    foreach {from to word} $reads {
+        puts "let sense_edge = -1"
+        puts "meas tran sense_edge when v($sense)=half rise=1 td=$from"
+        puts "if sense_edge gt $to"
+        puts "  let sense_edge = -1"
+        puts "end"
+        set bit 0
+        foreach {bl blb} $pairs {
+            lassign [expr {($word >> $bit) & 1 ? [list $bl $blb] : [list $blb $bl]}] high low
+            puts "let high_at = -1e3"
+            puts "let low_at = 1e3"
+            puts "meas tran high_at find v($high) at=\$&sense_edge"
+            puts "meas tran low_at find v($low) at=\$&sense_edge"
+            puts "if (high_at - low_at) * 1e3 lt $name"
+            puts "  let $name = (high_at - low_at) * 1e3"
+            puts "end"
+            incr bit
+        }
+    }
+}

@@ -67,6 +67,14 @@ source_line w1 {0 0 249 0 250 1.0 251 0 349 0 350 0.6 351 0}
 source_line q0 {0 1.2 149 1.2 150 0.9 151 1.2}
 source_line q1 {0 1.2 249 1.2 250 0.7 251 1.2 349 1.2 350 0.8 351 1.2}
 
+# sense enable through half supply at 100.05 ns and 300.05 ns; there one bitline of each
+# pair sits at 1.1 V and at 1.12 V, the other at 1.2 V
+source_line enable {0 0 100 0 100.1 1.2 200 1.2 200.1 0 300 0 300.1 1.2}
+source_line bl0 {0 1.2}
+source_line blb0 {0 1.2 100 1.2 100.1 1.0 300 1.2 300.1 1.0}
+source_line bl1 {0 1.2 100 1.2 100.1 1.04 300 1.2 300.1 1.04}
+source_line blb1 {0 1.2}
+
 puts ".tran 0.01n 500n 0 0.01n"
 puts ".control"
 puts "set noaskquit"
@@ -122,6 +130,20 @@ show ones_backward stored_one_min_mv
 window_lines $windows {w0 missing} {q0 missing}
 show wordline_missing unselected_wordline_mv
 show ones_missing stored_one_min_mv
+
+set pairs {bl0 blb0 bl1 blb1}
+split_lines split_forward enable $pairs {90n 110n 1 290n 310n 1}
+show split_forward split_forward
+split_lines split_backward enable {bl1 blb1 bl0 blb0} {90n 110n 2 290n 310n 2}
+show split_backward split_backward
+split_lines split_sign enable $pairs {90n 110n 1 290n 310n 0}
+show split_sign split_sign
+split_lines split_late enable $pairs {90n 110n 1 190n 210n 1}
+show split_late split_late
+split_lines split_flat flat $pairs {90n 110n 1}
+show split_flat split_flat
+split_lines split_missing enable {bl0 missing bl1 blb1} {90n 110n 1}
+show split_missing split_missing
 puts ".endc"
 puts ".end"
 close $channel
@@ -176,5 +198,11 @@ expect ones_forward {[near $value 800 1]}
 expect ones_backward {[near $value 800 1]}
 expect wordline_missing {$value > 1e5}
 expect ones_missing {$value < 0}
+expect split_forward {[near $value 80 0.5]}
+expect split_backward {[near $value 80 0.5]}
+expect split_sign {[near $value -100 0.5]}
+expect split_late {$value < -1e5}
+expect split_flat {$value < -1e5}
+expect split_missing {$value < -1e5}
 puts "failures = $failures"
 exit [expr {$failures != 0}]
