@@ -236,7 +236,7 @@ sleep-cycles: cosim layout
 sleep-temperature: generated controller-netlist
 	signoff sim signoff/dahsen.toml sleep --corner fast_hot --at temp=0,27,55,85 -j $(JOBS) --out $(BUILD)/sleep_temperature
 
-# the datasheet's curves, from the folders of make trims, a sign-off run and make sleep-temperature
+# the datasheet's curves, from a sign-off run's folder (the trim codes and the offset) and make sleep-temperature
 PLOT_PYTHON := $(BUILD)/plot-venv/bin/python
 OFFSET_RUN ?= $(BUILD)/signoff/dahsen
 
@@ -245,7 +245,7 @@ $(PLOT_PYTHON):
 	$(PLOT_PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
 plots: $(PLOT_PYTHON)
-	$(PLOT_PYTHON) doc/plots.py $(BUILD)/trims $(OFFSET_RUN) $(BUILD)/sleep_temperature
+	$(PLOT_PYTHON) doc/plots.py $(OFFSET_RUN) $(OFFSET_RUN) $(BUILD)/sleep_temperature
 
 # the sleep curve alone, after make sleep-temperature
 plot-sleep: $(PLOT_PYTHON)

@@ -50,7 +50,7 @@ vtrim1 trim1_src 0 {vdd * floor(trim / 2)}
 rtrim1 trim1_src trim1 1k
 vtrim0 trim0_src 0 {vdd * (trim - 2 * floor(trim / 2))}
 rtrim0 trim0_src trim0 1k
-xtiming sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp 0 sense_timing
+xtiming sae_go wl_en trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp 0 sense_timing
 xrelease pre_in pre_n vddp 0 precharge_release
 xwrite wr_in wr vddp 0 ctrl_buffer
 xdata din d db vddp 0 data_buffer

@@ -90,7 +90,7 @@ xlc15 wlc15 bl wordline_load
 
 * sense timing at trim 0 to 3, each with its replica column and the bitline's wire
 .subckt replica_load sae_go trim0 trim1 sae pre_n vdd vddp
-xtiming sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp 0 sense_timing
+xtiming sae_go sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp 0 sense_timing
 xreplica rbl rblb rwl_base rwl_base rwl_trim0 rwl_trim1 rwl_trim1 rwl_spare rwl_spare rwl_spare
 + rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare pre_n vdd 0 vddp 0 replica_column
 cwire rbl 0 25f

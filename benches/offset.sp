@@ -42,7 +42,7 @@ vreplica_pre replica_pre_src 0 pwl(0 0 0.4n 0 0.5n {vdd})
 rreplica_pre replica_pre_src replica_pre_n 1k
 rtrim1 vddp trim1 1k
 rtrim0 trim0 0 1k
-xtiming sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp 0 sense_timing
+xtiming sae_go sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp 0 sense_timing
 xreplica rbl rblb rwl_base rwl_base rwl_trim0 rwl_trim1 rwl_trim1 rwl_spare rwl_spare rwl_spare
 + rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare rwl_spare replica_pre_n vdd 0 vddp 0 replica_column
 crbl rbl 0 25f

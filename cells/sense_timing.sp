@@ -1,10 +1,19 @@
-.subckt sense_timing sae_go trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp vss
+.subckt sense_timing sae_go wl_en trim0 trim1 rbl rwl_base rwl_trim0 rwl_trim1 rwl_spare sae vddp vss
 * enable path
 * The row decoder's two holding stages are left out, so that the replica wordline leads the
 * selected one by about the detector and driver delay. With the full copy, sae came 0.18 ns
 * later and the default code split 433 mV instead of 217 mV (column testbench, typical).
-xn1 go_n sae_go vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xp1 go_n sae_go vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1
+* The first stage is a nand of sae_go and wl_en, so the replica wordline never starts ahead of
+* the read wordline's enable. The controller's cells send sae_go out first on some reads, by an
+* amount that depends on which way its two toggles move.
+* wl_en, normally the later, is next to the output, and the stack is sized so that with sae_go
+* already high a rising wl_en starts the replica as soon as sae_go did through the inverter that
+* this nand replaced. Both rising together, as from the co-simulated controller, start it a
+* little later
+xn1a go_n wl_en go_x vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xn1b go_x sae_go vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xp1a go_n wl_en vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1
+xp1b go_n sae_go vddp vddp sg13_lv_pmos w=0.6u l=0.13u ng=1
 xn2 go go_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xp2 go go_n vddp vddp sg13_lv_pmos w=1u l=0.13u ng=1
 * this load shortens the lead, so that trim 0 keeps over 100 mV of split at fast_hot

@@ -70,9 +70,9 @@ Operation
 
 Read
   EN high and WE low at a rising edge of CLK start a read of row ADDR. The controller releases
-  precharge and raises the wordline enable and sae_go on that edge. sae_go passes a copy of the
-  row decoder's enable path into a replica wordline, which turns on k replica cells on a
-  replica bitline. The replica column lies beside the array's last column, on the same rows and
+  precharge and raises the wordline enable and sae_go on that edge. The later of the two passes
+  a copy of the row decoder's enable path into a replica wordline, which turns on k replica
+  cells on a replica bitline. The replica column lies beside the array's last column, on the same rows and
   with the same precharge. The replica bitline falls k times faster
   than a read bitline, and when it reaches a detector's trip point sense enable (SAE) rises,
   cuts the amplifier from the bitlines and lets it resolve. DOUT changes within the read access

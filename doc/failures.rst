@@ -633,3 +633,26 @@ Sleep testbench's rail at slow_cold
    at ground through its operating point with the bench's discharge device, so that gmin
    stepping finds it at slow_cold, and its breakpoint windows after the wake edge and the
    release are 12 ns long. The other testbenches are unchanged.
+
+Sense enable ahead of the read wordline
+   With the controller's flow netlist as kit cells at transistor level driving the read path,
+   sae_go left the controller ahead of wl_en on some reads. Each pulse is the XNOR of a
+   rising-edge toggle and its falling-edge copy, gated with the clamp. The wordline toggle moves
+   on every access and the sense toggle on reads alone, so on alternate reads the two move in
+   opposite directions, and the flops' clock-to-Q and the gates' delays differ by direction.
+   The replica wordline started from sae_go and the read wordline from wl_en, so SAE fired
+   that much earlier against the read wordline. The read, macro, trim and model testbenches drive the blocks from the co-simulated
+   controller, whose outputs all leave together, and the sleep testbench, which holds the
+   cells, measured no split. The sense testbench now drives the read path from the cells, with
+   reads in the four directions of the two toggles at every code. On commit 79614ac at
+   fast_hot it split 38.0, 64.6, 114.4 and 211.2 mV at codes 0 to 3, against the 70 mV row
+   (``signoff sim signoff/dahsen.toml sense --corner fast_hot``). The first stage of the sense
+   timing's enable path is now a NAND of sae_go and wl_en, so the replica starts from the later
+   of the two. On working trees of the fix at fast_hot, a stack of 0.6 um devices split
+   128.0 mV at code 0 (the sense testbench), and 1 um devices with the enable path's load cut to
+   0.6 and 1.2 um split 80.3 mV (code 0 of ``make tolerance-sense``, reltol 1e-4), because a
+   late wl_en alone starts the replica sooner than both inputs rising together. The stack is
+   now 0.8 um with the old load, so that a late wl_en starts the replica as soon as sae_go did
+   through the inverter that the NAND replaced, and the sense testbench split 109.8, 140.3,
+   190.5 and 280.7 mV at codes 0 to 3. In the co-simulated testbenches both inputs rise
+   together, and the replica now starts a little later there than before.

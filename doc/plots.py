@@ -13,8 +13,6 @@ import matplotlib.pyplot as plt
 
 DOC = os.path.dirname(os.path.abspath(__file__))
 CORNERS = ["typical", "slow_cold", "sf_cold", "fast_hot", "fs_hot"]
-# the trim table also runs slow_cold's process and supply at 85 C
-TRIM_CORNERS = ["typical", "slow_cold", "slow_hot", "sf_cold", "fast_hot", "fs_hot"]
 
 
 def rows(folder, row):
@@ -42,27 +40,30 @@ def save(figure, axes, name):
     figure.savefig(os.path.join(DOC, name))
 
 
-def access_plot(folder):
+def trim_plot(folder):
     table = {}
-    for log in glob.glob(os.path.join(folder, "**", "spec", "read", "*_trim_*", "run.log"), recursive=True):
-        corner, trim = os.path.basename(os.path.dirname(log)).rsplit("_trim_", 1)
-        values = logged(log, "access_ns")
-        if len(values) > 1:
-            sys.exit(f"more than one access_ns in {log}")
-        if values and corner in TRIM_CORNERS:
-            table.setdefault(corner, {})[int(float(trim))] = values[0]
-    if not table:
-        sys.exit(f"no read testbench runs with an access_ns under {folder}")
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in TRIM_CORNERS:
-        codes = sorted(table.get(corner, {}))
-        if codes:
-            axes.plot(codes, [table[corner][code] for code in codes], marker="o", label=corner)
-    axes.axhline(5, color="black", linestyle="--", linewidth=1, label="limit")
-    axes.set_xticks([0, 1, 2, 3])
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("CLK to DOUT (ns)")
-    save(figure, axes, "access_trim.png")
+    for corner in CORNERS:
+        log = os.path.join(folder, "spec", "sense", corner, "run.log")
+        if not os.path.exists(log):
+            sys.exit(f"no sense testbench run at {corner} under {folder}")
+        for code in range(4):
+            split = logged(log, f"split_trim{code}_mv")
+            access = logged(log, f"access_trim{code}_ns")
+            if len(split) != 1 or len(access) != 1:
+                sys.exit(f"no single split and access at code {code} in {log}")
+            table.setdefault(corner, {})[code] = (split[0], access[0])
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 5), dpi=100, sharex=True)
+    for corner in CORNERS:
+        codes = sorted(table[corner])
+        upper.plot(codes, [table[corner][code][0] for code in codes], marker="o", label=corner)
+        lower.plot(codes, [table[corner][code][1] for code in codes], marker="o", label=corner)
+    upper.axhline(70, color="black", linestyle="--", linewidth=1, label="limit")
+    lower.axhline(5, color="black", linestyle="--", linewidth=1, label="limit")
+    upper.set_ylabel("split at SAE (mV)")
+    lower.set_ylabel("CLK to DOUT (ns)")
+    lower.set_xticks([0, 1, 2, 3])
+    lower.set_xlabel("trim code")
+    save(figure, upper, "trim.png")
 
 
 def offset_plot(folder):
@@ -101,7 +102,7 @@ def sleep_plot(folder):
 
 # a folder given as - leaves its curve as it is
 if len(sys.argv) != 4:
-    sys.exit("usage: plots.py TRIMS_DIR|- OFFSET_DIR|- SLEEP_DIR|-")
-for plot, folder in zip([access_plot, offset_plot, sleep_plot], sys.argv[1:]):
+    sys.exit("usage: plots.py SIGNOFF_DIR|- OFFSET_DIR|- SLEEP_DIR|-")
+for plot, folder in zip([trim_plot, offset_plot, sleep_plot], sys.argv[1:]):
     if folder != "-":
         plot(folder)

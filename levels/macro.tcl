@@ -57,7 +57,7 @@ for {set i 0} {$i < $bits} {incr i} {
 }
 puts ""
 puts "* sense timing; its replica column lies in the array, beside the last column"
-puts "xtiming sae_go trim0 trim1 rbl [lmap group $replica_groups {string cat rwl_$group}] sae vddp vss sense_timing"
+puts "xtiming sae_go wl_en trim0 trim1 rbl [lmap group $replica_groups {string cat rwl_$group}] sae vddp vss sense_timing"
 puts ""
 puts "xarray a0 a1 a2 a3 wl_en clamp pre_n_p wr_p"
 puts "+ [range $bits d_p]"

@@ -27,13 +27,13 @@ class SimulationFailed(Exception):
 
 MACRO_LEVEL = os.path.join(ROOT, "levels", "macro.sp")
 ARRAY_LEVEL = os.path.join(ROOT, "levels", "array.sp")
-SHARED_NETS = {"vdd", "vddp", "pre_n_p", "header_n"}
+SHARED_NETS = {"vdd", "vddp", "pre_n_p", "header_n", "wl_en"}
 
 
 def sense_timing(suffix=""):
     # the macro level's own sense timing instance, with any wire loads that it puts on the
     # timing's own nets, so that the model's block runs hold exactly what the macro holds; each
-    # net but the supplies, precharge and the header gate takes the suffix
+    # net but the supplies, precharge, the header gate and the wordline enable takes the suffix
     text = open(MACRO_LEVEL).read()
     lines, inside = [], False
     for line in text.splitlines():
@@ -258,7 +258,9 @@ xcontroller clk reset_n en we addr0 addr1 addr2 addr3 {data} sleep
 * decoder and sense timing input stages
 xwl_en_n 0 wl_en 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 xwl_en_p vdd wl_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xsae_go_n 0 sae_go 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xwl_en_nand_n 0 wl_en 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1
+xwl_en_nand_p vdd wl_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsae_go_n 0 sae_go 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1
 xsae_go_p vdd sae_go vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 cwl_en wl_en 0 15f
 csae_go sae_go 0 10f
@@ -293,14 +295,20 @@ cwl_en wl_en 0 15f
     for trim in range(4):
         suffix = f"_{trim}"
         deck += driven(f"sae_go{suffix}", pulses([edge], 5.0))
+        deck += driven(f"wl_en{suffix}", pulses([edge], 5.0))
         deck += driven(f"pre_n{suffix}", pulses([edge], 5.0))
-        deck += (sense_timing(suffix) + replica_host(suffix)).replace("pre_n_p", f"pre_n_p{suffix}")
+        timing = sense_timing(suffix).replace(" wl_en ", f" wl_en{suffix} ")
+        deck += (timing + replica_host(suffix)).replace("pre_n_p", f"pre_n_p{suffix}")
         deck += f"""xprecharge_release{suffix} pre_n{suffix} pre_n_p{suffix} vddp 0 precharge_release
 vtrim0{suffix} trim0_src{suffix} 0 {{vdd * {trim % 2}}}
 rtrim0{suffix} trim0_src{suffix} trim0{suffix} 1k
 vtrim1{suffix} trim1_src{suffix} 0 {{vdd * {trim // 2}}}
 rtrim1{suffix} trim1_src{suffix} trim1{suffix} 1k
 csae_go{suffix} sae_go{suffix} 0 10f
+* each trim's own wl_en, with the decoder's input stage and the wire beside its sense timing
+xwl_en_n{suffix} 0 wl_en{suffix} 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xwl_en_p{suffix} vdd wl_en{suffix} vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+cwl_en{suffix} wl_en{suffix} 0 15f
 csae{suffix} sae{suffix} 0 40f
 cpre{suffix} pre_n_p{suffix} 0 40f
 * fifteen columns' precharge beside the replica's host column

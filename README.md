@@ -32,9 +32,11 @@ bitlines.
                                  | DOUT[15:0]
 ```
 
-A read raises sae_go with the wordline enable. sae_go passes the row decoder's enable path into
-a replica wordline that turns on k of sixteen replica cells (k = 5, 4, 3 and 2 for codes 0 to 3)
-on a replica bitline, so the replica bitline falls k times faster than a read bitline. The
+A read raises sae_go with the wordline enable. The sense timing starts from the later of the
+two, through a NAND gate, because the controller's cells send sae_go out first on some reads. A
+copy of the row decoder's enable path then raises a replica wordline that turns on k of sixteen
+replica cells (k = 5, 4, 3 and 2 for codes 0 to 3) on a replica bitline, so the replica bitline
+falls k times faster than a read bitline. The
 replica column is drawn beside the array's last column on the same rows and precharge, and the
 two are extracted together as the edge column. A detector at its trip point launches the SAE driver, so the
 split at SAE follows the cell current and the bitline load at every corner.
