@@ -154,12 +154,12 @@ Figures
 -------
 
 Every figure below comes from CI's sign-off run (``.ci/run``, which runs ``make test`` and with
-it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit 0ea6983 unless its row names
+it ``signoff run signoff/dahsen.toml``) in a fresh clone of commit dfd8d60 unless its row names
 another run. The column (16 bitcells, precharge, write driver, sense amplifier and output latch)
 is simulated as extracted from its layout, with capacitance only, and so is the array's last
 column with the replica column beside it. Every other block, the sense timing among them, is
-its schematic with estimated wire loads, and the controller is its RTL in co-simulation with the flow's slow-corner delay, except in the sleep
-testbench, which holds the flow's netlist as kit cells at transistor level. "Worst" is over the
+its schematic with estimated wire loads, and the controller is its RTL in co-simulation with the flow's slow-corner delay, except in the sleep and
+sense testbenches, which hold the flow's netlist as kit cells at transistor level. "Worst" is over the
 five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff,
 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.32 V, 85 C).
 
@@ -174,19 +174,24 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
      - source
    * - sense amplifier offset, \|mean\| + 3 sigma, 30 samples
      - 45 mV
-     - 21.6 mV
-     - fast_hot; 19.5 typical, 17.7 slow_cold, 18.5 sf_cold, 20.9 fs_hot
+     - 20.1 mV
+     - fast_hot; 19.3 typical, 18.5 slow_cold, 18.7 sf_cold, 19.9 fs_hot
      - extracted column
-   * - bitline split at SAE, code 2
+   * - bitline split at SAE, every code, the controller's cells
      - at least 70 mV
-     - 183.0 mV
-     - fast_hot; 206.1 typical, 214.8 slow_cold, 185.1 sf_cold, 221.5 fs_hot
-     - extracted column and edge column
+     - 109.8 mV
+     - fast_hot, code 0; see Trim
+     - sense testbench, extracted first and last columns
+   * - bitline split at SAE, code 2, co-simulated controller
+     - at least 70 mV
+     - 195.7 mV
+     - sf_cold; 224.2 typical, 227.9 slow_cold, 201.6 fast_hot, 242.9 fs_hot
+     - read testbench, extracted column and edge column
    * - CLK to DOUT on a read, code 2
      - 5 ns
-     - 4.27 ns
-     - slow_cold at 85 C; 4.26 ns at 0 C (4.272 and 4.265 ns)
-     - extracted column and edge column
+     - 4.29 ns
+     - slow_cold at 85 C; 4.28 ns at 0 C (4.285 and 4.280 ns)
+     - read testbench, extracted column and edge column
    * - read static noise margin at 1.08 V, mean - 3 sigma, 30 samples
      - at least 120 mV
      - 142.0 mV
@@ -239,7 +244,7 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
      - reset testbench
    * - model read access against the transistors
      - within 15 percent
-     - +1.31 percent
+     - +1.01 percent
      - typical
      - model bench
    * - controller setup slack, slow and fast Liberty, 5 percent derate
@@ -259,7 +264,7 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
      - flow
 
 The stretch rows for the offset (30 mV) and the power-down current (0.5 uA) are met, with the
-same 21.6 mV and 0.342 uA. Asleep, the cells keep their data on VDD less the array's source,
+same 20.1 mV and 0.342 uA. Asleep, the cells keep their data on VDD less the array's source,
 which the clamp and the footer's own off-current hold; the hold margin is taken on that source
 with the array's operating point asleep, mean - 3 sigma over 30 samples (snm testbench, schematic
 bitcell). The power-down current is given by share, from the sleep testbench at fast_hot, where
@@ -378,7 +383,7 @@ The other blocks are not drawn yet.
      - 5925.1 um2
 
 Both pass the kit's KLayout DRC deck with no error and match their schematics in LVS (CI's run of
-0ea6983, ``signoff/column.toml``).
+dfd8d60, ``signoff/column.toml``).
 
 .. figure:: column_layout.png
 
@@ -390,66 +395,59 @@ Trim
 
 TRIM[1:0] sets how many replica cells pull the replica bitline, k = 5, 4, 3 and 2 for codes 0
 to 3, and so how much split the bitlines reach before SAE. A higher code gives more split. The
-table gives the split at SAE in mV and the read access in ns at each code and corner, from
-``make trims`` on commit 1f1962c (the read testbench on the extracted column and edge column
-through ``benches/trims.toml``, at each corner's own temperature and at slow_cold's process and
-supply at 85 C). No run had a wrong bit.
+table gives the split at SAE in mV and the read access in ns at each code and corner, from the
+sense testbench in CI's run. There the controller's flow netlist, as kit cells at transistor
+level, drives the read path, and each code reads in the four directions of the controller's
+wordline and sense toggles. The figure is the worst of those four reads on the array's first and
+last columns, extracted, with the fourteen between as their gate and wire loads. No read had a
+wrong bit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 18 18 18 18
+   :widths: 20 20 20 20 20
 
    * - corner
-     - temperature
      - code 0
      - code 1
      - code 2 (default)
      - code 3
    * - typical
-     - 27 C
-     - 125.8 / 3.180
-     - 158.7 / 3.165
-     - 209.7 / 3.164
-     - 307.1 / 3.192
+     - 134.4 / 2.441
+     - 163.9 / 2.426
+     - 212.9 / 2.420
+     - 302.3 / 2.448
    * - slow_cold
-     - 0 C
-     - 136.1 / 4.285
-     - 166.7 / 4.256
-     - 217.2 / 4.262
-     - 313.7 / 4.320
-   * - slow_cold
-     - 85 C
-     - 115.1 / 4.318
-     - 144.9 / 4.276
-     - 194.4 / 4.267
-     - 285.2 / 4.307
+     - 143.8 / 3.973
+     - 173.6 / 3.945
+     - 224.4 / 3.948
+     - 319.0 / 4.009
    * - fast_hot
-     - 85 C
-     - 102.9 / 2.662
-     - 135.6 / 2.655
-     - 187.2 / 2.657
-     - 282.1 / 2.678
+     - 109.8 / 1.697
+     - 140.3 / 1.694
+     - 190.5 / 1.694
+     - 280.7 / 1.721
    * - sf_cold
-     - 0 C
-     - 114.4 / 3.655
-     - 141.1 / 3.636
-     - 187.2 / 3.643
-     - 273.0 / 3.688
+     - 115.3 / 3.088
+     - 143.9 / 3.069
+     - 189.5 / 3.068
+     - 273.1 / 3.118
    * - fs_hot
-     - 85 C
-     - 132.7 / 2.943
-     - 166.9 / 2.932
-     - 225.9 / 2.931
-     - 330.0 / 2.953
+     - 139.5 / 2.097
+     - 176.5 / 2.090
+     - 230.6 / 2.093
+     - 330.9 / 2.114
 
-Every code splits at least 102.9 mV, so every code reads correctly with the offset's 45 mV
-bound. The default splits 187.2 to 225.9 mV, a ratio of 1.21 over the five corners. Access
-changes by at most 64 ps from code to code, because the time lies in the controller, the
-wordline, the amplifier and the latches.
+Every code splits at least 109.8 mV at these corners, so every code reads correctly with the
+offset's 20.1 mV. The default splits 189.5 to 230.6 mV, a ratio of 1.22 over the five corners.
+Access changes by at most 64 ps from code to code, because the time lies in the controller, the
+wordline, the amplifier and the latches. These access figures are below the table of figures'
+CLK to DOUT, which comes from the read testbench, whose co-simulated controller launches its
+outputs after the delay of the controller's slow Liberty corner. Slow_cold's process and supply
+at 85 C were not run at every code with the controller's cells.
 
-.. figure:: access_trim.png
+.. figure:: trim.png
 
-   Read access against trim code at each corner, from the same runs, drawn by
+   Split at SAE and read access against trim code at each corner, from the same runs, drawn by
    ``doc/plots.py``.
 
 The model's read access agrees with the extracted column within 2 percent at typical and

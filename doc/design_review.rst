@@ -3,9 +3,9 @@ Design review
 
 Findings R1 to R13 are those of the Design review of the first plan, which worked concrete
 cases by hand and ran no simulations. Cases S1 to S3 come from a second reading of the plan,
-findings L1 to L20 from the review of the first landing, and findings M1 to M9 from the review
-of the second landing, which measured the drawn column. The table keeps each failing case, its
-severity, the fix, and the test or run that exercises it now. Where that part is not built yet,
+findings L1 to L20 from the review of the first landing, findings M1 to M9 from the review of
+the second landing, which measured the drawn column, and case C1 from a read with the
+controller's cells at transistor level. The table keeps each failing case, its severity, the fix, and the test or run that exercises it now. Where that part is not built yet,
 the row of ``signoff/pending`` that waits for it is named instead.
 
 .. list-table::
@@ -378,4 +378,9 @@ the row of ``signoff/pending`` that waits for it is named instead.
        so the address holds while the wordline falls.
      - reset testbench at every corner (``reset_wordline``, every unselected wordline below
        100 mV); the controller testbench drops RESET_N in six phases of a write and a read.
-
+   * - C1
+     - With the controller's cells, sae_go can lead wl_en, so codes 0 and 1 split 38.0 and
+       64.6 mV at fast_hot.
+     - high
+     - The sense timing starts from a NAND of sae_go and wl_en.
+     - sense testbench, every corner and code (``sense_split``).

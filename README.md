@@ -59,8 +59,8 @@ figures from CI's run are in `build/signoff/dahsen/report.json` after `make test
 
 All figures in this table come from one run: CI's sign-off run (`.ci/run`, which runs
 `make test`, and with it `signoff run signoff/dahsen.toml` and `signoff run signoff/column.toml`)
-in a fresh clone of commit 0ea6983 beside a copy of the project's shared folder, with an empty
-HOME, on 2026-12-26. Its last lines were SIGNOFF PASS for `signoff/dahsen.toml` (every row of
+in a fresh clone of commit dfd8d60 beside a copy of the project's shared folder, with an empty
+HOME, on 2026-12-27. Its last lines were SIGNOFF PASS for `signoff/dahsen.toml` (every row of
 the specification and of the project met, both stretch rows among them, and the controller and
 retention faults failing their rows) and SIGNOFF PASS for `signoff/column.toml` (zero DRC errors
 and an LVS match for the column and the edge column, their rows met, and the layout, trim-decode
@@ -69,16 +69,17 @@ table's rows; `signoff/pending` gives each with its figures.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| sense amplifier offset, \|mean\| + 3 sigma, 30 samples a corner | within 45 mV | 21.61 mV | fast_hot (typical 19.48, slow_cold 17.71, sf_cold 18.54, fs_hot 20.87); \|mean\| 1.43 to 1.93 mV, sigma 5.43 to 6.57 mV | met, extracted column |
-| bitline differential at SAE, default code | at least 70 mV | 183.0 mV | fast_hot (typical 206.1, slow_cold 214.8, sf_cold 185.1, fs_hot 221.5) | met, extracted column and edge column |
+| sense amplifier offset, \|mean\| + 3 sigma, 30 samples a corner | within 45 mV | 20.07 mV | fast_hot (typical 19.29, slow_cold 18.46, sf_cold 18.71, fs_hot 19.90); \|mean\| 1.77 to 2.63 mV, sigma 5.52 to 5.81 mV | met, extracted column |
+| bitline differential at SAE, default code, read testbench with the co-simulated controller | at least 70 mV | 195.7 mV | sf_cold (typical 224.2, slow_cold 227.9, fast_hot 201.6, fs_hot 242.9) | met, extracted column and edge column |
+| bitline split at SAE, signed, every trim code in the four directions of the controller's toggles, sense testbench with the controller's cells (the project's own row) | at least 70 mV | 109.8 mV | fast_hot, code 0 (typical 134.4, slow_cold 143.8, sf_cold 115.3, fs_hot 139.5) | met, extracted first and last columns |
 | read static noise margin at 1.08 V, mean - 3 sigma, 30 samples a corner | at least 120 mV | 142.0 mV | fast_hot (fs_hot 155.1, typical 203.4) | met, schematic bitcell |
-| clock to DOUT on a read | at most 5 ns | 4.272 ns | slow_cold at 85 C (4.265 ns at 0 C) | met, extracted column and edge column |
-| release CLK edge to rail within 60 mV of VDD and the array's source within 60 mV of ground | at most 10 ns | 8.020 ns | slow_cold (typical 6.512, fast_hot 5.350, sf_cold 6.731, fs_hot 6.581); the source alone 2.33 to 3.74 ns | met |
+| clock to DOUT on a read | at most 5 ns | 4.285 ns | slow_cold at 85 C (4.280 ns at 0 C) | met, extracted column and edge column |
+| release CLK edge to rail within 60 mV of VDD and the array's source within 60 mV of ground | at most 10 ns | 8.020 ns | slow_cold (typical 6.513, fast_hot 5.351, sf_cold 6.732, fs_hot 6.582); the source alone 2.33 to 3.74 ns | met |
 | wrong bits on the first read after wake | 0 | 0 | all five corners | met |
 | whole macro function, 1008 bits checked a corner | 0 wrong bits | 0 | typical, and at all five corners | met |
 | sleep supply current, controller as kit cells, CLK running | at most 2.0 uA | 0.342 uA | fast_hot (fs_hot 0.043) | met, and the stretch row (0.5 uA) met |
 | active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.179 mW | typical | met |
-| model read access against the extracted column | within 15 % | +1.31 % | typical | met |
+| model read access against the extracted column | within 15 % | +1.01 % | typical | met |
 | failures of the logic bench around the model | 0 | 0 | | met |
 | outputs unknown after reset, RTL and flow netlist | 0 | 0 | | met |
 | flow: routing and antenna violations | 0 | 0 | | met |
@@ -91,13 +92,14 @@ table's rows; `signoff/pending` gives each with its figures.
 | wrong DOUT bits of the read testbench (the project's own row) | 0 | 0 | all five corners | met |
 | periphery rail sag during a read at slow_cold (the project's own row) | at most 100 mV | 97.4 mV | slow_cold at 85 C (92.2 at 0 C) | met |
 | wrong bits of the sleep testbench, and at its wake read (the project's own rows) | 0 | 0 | all five corners | met |
+| wrong DOUT bits of the sense testbench, first and last columns (the project's own row) | 0 | 0 | all five corners | met |
 | highest unselected wordline while RESET_N falls during a write or a read (the project's own row) | at most 100 mV | 6.29 mV | fast_hot (typical 4.42, slow_cold 3.50, sf_cold 4.60, fs_hot 4.66) | met |
 | spread of the controller's outputs to the decoder (the project's own row) | at most 96 ps | 91.1 ps | fast Liberty | met |
-| edge column alone: wrong bits and split (`signoff/column.toml`) | 0, at least 70 mV | 0 wrong bits; split 184.6 mV at fast_hot, 223.9 mV at most | | met, with zero DRC errors and an LVS match for both cells |
+| edge column alone: wrong bits and split (`signoff/column.toml`) | 0, at least 70 mV | 0 wrong bits; split 193.4 mV at fast_hot, 231.5 mV at most | | met, with zero DRC errors and an LVS match for both cells |
 | column alone: largest counterpart capacitance mismatch of out/outb and bl/blb (the project's own row) | at most 3 % | 1.92 % | extraction | met; column area 3435.9 um2 |
 | edge column: the same mismatch in the array's last column, beside the replica column (the project's own row) | at most 3 % | 1.92 % | extraction | met; edge column area 5925.1 um2 |
 
-The stretch row for the offset (within 30 mV) was met with the same 21.61 mV, and the stretch
+The stretch row for the offset (within 30 mV) was met with the same 20.07 mV, and the stretch
 row for the sleep current (0.5 uA) with 0.342 uA at fast_hot. The sleep testbench prints the
 shares and the retention voltage across the sleeping cells (VDD less the array's source):
 
@@ -114,42 +116,56 @@ for the rest. Below a few tens of nA the average over two clock periods is withi
 error at the sleep testbench's reltol of 1e-3, so the cold figures and the small shares carry no
 meaning beyond being far below the row. The array's source drifted by at most 0.59 mV over the
 window, upwards, so the array's share is an upper bound of its settled value. The sleep
-testbench's own release, with the controller's cells at transistor level, came to 9.443 ns at
+testbench's own release, with the controller's cells at transistor level, came to 9.444 ns at
 slow_cold (the header_release row is the macro testbench's). With the rail at half supply the
 sleep testbench drew 2.07 uA at typical, against 0.35 uA at fast_hot; the row is held at
 fast_hot only, and the cause was not looked into.
 
-Against CI's run of 757146a, before the retention, the split fell by 1.1 to 2.2 percent at the
-five corners and access rose by 0.07 and 0.12 percent at slow_cold, within the 3 percent the
-footer is allowed. The offset's worst rose from 17.68 to 21.61 mV, with \|mean\| from 0.43 to
-0.70 mV to 1.43 to 1.93 mV and sigma from 5.28 to 5.71 mV to 5.43 to 6.57 mV; the column's
-redrawn cell rows changed its bitlines' capacitances, and the cause in the amplifier was not
-looked into.
+The sense testbench drives the read path from the controller's flow netlist as kit cells at
+transistor level, as the sleep testbench does. At every trim code it reads rows 0 and 5 in the
+four directions of the controller's wordline and sense toggles. Within a run of reads the
+toggles take two of the four directions in turn, and a write between two runs gives the other
+two. It holds the array's first
+and last columns extracted, the last with the replica column beside it, and the fourteen between
+as their gate and wire loads (`benches/column_load.sp`), and checks the DOUT bits of the two. The
+worst split at SAE of each code's four reads and two columns, signed towards the bit read, and
+the worst clock-to-DOUT access of those reads, in mV and ns:
+
+| corner | code 0 (k = 5) | code 1 (k = 4) | code 2 (k = 3, default) | code 3 (k = 2) |
+|---|---|---|---|---|
+| typical | 134.4 / 2.441 | 163.9 / 2.426 | 212.9 / 2.420 | 302.3 / 2.448 |
+| slow_cold | 143.8 / 3.973 | 173.6 / 3.945 | 224.4 / 3.948 | 319.0 / 4.009 |
+| fast_hot | 109.8 / 1.697 | 140.3 / 1.694 | 190.5 / 1.694 | 280.7 / 1.721 |
+| sf_cold | 115.3 / 3.088 | 143.9 / 3.069 | 189.5 / 3.068 | 273.1 / 3.118 |
+| fs_hot | 139.5 / 2.097 | 176.5 / 2.090 | 230.6 / 2.093 | 330.9 / 2.114 |
+
+Every code splits at least 109.8 mV at these five corners, with no wrong bit, so every code reads
+correctly with an offset of at most 20.07 mV. The default splits 189.5 to 230.6 mV, a ratio of
+1.22 (the plan asks for 150 to 250 mV and at most 1.5, and for 100 mV at every code). Access
+moves with the code by 64 ps at most. The controller's cells reach DOUT sooner than the
+co-simulated controller, whose outputs leave after the delay of the flow's slow Liberty corner,
+so access here is below the read testbench's. The slice reads a few mV high: at fast_hot and
+code 0 its four reads split 109.84 mV, and the same reads on the whole array at reltol 1e-4
+103.83 mV (run times, below). Slow_cold's process and supply at 85 C are not run.
+
+Against CI's run of 0ea6983, before the sense timing's NAND, the read testbench's default split
+rose by 5.7 to 10.2 percent at the five corners (195.7 to 242.9 mV against 183.0 to 221.5 mV) and
+access at slow_cold by 15 and 13 ps, because both of the NAND's inputs rise together from the
+co-simulated controller. The offset's worst fell from 21.61 to 20.07 mV, with \|mean\| 1.77 to
+2.63 mV and sigma 5.52 to 5.81 mV against 1.43 to 1.93 and 5.43 to 6.57 mV; the offset
+testbench takes its SAE edge from the sense timing, and the cause in the amplifier was not looked
+into.
 
 ### Runs outside CI
 
 Each was made with the make target or command named, and is not part of CI's run.
 
-**Every trim code with the replica** (`make trims` on commit 1f1962c, through
-`benches/trims.toml` at each corner's own temperature and at slow_cold's process and supply at
-85 C, with the column and the edge column extracted, the replica column beside the last column):
-split at SAE in mV and clock-to-DOUT access in ns. Every run finished, and none had a wrong bit
-or a precharge overlap.
-
-| corner | temperature | trim 0 (k = 5) | trim 1 (k = 4) | trim 2 (k = 3, default) | trim 3 (k = 2) |
-|---|---|---|---|---|---|
-| typical | 27 C | 125.8 / 3.180 | 158.7 / 3.165 | 209.7 / 3.164 | 307.1 / 3.192 |
-| slow_cold | 0 C | 136.1 / 4.285 | 166.7 / 4.256 | 217.2 / 4.262 | 313.7 / 4.320 |
-| slow_cold | 85 C | 115.1 / 4.318 | 144.9 / 4.276 | 194.4 / 4.267 | 285.2 / 4.307 |
-| fast_hot | 85 C | 102.9 / 2.662 | 135.6 / 2.655 | 187.2 / 2.657 | 282.1 / 2.678 |
-| sf_cold | 0 C | 114.4 / 3.655 | 141.1 / 3.636 | 187.2 / 3.643 | 273.0 / 3.688 |
-| fs_hot | 85 C | 132.7 / 2.943 | 166.9 / 2.932 | 225.9 / 2.931 | 330.0 / 2.953 |
-
-Every code splits at least 102.9 mV (the plan asks for 100 mV at every code). The default splits
-187.2 to 225.9 mV over the five corners, a ratio of 1.21 (the plan asks for 150 to 250 mV and at
-most 1.5). Access moves with the code by 64 ps at most, at slow_cold, because the time lies in
-the controller, the wordline and the amplifier and latches, not in the sense timing. At slow_cold
-and 85 C the rail sags 97.3 mV at most, at trim 0.
+**Every trim code with the co-simulated controller** (`make trims` on commit 1f1962c, the read
+testbench through `benches/trims.toml` at each corner's own temperature and at slow_cold's
+process and supply at 85 C): every code split at least 102.9 mV, at fast_hot and code 0, and at
+slow_cold and 85 C the rail sagged 97.3 mV at most, at trim 0. The co-simulated controller
+raises sae_go and wl_en together, so these runs did not show the early sense enable of the
+controller's cells (the design failures), and the sense testbench's table above replaces them.
 
 Before the detector's PMOS went from 2 to 3 um and the header took its thirteenth capacitor, with
 the replica as its schematic and 25 fF of estimated wire (commits 40bc5b5 and df69680), the
@@ -168,7 +184,9 @@ stopped at their time-out.
 `signoff sim benches/trims.toml read --at trim=2`): with every replica cell on, the default code
 split 36.6 mV at slow_cold and 9.8 mV at fast_hot, against the row's 70 mV. The fault now runs on
 the column testbench (`signoff run signoff/column.toml`, commit b071a40), where it split 27.2 to
-67.9 mV and failed `column_split` at all five corners.
+67.9 mV and failed `column_split` at all five corners. With the sense timing's NAND, whose two
+inputs rise together on that testbench, it split 37.4 to 77.0 mV in CI's run of dfd8d60 and
+failed the row at four corners, all but slow_cold.
 
 **Reset during an access** (`signoff sim signoff/dahsen.toml reset`): on the controller before
 its fix (the content of commit db5f1e2 with the controller of 558cf50), the highest unselected
@@ -279,32 +297,38 @@ schematic, the figures were +2.67 and +0.32 percent, and with the delay chain (c
 
 ### Run times
 
-CI's wall time in the run of 0ea6983 was 3090 s (51.5 minutes) on 8 cores, against the aim of
-30 minutes and 2594 s in the run of 757146a: 2731 s for the rows of the macro's configuration,
-25 s for its controller and retention faults, and the rest for the build (the controller's flow,
-the column's layout), the tests and the column's configuration, whose three faults took 163 s.
-Minutes per testbench in that run, from each run folder's times; each ngspice run is one
-thread, and these are wall minutes, which equal CPU minutes only while no more than eight run at
-once:
+CI's wall time in the run of dfd8d60 was 4726 s (78.8 minutes) on 8 cores, with 521 minutes of
+user CPU time, against the aim of 30 minutes and 3090 s in the run of 0ea6983. Minutes per
+testbench in that run, from each run folder's times; each ngspice run is one thread, and these
+are wall minutes, which equal CPU minutes only while no more than eight run at once:
 
 | bench | runs | minutes | each |
 |---|---|---|---|
-| macro | 5 | 136.9 | 27.1 to 27.6 |
-| read | 7 | 32.3 | 4.4 to 4.8 |
-| sleep | 5 | 47.9 | 9.1 to 10.1 |
-| reset | 5 | 47.1 | 9.3 to 9.7 |
-| snm, read and hold margins | 300 | 3.0 | |
-| faults: controller, retention | 1 and 150 | 0.4 wall | |
-| faults: layout, trim decode, amplifier (column) | 15 | 2.7 wall | |
+| macro | 5 | 192.0 | 37.5 to 39.5 |
+| sense | 5 | 82.1 | 15.4 to 17.4 |
+| reset | 5 | 66.3 | 12.1 to 15.9 |
+| sleep | 5 | 63.2 | 12.2 to 13.2 |
+| offset | 150 | 50.6 | 0.2 to 0.5 |
+| read | 7 | 49.6 | 5.6 to 9.6 |
+| snm, read and hold margins | 300 | 4.1 | |
+| write | 150 | 3.3 | |
+| faults: controller, retention | 1 and 150 | 0.6 wall | |
+| faults: layout, trim decode, amplifier (column) | 15 | 3.8 wall | |
 
-The macro testbench's runs took 27.1 to 27.6 wall minutes, against 22.3 to 22.8 in the run of
-757146a, with more than eight simulations at once for part of the run; their CPU time was not
-measured, and its time-out of 75 minutes is less than three times that wall time
-(`macro_run_time` in `signoff/pending`).
+The macro testbench's runs took 36.9 to 38.1 CPU minutes at least (ngspice's CPU time, sampled
+every 20 s while they ran, at slow_cold, sf_cold and fs_hot), against the 25 minutes a run may
+take, and its time-out of 75 minutes is less than three times their wall time (`macro_run_time`
+in `signoff/pending`). The sense testbench's runs took 14.9 to 16.9 CPU minutes in the same
+samples. Most of the rise from the run of 0ea6983 is the machine's: the read testbench at
+typical, run side by side from commits 523fdd1 and dfd8d60 on this machine, took 339 and 361 s
+of wall time at 27 C (6 percent more with the NAND), where CI's run of 0ea6983 gave 4.4 to 4.8
+minutes a run. The sleep and reset testbenches' minutes were raised to 14 and 16 after this run,
+so that their time-outs stay three times their time.
 
-The faults together took 188 s of wall time, within the 4 minutes aimed at, since the
-trim-decode fault runs on the column testbench; in CI's run of febbf8a, on the read testbench, it
-took most of 564 s. The reset testbench now runs at reltol 1e-4 (see its failures note), and
+The faults together took 265 s of wall time, over the 4 minutes aimed at; the trim-decode fault,
+on the column testbench, took most of the column configuration's 228 s. In CI's run of 0ea6983
+they took 188 s, and in CI's run of febbf8a, with the trim-decode fault on the read testbench,
+564 s. The reset testbench now runs at reltol 1e-4 (see its failures note), and
 it is among the last to finish. The time-outs are three times each testbench's time on a loaded
 machine (`patience = 3`), but for the macro testbench's, above.
 
@@ -363,6 +387,25 @@ gave 0 of 64 wrong bits, no wake error and 16 of 16 forced latches in both, rele
 percent) and the mid-rail current 0.031218 and 0.034255 uA (3.0 nA, 0.15 percent of the row's
 limit). The run at 1e-4 took about twice as long.
 
+The sense testbench runs at reltol 1e-3 with a 0.5 ns step ceiling, on the array's slice. Its
+code 0 at fast_hot (`make tolerance-sense` on the working tree of dfd8d60, the four reads of
+code 0 after the reset and the two writes) was compared with the same reads at reltol 1e-4 and
+at 1e-4 on the whole array. Each read its 10 (slice) or 80 (whole array) DOUT bits with none
+wrong:
+
+| deck | split | access | wall s |
+|---|---|---|---|
+| slice, reltol 1e-3 (CI's) | 109.84 mV | 1.6971 ns | 359 |
+| slice, reltol 1e-4 | 106.58 mV | 1.6731 ns | 605 |
+| whole array, reltol 1e-4 | 103.83 mV | 1.6987 ns | 981 |
+
+Against the whole array at reltol 1e-4, CI's settings read the split 6.0 mV (5.8 percent) high
+and access 1.6 ps short, against a row of 70 mV and an access limit of 5 ns. On the content of
+commit 79614ac, before the NAND, the same three gave 37.97, 32.86 and 30.16 mV. With a 1 ns
+ceiling the testbench stopped on a too small timestep at a write's clock edge (the slice at
+reltol 1e-4, the whole array at 1e-3), and the whole array at reltol 1e-4 ran past 25 CPU minutes
+on a first sequence of thirty cycles and was stopped.
+
 Rows still open, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Ports
@@ -392,11 +435,11 @@ array's supply, so that the sleep testbench reads the array's share apart.
 |---|---|
 | `cells/` | hand-written SPICE leaf cells, the column, the replica column, the edge column (the last column with the replica beside it) and the sense timing |
 | `layout/` | the Magic script of the column and the edge column, the script that prints the extracted column's counterpart capacitances, and the rule script for LU.b and the wide-metal spacing rules |
-| `levels/` | the array and macro netlists, typed out by the Tcl scripts beside them, and the controller's d_cosim wrapper |
+| `levels/` | the array and macro netlists, typed out by the Tcl scripts beside them, the array's slice of the sense testbench, and the controller's d_cosim wrapper |
 | `rtl/` | the controller in synthesisable SystemVerilog |
 | `flow/` | the controller's stock OpenROAD flow, its timing bench and the converter of its netlist to kit cells at transistor level |
 | `model/` | the real-number SystemVerilog model and its parameter bench, and the sense amplifier's offset model with its fit deck and table |
-| `benches/` | ngspice testbenches, with `macro.sp`, `read.sp`, `sleep.sp` and `reset.sp` typed out by `macro.tcl` and their measurements in `measures.tcl`, the column testbench, and the configurations of the block testbenches, the trim table and the tolerance comparison |
+| `benches/` | ngspice testbenches, with `macro.sp`, `read.sp`, `sleep.sp`, `sense.sp` and `reset.sp` typed out by `macro.tcl` and their measurements in `measures.tcl`, the columns' loads of the array's slice, the column testbench, and the configurations of the block testbenches, the trim runs and the tolerance comparison |
 | `signoff/` | the sign-off configurations (`dahsen.toml` of kind models, `column.toml` of kind analog), the locked limits and the pending list |
 | `tests/` | the offset model's and the counterpart script's tests, the measurements' tests, the controller's Icarus testbench, reset test and logic bench, the planted faults (`tests/faults/`) and the project's own test cases (`tests/cases/`) |
 | `doc/` | the datasheet, the sense amplifier, the design review table, the design failures, and the pictures with their generators |
@@ -415,7 +458,8 @@ installs in a virtual environment of its own.
 ## Commands
 
 The main job, the whole macro at the typical corner (reset, checkerboard, sleep, wake and the
-inverse pattern on every row, in one run of about 20 CPU minutes on one core):
+inverse pattern on every row, in one run of about 37 CPU minutes on one core in CI's run of
+dfd8d60):
 
     make macro-typical
 
@@ -439,10 +483,11 @@ Runs outside the sign-off, each into its own folder under `build/`:
 | `make header-quarter` | the macro testbench at slow_cold on a copy of the project with a quarter-width header (`tests/cases/header_quarter.patch`) |
 | `make tolerance` | the read testbench and the macro sequence in pieces at the first cut's tolerances and at the benches' own, at typical (`benches/tolerance.toml`) |
 | `make tolerance-sleep` | the sleep testbench at its own reltol of 1e-3 and at 1e-4, at typical |
+| `make tolerance-sense` | the sense testbench's code 0 at fast_hot, at its own settings, at reltol 1e-4, and at 1e-4 on the whole array |
 | `make sleep-temperature` | the sleep testbench at the fast corner's process and supply at 0, 27, 55 and 85 C |
 | `make plot-sleep` | the datasheet's sleep curve alone, from the folder of `make sleep-temperature` |
 | `make sleep-cycles` | ten sleeps of the checkerboard, each woken into reads of two rows, at fast_hot and slow_cold, five a testbench, with `benches/cycles.toml` |
 | `make model-trend` | the model bench at trims 0 and 3, at typical |
 | `make model-parameters` | the model's parameters at typical for the logic bench (`model/typical.svh`) |
 | `make controller-leakage` | the controller's netlist asleep at fast_hot, beside a lone lgcp_1 and the clock gate alone |
-| `make layout-picture`, `make plots` | the column's picture and the datasheet's curves in `doc/` |
+| `make layout-picture`, `make plots` | the column's picture and the datasheet's curves in `doc/`, the trim curves from a sign-off run's folder (`OFFSET_RUN`, by default `build/signoff/dahsen`) |
