@@ -47,7 +47,9 @@ Ports
    * - DOUT[15:0]
      - out
      - always-on
-     - read data, held until the next read, through sleep and wake
+     - read data, held until the next read, through sleep and wake; the access figures hold with
+       one kit buffer input (sg13g2_buf_1) and 10 fF on each pin, so a longer net needs a buffer
+       beside the macro
    * - SLEEP
      - in
      - always-on
@@ -100,8 +102,9 @@ Retention
   time.
 
 Wake
-  The rising edge that samples SLEEP low is the release edge. The header and the footer turn on
-  there, and an access requested on that edge is refused. The clamps and isolation are released on the
+  The rising edge that samples SLEEP low is the release edge. The controller lowers the
+  header's gate after it, by its clock-to-output delay, and the header and the footer turn on.
+  An access requested on the release edge is refused. The clamps and isolation are released on the
   following falling edge, 10 ns later, and READY rises. An access on the next rising edge, the
   first access edge after release, is carried out and reads correctly.
 
@@ -132,8 +135,8 @@ edge (an input delay of 0 to 4 ns at 50 MHz).
      - 0 to 4 ns
      - controller flow, slow and fast Liberty, 5 percent derate
    * - CLK to DOUT on a read (read access)
-     - 4.27 ns at most
-     - see the table of figures
+     - 4.29 ns at most
+     - DOUT into one kit buffer input (sg13g2_buf_1) and 10 fF; see the table of figures
    * - SLEEP sampled high to ``clamp`` and ``iso``, READY low
      - next falling edge
      - controller
@@ -141,8 +144,10 @@ edge (an input delay of 0 to 4 ns at 50 MHz).
      - second rising edge
      - controller
    * - release edge of CLK to the rail within 60 mV of VDD and the array's source within 60 mV of VSS
-     - 8.02 ns at most
-     - see the table of figures
+     - 9.44 ns at most
+     - slow_cold, the controller's cells at transistor level and the rail at 7.9 mV at release
+       (sleep testbench); 8.02 ns with the co-simulated controller, which draws nothing from the
+       rail (macro testbench)
    * - release edge to READY high
      - next falling edge, 10 ns
      - controller
@@ -205,7 +210,11 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
    * - release edge of CLK to the rail within 60 mV of VDD and the array's source within 60 mV of VSS
      - 10 ns
      - 8.02 ns
-     - slow_cold (typical 6.51, fast_hot 5.35, sf_cold 6.73, fs_hot 6.58); the source alone 2.33 to 3.74 ns
+     - slow_cold (typical 6.51, fast_hot 5.35, sf_cold 6.73, fs_hot 6.58); the source alone 2.33 to
+       3.74 ns. The co-simulated controller draws nothing from the periphery rail, where 26 of the
+       controller's flops and their clock tree sit; with the controller's cells at transistor
+       level the same measure took 9.44 ns at slow_cold, from the rail at 7.9 mV (sleep
+       testbench)
      - macro testbench
    * - wrong bits, whole macro, 1008 bits a corner
      - 0
@@ -230,7 +239,8 @@ five corners of the row: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C),
    * - analog supply power, checkerboard write and read at 50 MHz
      - 0.3 mW
      - 0.179 mW
-     - typical
+     - typical; without the always-on controller, which the macro draws from the same VDD pin
+       and whose active power was not measured
      - macro testbench
    * - periphery rail sag during a read
      - 100 mV
@@ -325,10 +335,13 @@ rest; at the other corners the shares are within the solver's error.
      - 0.5 uA (stretch)
      - VDD
 
-The wake time from CLK is the release above: the header and the footer turn on at the release
-edge, the rail and the array's source are back within 60 mV of their levels 8.02 ns later at
-worst (slow_cold), and the first access edge, one period after the release edge, reads
-correctly at every corner.
+The wake time from CLK is the release above: the header and the footer turn on after the
+release edge, the rail and the array's source are back within 60 mV of their levels 9.44 ns
+later at worst with the controller's cells (slow_cold, sleep testbench; 8.02 ns with the
+co-simulated controller), and the first access edge, one period after the release edge, reads
+correctly at every corner. The specification's 10 ns counts from header release, the fall of
+the header's gate, which follows the CLK edge by the controller's delay, so these figures from
+the CLK edge include that delay.
 
 The power-down current grows with temperature, as leakage does (``make sleep-temperature``,
 commit ef69255, fast_hot process and supply). Below a few nA the average is within the solver's

@@ -74,11 +74,11 @@ table's rows; `signoff/pending` gives each with its figures.
 | bitline split at SAE, signed, every trim code in the four directions of the controller's toggles, sense testbench with the controller's cells (the project's own row) | at least 70 mV | 109.8 mV | fast_hot, code 0 (typical 134.4, slow_cold 143.8, sf_cold 115.3, fs_hot 139.5) | met, extracted first and last columns |
 | read static noise margin at 1.08 V, mean - 3 sigma, 30 samples a corner | at least 120 mV | 142.0 mV | fast_hot (fs_hot 155.1, typical 203.4) | met, schematic bitcell |
 | clock to DOUT on a read | at most 5 ns | 4.285 ns | slow_cold at 85 C (4.280 ns at 0 C) | met, extracted column and edge column |
-| release CLK edge to rail within 60 mV of VDD and the array's source within 60 mV of ground | at most 10 ns | 8.020 ns | slow_cold (typical 6.513, fast_hot 5.351, sf_cold 6.732, fs_hot 6.582); the source alone 2.33 to 3.74 ns | met |
+| release CLK edge to rail within 60 mV of VDD and the array's source within 60 mV of ground, macro testbench with the co-simulated controller, which draws nothing from the periphery rail | at most 10 ns | 8.020 ns | slow_cold (typical 6.513, fast_hot 5.351, sf_cold 6.732, fs_hot 6.582); the source alone 2.33 to 3.74 ns; with the controller's cells at transistor level, 9.444 ns at slow_cold from the rail at 7.9 mV (sleep testbench) | met; the specification's 10 ns counts from header release, the fall of the header's gate, which follows the CLK edge by the controller's delay |
 | wrong bits on the first read after wake | 0 | 0 | all five corners | met |
 | whole macro function, 1008 bits checked a corner | 0 wrong bits | 0 | typical, and at all five corners | met |
 | sleep supply current, controller as kit cells, CLK running | at most 2.0 uA | 0.342 uA | fast_hot (fs_hot 0.043) | met, and the stretch row (0.5 uA) met |
-| active power, checkerboard write and read at 50 MHz | at most 0.3 mW | 0.179 mW | typical | met |
+| active power, checkerboard write and read at 50 MHz, without the always-on controller, which the macro draws from the same VDD pin | at most 0.3 mW | 0.179 mW | typical; the controller's active power was not measured | met |
 | model read access against the extracted column | within 15 % | +1.01 % | typical | met |
 | failures of the logic bench around the model | 0 | 0 | | met |
 | outputs unknown after reset, RTL and flow netlist | 0 | 0 | | met |
@@ -117,7 +117,9 @@ error at the sleep testbench's reltol of 1e-3, so the cold figures and the small
 meaning beyond being far below the row. The array's source drifted by at most 0.59 mV over the
 window, upwards, so the array's share is an upper bound of its settled value. The sleep
 testbench's own release, with the controller's cells at transistor level, came to 9.444 ns at
-slow_cold (the header_release row is the macro testbench's). With the rail at half supply the
+slow_cold from a rail at 7.9 mV at release (the header_release row is the macro testbench's,
+whose co-simulated controller draws nothing from the periphery rail, where 26 of the
+controller's flops and their clock tree sit). With the rail at half supply the
 sleep testbench drew 2.07 uA at typical, against 0.35 uA at fast_hot; the row is held at
 fast_hot only, and the cause was not looked into.
 
@@ -418,7 +420,7 @@ Rows still open, with their reasons, are listed in `signoff/pending`, which CI p
 | WE | in | always-on | 1 writes, 0 reads |
 | ADDR[3:0] | in | always-on | row address |
 | DIN[15:0] | in | always-on | write data |
-| DOUT[15:0] | out | always-on | read data, held until the next read, through sleep and wake |
+| DOUT[15:0] | out | always-on | read data, held until the next read, through sleep and wake; the access figures hold with one kit buffer input (sg13g2_buf_1) and 10 fF on each pin, so a longer net needs a buffer beside the macro |
 | SLEEP | in | always-on | 1 requests power-down, 0 requests wake-up |
 | READY | out | always-on | 1 when an access may be issued |
 | TRIM[1:0] | in | static | replica strength, 5, 4, 3 or 2 replica cells for codes 0 to 3; default 2 |
