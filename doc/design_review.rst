@@ -303,15 +303,16 @@ the row of ``signoff/pending`` that waits for it is named instead.
        1.3 to 81 mV, the default fell from 270 to 181 mV, and three slow_cold runs of the trim
        table stopped at their time-out.
      - high
-     - A replica bitline times SAE in place of the chain. The replica wordline follows sae_go
-       through the row decoder's enable path and turns on k of sixteen replica cells (k = 5, 4,
+     - A replica bitline times SAE in place of the chain. The replica wordline follows the later
+       of sae_go and wl_en through the row decoder's enable path and turns on k of sixteen replica cells (k = 5, 4,
        3 and 2 for codes 0 to 3), and a detector on the replica bitline launches the SAE
        driver. The replica column is drawn beside the array's last column, on its rows and
        precharge, and the two are extracted together as the edge column.
      - ``bitline_split`` and ``read_access`` at the default code in CI, on the edge column's
        extraction; ``column_split`` and ``edge_counterpart_mismatch`` in the column's
-       configuration, with the trim-decode fault there; every code at every corner with
-       ``make trims`` (commit 1f1962c), outside CI, in the datasheet's trim table. The plan's
+       configuration, with the trim-decode fault there; every code at every corner on the
+       sense testbench with the controller's cells (``sense_split``), in the datasheet's trim
+       table. The plan's
        target of 3.6 ns at slow_cold is missed (``read_access_target`` in ``signoff/pending``).
    * - M3
      - The stated reason for missing the 0.5 uA stretch row blamed CLK, where the array alone
